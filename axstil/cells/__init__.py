@@ -1,0 +1,15 @@
+# ----------------------------------------------------------------------
+# __init__.py    Cell generators by cell name
+# ----------------------------------------------------------------------
+
+from axstil.cells import scmos
+
+GENERATORS = {}
+for family in (scmos,):
+    GENERATORS.update(family.GENERATORS)
+
+
+def build(name, schematic):
+    if name not in GENERATORS:
+        raise KeyError(f"no generator for cell {name}")
+    return GENERATORS[name](name, schematic)

@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------
+# test_cdl.py    CDL reader tests
+# ----------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from axstil import cdl
+from axstil.cdl import CdlError
+
+NAND2 = Path(__file__).resolve().parents[1] / "cells" / "axs_nand2_scmos_1.cdl"
+
+
+def write(tmp_path, body, ends=".ENDS\n"):
+    path = tmp_path / "t_inv.cdl"
+    path.write_text(f".SUBCKT t_inv A Y VDD VSS\n{body}\n{ends}")
+    return path
+
+
+# ----------------------------------------------------------------------
+# Real cell
+# ----------------------------------------------------------------------
+
+def test_nand2():
+    circuit = cdl.cell(NAND2, "axs_nand2_scmos_1")
+    nmos, pmos = circuit.device("MN0"), circuit.device("MP0")
+    assert len(circuit.devices) == 4
+    assert (nmos.w, nmos.l, nmos.type) == (0.30, 0.13, "n")
+    assert (pmos.w, pmos.type) == (0.90, "p")
+    assert circuit.ports == ["A", "B", "Y", "VDD", "VSS"]
+    assert circuit.directions == {"A": "I", "B": "I", "Y": "O", "VDD": "B", "VSS": "B"}
+
+
+def test_missing_device():
+    with pytest.raises(CdlError, match="MX9"):
+        cdl.cell(NAND2, "axs_nand2_scmos_1").device("MX9")
+
+
+# ----------------------------------------------------------------------
+# Sizes
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("size", ["W=300n", "W=0.3u", "w=3e-7"])
+def test_size_units(tmp_path, size):
+    path = write(tmp_path, f"MN0 Y A VSS VSS sg13_lv_nmos {size} L=0.13u")
+    assert cdl.cell(path, "t_inv").device("MN0").w == 0.30
+
+
+def test_garbled_size(tmp_path):
+    path = write(tmp_path, "MN0 Y A VSS VSS sg13_lv_nmos W=0.3q L=0.13u")
+    with pytest.raises(CdlError, match=r"t_inv\.cdl:2:.*0\.3q"):
+        cdl.read(path)
+
+
+# ----------------------------------------------------------------------
+# Malformed files
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("body, ends, message", [
+    ("MN0 Y A VSS VSS nfet_01v8 W=0.3u L=0.13u",    ".ENDS\n", "nfet_01v8"),
+    ("MN0 Y A VSS VSS sg13_lv_nmos W=0.3u",         ".ENDS\n", "no L"),
+    ("MN0 Y A VSS VSS sg13_lv_nmos W=0.3u L=0.13u", "",        "no .ENDS"),
+])
+def test_malformed(tmp_path, body, ends, message):
+    with pytest.raises(CdlError, match=message):
+        cdl.read(write(tmp_path, body, ends))
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(CdlError, match="not found"):
+        cdl.read(tmp_path / "absent.cdl")

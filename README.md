@@ -1,0 +1,85 @@
+# Axstil
+
+Axstil is a standard-cell library for IHP SG13G2 and a study of static logic
+styles for low-power 1.2 V datapaths. It reproduces the logic-style comparison
+of Kontiala, Kuulusa and Nurmi ("Comparison of Static Logic Styles for
+Low-Voltage Digital Design") on the kit's sg13_lv_nmos and sg13_lv_pmos devices
+and adds standby leakage, which the paper did not report.
+
+Every cell is drawn by the package's own PCells (library AXSTIL) on klayout.db,
+from a hand-written CDL that holds its device sizes. The layouts are checked by
+the kit's DRC and LVS through `signoff`, extracted, and characterised with the
+project's own ngspice runs.
+
+## 1. Set-up
+
+The two commands are:
+
+    make         # cells, views and everything else the library builds
+    make test    # unit tests, the build, and signoff run
+
+`make views` copies the built LEF and Verilog from `build/` into the committed
+`lef/` and `verilog/` folders. The committed views must equal the built ones,
+so they are copied and committed after every change.
+
+## 2. Tools
+
+The tools below must be installed. `.ci/run` installs the Python packages into
+`build/venv` and the Debian packages that are missing.
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, Liberty and routed-block checks |
+| KLayout Python module (`klayout`) | layouts, PCells, LEF |
+| ngspice 45 | characterisation and the study |
+| Magic, Netgen | called by `signoff` for extraction and LVS |
+| pytest | unit tests |
+
+The environment must set `PDK_ROOT` to the folder that holds `ihp-sg13g2`.
+
+Sign-off is the command `signoff run signoff/axstil.toml`. Its last line is the
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+failing item is listed in `signoff/pending`, which is the one list of open
+work. It also holds, under `axstil-spec:` keys, every cell, study row and fault
+that is not built yet.
+
+## 3. Library
+
+The cells built so far are listed in the table below.
+
+| cell | style | height | inputs | outputs | area (um2) |
+|---|---|---|---|---|---|
+| axs_nand2_scmos_1 | SCMOS | 1 row | A B | Y = !(A&B) | 7.2576 |
+
+The area is the `lvs` figure of `signoff run signoff/axstil.toml`.
+
+The single-height template is the kit's CoreSite row (0.48 x 3.78 um). Metal1
+rails of 0.44 um carry VSS at y = 0 and VDD at y = 3.78 um. A p+ tap under VSS
+and an n+ tap under VDD run along the whole cell width, and the NWell, the pSD
+bands and the rails lie at the heights of the kit's own cells, so the cells
+abut sg13g2_stdcell cells. Every NMOS is 0.30 um wide (the least contacted
+Activ) and no PMOS is wider than 0.90 um.
+
+## 4. Kit files
+
+Layer numbers and rule values are read at run time from the kit. The metal
+layers and their pin and text purposes come from `sg13g2.map`. That map has no
+front-end layers (Activ, GatPoly, Cont, pSD, NWell) and names the boundary
+DIEAREA, so these come from the kit's layer properties file `sg13g2.lyp`. Rule
+values come from the DRC deck's `sg13g2_tech_default.json`.
+
+## 5. Repository
+
+The folders are listed in the table below.
+
+| path | contents |
+|---|---|
+| `axstil/` | the package: `tech.py`, `pcells/`, `cells/`, `lef.py`, `verilog.py`, `cli.py` |
+| `cells/` | hand-written CDL, one file per cell |
+| `lef/`, `verilog/` | committed views |
+| `signoff/` | `axstil.toml`, the locked `axstil.limits.toml`, `pending` |
+| `tests/` | pytest tests, `tests/cases/` own inputs, `tests/fixtures/` files from elsewhere, `tests/faults/` planted faults |
+| `doc/` | design review table, datasheets and the study report |
+
+The PCells appear in KLayout's library browser as AXSTIL when KLayout starts
+with `KLAYOUT_PATH=$PWD/klayout KLAYOUT_PYTHONPATH=$PWD` from the repository.
