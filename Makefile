@@ -11,7 +11,7 @@ GDS     := $(CELLS:%=build/gds/%.gds)
 LEF     := $(CELLS:%=build/lef/%.lef)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all gds lef verilog views extract unit signoff test stage-unit stage-views stage-signoff clean
+.PHONY: all gds lef verilog views extract levels unit signoff test stage-unit stage-views stage-signoff clean
 
 all: views
 
@@ -42,6 +42,9 @@ views: lef verilog
 extract: gds
 	signoff extract signoff/axstil.toml
 
+levels: extract
+	$(AXSTIL) levels
+
 # ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
@@ -63,7 +66,7 @@ stage-unit:
 	@$(STAGE) $(MAKE) --no-print-directory unit
 
 stage-views:
-	@$(STAGE) $(MAKE) --no-print-directory gds lef verilog
+	@$(STAGE) $(MAKE) --no-print-directory gds lef verilog levels
 
 stage-signoff:
 	@$(STAGE) $(MAKE) --no-print-directory signoff

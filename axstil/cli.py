@@ -8,6 +8,8 @@ from pathlib import Path
 
 from axstil import cdl, library, tech
 from axstil import lef as lef_writer
+from axstil import levels as level_bench
+from axstil import spice
 from axstil.pcells.shapes import LayoutError
 
 LIBRARY = library.names()
@@ -38,6 +40,25 @@ def command_verilog(arguments):
         print(f"v    {path}")
 
 
+def command_levels(arguments):
+    from axstil import levels
+    failed = []
+    for name in arguments.cells or list(levels.BENCHES):
+        results = levels.measure(name)
+        text = f"{name}: output levels in percent of VDD, from {levels.BENCHES[name]}\n"
+        text += levels.table(name, results) + "\n"
+        path = Path("build/levels") / f"{name}.txt"
+        path.write_text(text)
+        print(text)
+        for corner, found in results.items():
+            try:
+                levels.judge(found, f"{name} at {corner}")
+            except levels.LevelError as error:
+                failed.append(str(error))
+    if failed:
+        raise ValueError("; ".join(failed))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="axstil", description="Axstil cell library for IHP SG13G2")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -58,10 +79,14 @@ def main(argv=None):
     verilog.add_argument("--out", default="build/verilog")
     verilog.set_defaults(run=command_verilog)
 
+    levels = commands.add_parser("levels", help="DC output levels of ratioed cells at both corners")
+    levels.add_argument("cells", nargs="*")
+    levels.set_defaults(run=command_levels)
+
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (tech.TechError, cdl.CdlError, LayoutError, lef_writer.LefError, OSError, ValueError, KeyError) as error:
+    except (tech.TechError, cdl.CdlError, LayoutError, lef_writer.LefError, level_bench.LevelError, spice.SpiceError, OSError, ValueError, KeyError) as error:
         print(f"axstil: {error}", file=sys.stderr)
         return 1
     return 0

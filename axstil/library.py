@@ -23,6 +23,8 @@ class CellInfo:
 # functions are Verilog expressions of the inputs
 CELLS = [
     CellInfo("axs_nand2_scmos_1", "SCMOS", 1, ["A", "B"], {"Y": "!(A & B)"}),
+    CellInfo("axs_and2_dcvsl_1", "DCVSL", 1, ["A", "A_N", "B", "B_N"],
+             {"X": "A & B", "Y": "!(A & B)"}, legal="(A ^ A_N) & (B ^ B_N)"),
 ]
 
 BY_NAME = {cell.name: cell for cell in CELLS}

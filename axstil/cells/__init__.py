@@ -2,10 +2,10 @@
 # __init__.py    Cell generators by cell name
 # ----------------------------------------------------------------------
 
-from axstil.cells import scmos
+from axstil.cells import dcvsl, scmos
 
 GENERATORS = {}
-for family in (scmos,):
+for family in (scmos, dcvsl):
     GENERATORS.update(family.GENERATORS)
 
 

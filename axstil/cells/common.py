@@ -108,11 +108,17 @@ class Builder:
         self.poly(left, lower.top, right, upper.bottom)
 
     def head(self, device, index, x, y):
-        """A gate contact at (x, y), joined to a finger by a GatPoly bridge."""
+        """A gate contact at (x, y), joined to a finger by GatPoly."""
         left, right = device.gate(index)
         shapes.gate_head(self.canvas, x, y)
         half = self.tech.rule("Cnt_a") / 2 + self.tech.rule("Cnt_d")
         self.poly(min(left, x - half), y - half, max(right, x + half), y + half)
+        edge = device.top if y > device.top else device.bottom
+        self.poly(left, min(edge, y), right, max(edge, y))
+
+    def contact(self, x, y):
+        """A gate contact with no finger of its own, for GatPoly wiring."""
+        shapes.gate_head(self.canvas, x, y)
 
     def metal(self, x1, y1, x2, y2):
         self.canvas.box("Metal1", x1, y1, x2, y2)

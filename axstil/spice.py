@@ -1,0 +1,104 @@
+# ----------------------------------------------------------------------
+# spice.py    ngspice decks, runs and printed figures
+# ----------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from axstil import tech
+
+LIMITS = Path("signoff/axstil.limits.toml")
+MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
+SPICEINIT = "libs.tech/ngspice/.spiceinit"
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def corners(path=LIMITS):
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: file not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SpiceError(f"{path}: {error}") from None
+    found = []
+    for entry in data.get("corner", []):
+        try:
+            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
+        except (KeyError, TypeError, ValueError):
+            raise SpiceError(f"{path}: corner {entry} lacks a name, process, vdd or temp") from None
+    if not found:
+        raise SpiceError(f"{path}: no [[corner]]")
+    return found
+
+
+def header(corner, netlists):
+    root = tech.kit_root()
+    lines = [f'.lib "{root / MODELS}" mos_{corner.process}',
+             f".temp {corner.temp:g}",
+             ".options num_threads=1"]
+    for netlist in netlists:
+        netlist = Path(netlist)
+        if not netlist.is_file():
+            raise SpiceError(f"{netlist}: netlist not found (run make extract)")
+        lines.append(f'.include "{netlist.resolve()}"')
+    return lines
+
+
+def deck(title, corner, netlists, body):
+    """A runnable deck: title, models, netlists, then the body with {vdd} filled."""
+    text = body.replace("{vdd}", f"{corner.vdd:g}")
+    return "\n".join([f"* {title}"] + header(corner, netlists) + [text, ""])
+
+
+def run(text, folder):
+    """Runs one deck in its own folder, with one thread, and returns what it printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(tech.kit_root() / SPICEINIT, folder / ".spiceinit")
+    (folder / "deck.sp").write_text(text)
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not installed")
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / "deck.out").write_text(output)
+    if result.returncode != 0:
+        raise SpiceError(f"{folder}/deck.sp: ngspice exited with {result.returncode}")
+    for line in output.splitlines():
+        if re.match(r"^\s*(Error|ERROR)\b", line) or "fatal" in line.lower():
+            raise SpiceError(f"{folder}/deck.sp: {line.strip()}")
+    return output
+
+
+def figures(text, prefix):
+    """Every 'name = number' line whose name starts with prefix, as name: [values]."""
+    found = {}
+    pattern = re.compile(rf"^\s*({re.escape(prefix)}\w*)\s*=\s*({NUMBER})\s*$")
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip().startswith(prefix):
+            continue
+        match = pattern.match(line)
+        if not match:
+            raise SpiceError(f"line {number}: cannot read '{line.strip()}'")
+        found.setdefault(match.group(1), []).append(float(match.group(2)))
+    return found

@@ -1,0 +1,151 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst    Design review findings and their coverage
+.. ----------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Findings on the plan
+=======================
+
+The plan was broken on concrete cases before design work started, and was
+changed as each row states. Rows DR-1 to DR-10 come from the first review of
+the plan, rows R2-1 to R2-4 from a second one. A covering test named "not built
+yet" belongs to a part that is open in ``signoff/pending``.
+
+The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 35 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - DR-1
+     - high
+     - A ``[[rebuilt]]`` row whose committed and built files are one file fails
+       with "committed and built are one file"; pointed at ``build/`` with
+       nothing writing there it fails on a missing input.
+     - Every stage writes under ``build/``, ``make views`` copies into the
+       committed folders, and ``[[rebuilt]]`` compares the two.
+     - ``signoff run signoff/axstil.toml``, check rebuilt, for ``lef/`` and
+       ``verilog/``. The 2% Liberty edit is not built yet.
+   * - DR-2
+     - high
+     - A 7 x 7 grid with one process per arc and a ``when`` per side state
+       needs 79 to 139 min of characterisation on 2 cores.
+     - 5 x 5 grid for double-height cells, one run per input pair, slowest
+       side state found at one point and only it swept.
+     - Not built yet (characterisation, timed CI run on 2 cores).
+   * - DR-3
+     - high
+     - A pseudo-NMOS NAND2 with L = 0.13 um loads has a low level of 27% to
+       56% of VDD at both corners.
+     - Ratioed loads take a longer L, and an ``.op`` level bench checks every
+       ratioed size at both corners.
+     - ``benches/levels_dcvsl.sp`` through spec rows dcvsl_low_level and
+       dcvsl_high_level at both corners, and ``axstil levels``. The
+       pseudo-NMOS cells are not built yet.
+   * - DR-4
+     - high
+     - Pseudo-NMOS energy taken as supply charge less C V\ :sup:`2` is almost
+       all static current and scales with the window.
+     - Energy subtracts each state's ``.op`` current over its time and C VDD
+       times the actual swing.
+     - Not built yet (characterisation, energy with the window doubled).
+   * - DR-5
+     - medium
+     - Average power at a period tied to each style's own delay distorts PDP
+       by 2.9 times.
+     - One common period per supply for every style.
+     - Not built yet (study). Superseded by R2-1.
+   * - DR-6
+     - medium
+     - The ``.op`` against transient-tail check of standby current agrees by
+       construction or fails a correct cell.
+     - Enter the state from a named neighbour, Gear, 1 ms, average the last
+       100 us.
+     - Not built yet (study, standby current).
+   * - DR-7
+     - medium
+     - A ripple-delay cross-check at 25% on the larger edge passes a swapped
+       edge.
+     - Compare rising with rising and falling with falling, each within 15%.
+     - Not built yet (routed block, OpenSTA cross-check).
+   * - DR-8
+     - medium
+     - A layout fault with no build step is checked against the unpatched
+       GDS and is never caught.
+     - Each layout fault has ``build = "make gds"``.
+     - ``signoff run signoff/axstil.toml``, check faults: dcvsl_swap_lvs is
+       caught by lvs.
+   * - DR-9
+     - medium
+     - The DCVSL chain keeps its DC levels down to 0.30 V but slows to 122 ns
+       at 0.8 V, so a 20 ns bench reports a wrong floor.
+     - A level floor from ``.op`` and a speed floor from the period ladder,
+       each bracketed and cross-checked.
+     - Not built yet (study, supply sweep).
+   * - DR-10
+     - medium
+     - After a sizing change the datasheets and the report stay stale and CI
+       still passes.
+     - ``[[rebuilt]]`` rows for ``doc/report/`` and ``doc/datasheets/``, and
+       documents name a command and an input digest.
+     - Not built yet (datasheets, report).
+   * - R2-1
+     - medium
+     - The common period is the shortest of 20 ns x 2\ :sup:`k` that is ten
+       times the slowest delay. A delay of 1.9 ns at one supply and 2.1 ns at
+       the next moves the period from 20 to 40 ns and halves the reported
+       power and PDP, so the minimum over supply follows the ladder.
+     - Power is reported at one stated frequency for every style and supply,
+       as energy per cycle times that frequency plus static power. PDP and
+       PDD2P are derived from it. The ladder only sets the bench period.
+     - Not built yet (study), open as ``axstil-spec:review:fixed_frequency``.
+   * - R2-2
+     - high
+     - In a DCVSPG AND gate (X = B ? A : B) with A = 1 and B = 0, the off pass
+       device is fed by the source on A. An ``.op`` of the schematic gave
+       14.79 pA from VDD, 5.14 pA from A and 5.25 pA from B_N at typ_1p20V_25C
+       (113.9, 34.5 and 1.3 pA at slow_1p08V_125C), so the VDD current alone
+       reads the delivered power about 40% low.
+     - Standby power, cycle energy and Liberty power count what VDD and every
+       input source deliver, the sum of V times I over all sources.
+     - Not built yet (study, characterisation), open as
+       ``axstil-spec:review:input_source_power``.
+   * - R2-3
+     - high
+     - The extracted DCVSL gate with 1 fF on X gave an X rise of 297 ps with
+       1 fF on Y and 5304 ps with 300 fF on Y at typ_1p20V_25C (530 ps and
+       9631 ps at slow_1p08V_125C). A table indexed by the load on X alone
+       is optimistic by about 5 ns for unequal rails.
+     - Characterisation loads the complement output with the arc's own load,
+       the datasheet states the load ratio for which the tables hold, and the
+       routed block checks every complementary net pair against it.
+     - Not built yet (characterisation, routed block), open as
+       ``axstil-spec:review:complement_load``.
+   * - R2-4
+     - high
+     - The supply charge of a DCVSL gate switching X and Y belongs to the
+       cell, so writing it into the power table of each arc counts it twice
+       (four times in a differential adder). Subtracting only the arc's own
+       load leaves 0.3 pF x 1.2 V x 1.2 V = 432 fJ of the other load in its
+       energy.
+     - The loads of all outputs are subtracted and the rest is shared among
+       the switching outputs so that it sums once. OpenSTA power of a DCVSL
+       adder is compared with a separate supply-energy simulation.
+     - Not built yet (characterisation), open as
+       ``axstil-spec:review:energy_per_output``.
+
+2. Notes
+========
+
+The DoubleHeightSite rows carry VSS on their outer rails only when each starts
+on an R0 CoreSite row, which the block flow checks after the floorplan.
+Repeated ngspice runs were bit-identical in the first review, so the rebuilt
+check can hold Liberty to 1%.

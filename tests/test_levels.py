@@ -1,0 +1,75 @@
+# ----------------------------------------------------------------------
+# test_levels.py    Level bench reader and 10% judgement
+# ----------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from axstil import levels, logic, spice
+
+CELL = "axs_and2_dcvsl_1"
+GOOD = (Path(__file__).parent / "cases" / "levels_dcvsl_typ.out").read_text()
+
+
+def edit(name, value):
+    lines = [f"{name} = {value}" if line.startswith(f"{name} =") else line for line in GOOD.splitlines()]
+    return "\n".join(lines)
+
+
+def test_good_printout_gives_every_output_and_state():
+    found = levels.judge(levels.read(GOOD, CELL), CELL)
+    assert len(found) == 8
+    assert {(level.output, level.state, level.expected) for level in found} >= {("X", "11", 1), ("Y", "11", 0)}
+
+
+def test_missing_output_fails():
+    text = "\n".join(line for line in GOOD.splitlines() if not line.startswith("level_y_10"))
+    with pytest.raises(levels.LevelError, match="level_y_10"):
+        levels.read(text, CELL)
+
+
+def test_garbled_line_fails():
+    with pytest.raises(levels.LevelError, match="cannot read"):
+        levels.read(edit("level_x_01", "1.2.3e-06"), CELL)
+
+
+def test_repeated_output_fails():
+    with pytest.raises(levels.LevelError, match="printed 2 times"):
+        levels.read(GOOD + "\nlevel_x_00 = 0.0\n", CELL)
+
+
+@pytest.mark.parametrize("name, value, passes", [
+    ("level_x_00", 9.999, True),
+    ("level_x_00", 10.001, False),
+    ("level_y_00", 90.001, True),
+    ("level_y_00", 89.999, False),
+])
+def test_limit_at_ten_percent(name, value, passes):
+    found = levels.read(edit(name, value), CELL)
+    if passes:
+        levels.judge(found, CELL)
+    else:
+        with pytest.raises(levels.LevelError):
+            levels.judge(found, CELL)
+
+
+@pytest.mark.parametrize("first, second", [(30.0, 20.0), (20.0, 30.0)])
+def test_worst_level_is_named_in_either_order(first, second):
+    text = edit("level_x_00", first).replace("level_y_11 = 5.649807e-06", f"level_y_11 = {second}")
+    with pytest.raises(levels.LevelError, match="worst X in state 00" if first > second else "worst Y in state 11"):
+        levels.judge(levels.read(text, CELL), CELL)
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="not found"):
+        spice.corners(tmp_path / "none.toml")
+
+
+def test_function_evaluation():
+    assert logic.evaluate("!(A & B)", {"A": 1, "B": 1}) is False
+    assert logic.evaluate("A & B | C", {"A": 0, "B": 1, "C": 1}) is True
+    assert logic.evaluate("!CO & U", {"CO": 0, "U": 1}) is True
+    with pytest.raises(ValueError):
+        logic.evaluate("A & (B", {"A": 1, "B": 1})
+    assert [label for label, _ in logic.states(["A", "A_N", "B", "B_N"])] == ["00", "01", "10", "11"]

@@ -50,6 +50,7 @@ The cells built so far are listed in the table below.
 | cell | style | height | inputs | outputs | area (um2) |
 |---|---|---|---|---|---|
 | axs_nand2_scmos_1 | SCMOS | 1 row | A B | Y = !(A&B) | 7.2576 |
+| axs_and2_dcvsl_1 | DCVSL | 1 row | A A_N B B_N | X = A&B, Y = !(A&B) | 12.701 |
 
 The area is the `lvs` figure of `signoff run signoff/axstil.toml`.
 
@@ -58,7 +59,14 @@ rails of 0.44 um carry VSS at y = 0 and VDD at y = 3.78 um. A p+ tap under VSS
 and an n+ tap under VDD run along the whole cell width, and the NWell, the pSD
 bands and the rails lie at the heights of the kit's own cells, so the cells
 abut sg13g2_stdcell cells. Every NMOS is 0.30 um wide (the least contacted
-Activ) and no PMOS is wider than 0.90 um.
+Activ) and no PMOS is wider than 0.90 um. The cross-coupled loads of the DCVSL
+gate are 0.30 um wide with L = 0.30 um.
+
+`make levels` runs the ratioed cells' level benches (`benches/levels_*.sp`) on
+the extracted netlists at both sign-off corners and writes the tables to
+`build/levels/`. Every output of every legal input state must settle within 10%
+of its rail, starting from the opposite output state. The same benches are
+`[[spec]]` rows of the sign-off.
 
 ## 4. Kit files
 
