@@ -7,9 +7,13 @@ import sys
 from pathlib import Path
 
 from axstil import cdl, library, tech
+from axstil import datasheet as datasheet_writer
+from axstil import digest as input_digest
 from axstil import lef as lef_writer
 from axstil import levels as level_bench
+from axstil import liberty as liberty_reader
 from axstil import spice
+from axstil.characterise.measure import MeasureError
 from axstil.pcells.shapes import LayoutError
 
 LIBRARY = library.names()
@@ -35,9 +39,54 @@ def command_lef(arguments):
 
 def command_verilog(arguments):
     from axstil import verilog
+    timing = None
+    if not arguments.plain:
+        timing = Path(arguments.liberty)
+        if not timing.is_file():
+            raise liberty_reader.LibertyError(f"{timing}: Liberty not found, so no specify block can be "
+                                              f"written (run make lib, or give --plain for logic only)")
     for name in arguments.cells or LIBRARY:
-        path = verilog.write(name, schematic(name), Path(arguments.out) / f"{name}.v")
+        path = verilog.write(name, schematic(name), Path(arguments.out) / f"{name}.v", liberty=timing)
         print(f"v    {path}")
+
+
+def command_count(arguments):
+    from axstil import count
+    rows = [["cell", "style", "NMOS", "PMOS", "total", "paper"]]
+    for info in library.CELLS:
+        nmos, pmos = count.count(schematic(info.name), info.name)
+        paper = count.paper(info)
+        rows.append([info.name, info.style, nmos, pmos, nmos + pmos, "" if paper is None else paper])
+    widths = [max(len(str(row[column])) for row in rows) for column in range(len(rows[0]))]
+    for row in rows:
+        cells = [str(row[0]).ljust(widths[0]), str(row[1]).ljust(widths[1])]
+        cells += [str(entry).rjust(width) for entry, width in zip(row[2:], widths[2:])]
+        print("  ".join(cells).rstrip())
+    print("paper: full-adder totals of Table 1 in \"Comparison of Static Logic Styles "
+          "for Low-Voltage Digital Design\", for comparison")
+
+
+def command_datasheet(arguments):
+    from axstil import datasheet, digest, liberty
+    paths = arguments.liberty or [liberty.path(corner) for corner in liberty.CORNERS]
+    libraries = [liberty.read(path) for path in paths]
+    inputs = digest.digest(digest.inputs())
+    written = 0
+    for name in arguments.cells or LIBRARY:
+        if not any(name in each.cells for each in libraries):
+            print(f"skip {name}: no cell in {' or '.join(str(path) for path in paths)}")
+            continue
+        path = datasheet.write(name, libraries, schematic(name), Path(arguments.lef) / f"{name}.lef",
+                               inputs, arguments.out)
+        print(f"rst  {path}")
+        written += 1
+    if not written:
+        raise ValueError("no cell has a Liberty cell, so no datasheet was written")
+
+
+def command_characterise(arguments):
+    from axstil.characterise import __main__ as characterise
+    characterise.run(arguments.cells or None, processes=arguments.processes)
 
 
 def command_levels(arguments):
@@ -74,10 +123,27 @@ def main(argv=None):
     lef.add_argument("--out", default="build/lef")
     lef.set_defaults(run=command_lef)
 
-    verilog = commands.add_parser("verilog", help="write behavioural Verilog")
+    verilog = commands.add_parser("verilog", help="write behavioural Verilog with specify delays")
     verilog.add_argument("cells", nargs="*")
     verilog.add_argument("--out", default="build/verilog")
+    verilog.add_argument("--liberty", default=str(liberty_reader.path("typ_1p20V_25C")))
+    verilog.add_argument("--plain", action="store_true", help="logic only, without a specify block")
     verilog.set_defaults(run=command_verilog)
+
+    count = commands.add_parser("count", help="transistor counts of every cell")
+    count.set_defaults(run=command_count)
+
+    datasheet = commands.add_parser("datasheet", help="write reStructuredText datasheets")
+    datasheet.add_argument("cells", nargs="*")
+    datasheet.add_argument("--liberty", action="append", help="Liberty of one corner, once per corner")
+    datasheet.add_argument("--lef", default="lef")
+    datasheet.add_argument("--out", default=str(datasheet_writer.OUT))
+    datasheet.set_defaults(run=command_datasheet)
+
+    characterise = commands.add_parser("characterise", help="Liberty from ngspice runs on extracted netlists")
+    characterise.add_argument("cells", nargs="*")
+    characterise.add_argument("--processes", type=int, default=None, help="pool width (default: nproc)")
+    characterise.set_defaults(run=command_characterise)
 
     levels = commands.add_parser("levels", help="DC output levels of ratioed cells at both corners")
     levels.add_argument("cells", nargs="*")
@@ -86,7 +152,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (tech.TechError, cdl.CdlError, LayoutError, lef_writer.LefError, level_bench.LevelError, spice.SpiceError, OSError, ValueError, KeyError) as error:
+    except (tech.TechError, cdl.CdlError, LayoutError, lef_writer.LefError, level_bench.LevelError, spice.SpiceError, MeasureError,
+            liberty_reader.LibertyError, input_digest.DigestError, datasheet_writer.DatasheetError,
+            OSError, ValueError, KeyError) as error:
         print(f"axstil: {error}", file=sys.stderr)
         return 1
     return 0

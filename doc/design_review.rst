@@ -32,8 +32,10 @@ The findings are listed in the table below.
        nothing writing there it fails on a missing input.
      - Every stage writes under ``build/``, ``make views`` copies into the
        committed folders, and ``[[rebuilt]]`` compares the two.
-     - ``signoff run signoff/axstil.toml``, check rebuilt, for ``lef/`` and
-       ``verilog/``. The 2% Liberty edit is not built yet.
+     - ``signoff run signoff/axstil.toml``, check rebuilt, for ``lef/``,
+       ``lib/``, ``verilog/`` and ``doc/datasheets/``. With the NAND2's
+       cell_leakage_power raised by 2% in the committed typical Liberty,
+       ``signoff run --only rebuilt`` failed on that entry.
    * - DR-2
      - high
      - A 7 x 7 grid with one process per arc and a ``when`` per side state
@@ -56,7 +58,9 @@ The findings are listed in the table below.
        all static current and scales with the window.
      - Energy subtracts each state's ``.op`` current over its time and C VDD
        times the actual swing.
-     - Not built yet (characterisation, energy with the window doubled).
+     - ``tests/test_characterise.py``: the NAND2 cycle energy moves by less
+       than 5% with the settling window doubled. The pseudo-NMOS cells are not
+       built yet.
    * - DR-5
      - medium
      - Average power at a period tied to each style's own delay distorts PDP
@@ -96,7 +100,9 @@ The findings are listed in the table below.
        still passes.
      - ``[[rebuilt]]`` rows for ``doc/report/`` and ``doc/datasheets/``, and
        documents name a command and an input digest.
-     - Not built yet (datasheets, report).
+     - ``[[rebuilt]]`` holds ``doc/datasheets/`` to the rebuilt pages, which
+       name ``axstil datasheet`` and an input digest. The report is not built
+       yet.
    * - R2-1
      - medium
      - The common period is the shortest of 20 ns x 2\ :sup:`k` that is ten
@@ -116,8 +122,10 @@ The findings are listed in the table below.
        reads the delivered power about 40% low.
      - Standby power, cycle energy and Liberty power count what VDD and every
        input source deliver, the sum of V times I over all sources.
-     - Not built yet (study, characterisation), open as
-       ``axstil-spec:review:input_source_power``.
+     - ``axstil characterise`` writes Liberty leakage as the power of VDD and
+       every input source from one ``.op`` per state, and ``signoff run``,
+       check arcs, agrees with it. Switching energy and the study are not built
+       yet, open as ``axstil-spec:review:input_source_power``.
    * - R2-3
      - high
      - The extracted DCVSL gate with 1 fF on X gave an X rise of 297 ps with
@@ -127,7 +135,9 @@ The findings are listed in the table below.
      - Characterisation loads the complement output with the arc's own load,
        the datasheet states the load ratio for which the tables hold, and the
        routed block checks every complementary net pair against it.
-     - Not built yet (characterisation, routed block), open as
+     - ``axstil characterise`` loads every output of a run with the same
+       load, and ``signoff run``, check arcs, passes the DCVSL gate. The load
+       ratio in the datasheet and the block check are not built yet, open as
        ``axstil-spec:review:complement_load``.
    * - R2-4
      - high
@@ -139,7 +149,9 @@ The findings are listed in the table below.
      - The loads of all outputs are subtracted and the rest is shared among
        the switching outputs so that it sums once. OpenSTA power of a DCVSL
        adder is compared with a separate supply-energy simulation.
-     - Not built yet (characterisation), open as
+     - ``axstil characterise`` subtracts every rising output's load and
+       shares the rest equally among the outputs that switched. The OpenSTA
+       comparison on a DCVSL adder is not built yet, open as
        ``axstil-spec:review:energy_per_output``.
 
 2. Notes

@@ -1,0 +1,106 @@
+# ----------------------------------------------------------------------
+# measure.py    Crossings, delays, slews and energies from waveforms
+# ----------------------------------------------------------------------
+
+import math
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(text, names):
+    """Columns of an ngspice wrdata file as {name: [values]} plus 'time'.
+
+    wrdata writes a time column before every vector, so a row holds
+    2 * len(names) numbers.
+    """
+    columns = {name: [] for name in ["time"] + list(names)}
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * len(names):
+            raise MeasureError(f"wrdata line {number}: {len(fields)} fields, expected {2 * len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"wrdata line {number}: cannot read '{line.strip()}'") from None
+        if any(math.isnan(value) for value in values):
+            raise MeasureError(f"wrdata line {number}: not a number")
+        columns["time"].append(values[0])
+        for index, name in enumerate(names):
+            columns[name].append(values[2 * index + 1])
+    if len(columns["time"]) < 2:
+        raise MeasureError("wrdata holds fewer than two time points")
+    return columns
+
+
+def crossing(times, values, level, direction, start, end):
+    """Time of the last crossing of level in direction ('rise' or 'fall') within [start, end]."""
+    if direction not in ("rise", "fall"):
+        raise MeasureError(f"direction must be rise or fall, not {direction}")
+    found = None
+    for index in range(1, len(times)):
+        t0, t1 = times[index - 1], times[index]
+        if t1 < start or t0 > end:
+            continue
+        v0, v1 = values[index - 1], values[index]
+        if direction == "rise" and v0 < level <= v1 or direction == "fall" and v0 > level >= v1:
+            moment = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+            if start <= moment <= end:
+                found = moment
+    if found is None:
+        raise MeasureError(f"no {direction} through {level:.4g} V between {start:.4g} and {end:.4g} s")
+    return found
+
+
+def value_at(times, values, moment):
+    if moment < times[0] or moment > times[-1]:
+        raise MeasureError(f"{moment:.4g} s is outside the simulated time")
+    for index in range(1, len(times)):
+        if times[index] >= moment:
+            t0, t1 = times[index - 1], times[index]
+            share = 0.0 if t1 == t0 else (moment - t0) / (t1 - t0)
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def integral(times, values, start, end):
+    """Trapezoidal integral of values over [start, end]."""
+    if end <= start:
+        raise MeasureError("empty integration window")
+    total = 0.0
+    for index in range(1, len(times)):
+        t0, t1 = max(times[index - 1], start), min(times[index], end)
+        if t1 <= t0:
+            continue
+        v0 = value_at(times, values, t0)
+        v1 = value_at(times, values, t1)
+        total += 0.5 * (v0 + v1) * (t1 - t0)
+    return total
+
+
+def edge(times, values, vdd, direction, start, end, low=0.2, high=0.8):
+    """Output 50% time and 20-80% transition of one edge within a window."""
+    middle = crossing(times, values, 0.5 * vdd, direction, start, end)
+    lower = crossing(times, values, low * vdd, direction, start, end)
+    upper = crossing(times, values, high * vdd, direction, start, end)
+    transition = upper - lower if direction == "rise" else lower - upper
+    if transition <= 0:
+        raise MeasureError(f"{direction} edge has a non-positive transition")
+    return middle, transition
+
+
+def settled(times, values, vdd, expected, moment, tolerance=0.1):
+    """True when the output sits within tolerance of its rail at moment."""
+    level = value_at(times, values, moment)
+    target = vdd if expected else 0.0
+    return abs(level - target) <= tolerance * vdd
+
+
+def slowest(candidates):
+    """The key whose delay is the largest, from {key: delay}."""
+    if not candidates:
+        raise MeasureError("no candidate to choose from")
+    return max(sorted(candidates), key=lambda key: candidates[key])

@@ -1,0 +1,250 @@
+# ----------------------------------------------------------------------
+# datasheet.py    reStructuredText datasheet of one cell
+# ----------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+from axstil import cdl, count, library, logic
+
+OUT = Path("build/doc/datasheets")
+
+# (input slew ns, load pF) on both the 7x7 and the 5x5 grids
+POINTS = [(0.174, 0.039), (0.6408, 0.108)]
+
+DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
+
+PAPER = '"Comparison of Static Logic Styles for Low-Voltage Digital Design"'
+
+SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.MULTILINE)
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Sources
+# ----------------------------------------------------------------------
+
+def lef_size(path, name):
+    """Width and height in um from the SIZE line of a cell's LEF."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: file not found")
+    content = path.read_text()
+    macro = re.search(rf"^MACRO\s+{re.escape(name)}\s*$(.*?)^END\s+{re.escape(name)}\s*$",
+                      content, re.MULTILINE | re.DOTALL)
+    if not macro:
+        raise DatasheetError(f"{path}: no MACRO {name}")
+    sizes = SIZE.findall(macro.group(1))
+    if len(sizes) != 1:
+        raise DatasheetError(f"{path}: MACRO {name} has {len(sizes)} SIZE lines, expected one")
+    try:
+        width, height = (float(value) for value in sizes[0])
+    except ValueError:
+        raise DatasheetError(f"{path}: cannot read SIZE {' BY '.join(sizes[0])}") from None
+    return width, height
+
+
+def corner(found):
+    return found.name[len("axstil_"):] if found.name.startswith("axstil_") else found.name
+
+
+def cells(libraries, name):
+    """The cell from every corner's Liberty."""
+    found = []
+    for each in libraries:
+        if name not in each.cells:
+            raise DatasheetError(f"{each.path}: no cell {name}")
+        found.append(each.cells[name])
+    return found
+
+
+def arcs(info, cell, where):
+    """Every timing arc of the cell's outputs as (input, output), in port order."""
+    found = []
+    for output in info.outputs:
+        if output not in cell.pins:
+            raise DatasheetError(f"{where}: cell {info.name} has no pin {output}")
+        related = [timing.related_pin for timing in cell.pins[output].timings]
+        unknown = [pin for pin in related if pin not in info.inputs]
+        if unknown:
+            raise DatasheetError(f"{where}: cell {info.name} has an arc from {unknown[0]}, "
+                                 f"which is no input")
+        for pin in info.inputs:
+            if related.count(pin) > 1:
+                raise DatasheetError(f"{where}: cell {info.name} has {related.count(pin)} arcs "
+                                     f"from {pin} to {output}, expected one")
+            if pin in related:
+                found.append((pin, output))
+    if not found:
+        raise DatasheetError(f"{where}: cell {info.name} has no timing arc")
+    return found
+
+
+def figure(found, cell, arc, table, point):
+    pin, output = arc
+    timings = cell.pins[output].arcs(pin) if output in cell.pins else []
+    if len(timings) != 1:
+        raise DatasheetError(f"{found.path}: cell {cell.name} has {len(timings)} arcs from {pin} to {output}, "
+                             f"expected one")
+    if table not in timings[0].tables:
+        raise DatasheetError(f"{found.path}: cell {cell.name} arc {pin} to {output} has no {table}")
+    return timings[0].tables[table].at(*point)
+
+
+def matches(when, values, where):
+    """Whether a Liberty condition (! * & + | ^) holds for the input values."""
+    expression = when.replace("*", "&").replace("+", "|")
+    try:
+        return logic.evaluate(expression, values)
+    except ValueError as error:
+        raise DatasheetError(f"{where}: cannot read when \"{when}\": {error}") from None
+
+
+def standby(info, found, cell):
+    """Leakage of every legal input state as (inputs, when, pW)."""
+    rows = []
+    for _, values in logic.states(info.inputs):
+        entries = [(when, value) for when, value in cell.leakage
+                   if when and matches(when, values, f"{found.path}: cell {info.name}")]
+        state = " ".join(f"{pin}={values[pin]}" for pin in logic.independent(info.inputs))
+        if len(entries) != 1:
+            raise DatasheetError(f"{found.path}: cell {info.name} has {len(entries)} leakage_power groups "
+                                 f"for state {state}, expected one")
+        rows.append((state, entries[0][0], entries[0][1]))
+    return rows
+
+
+# ----------------------------------------------------------------------
+# reStructuredText
+# ----------------------------------------------------------------------
+
+def table(headers, rows):
+    """A simple table with every column as wide as its widest entry."""
+    widths = [max(len(str(row[column])) for row in [headers] + rows) for column in range(len(headers))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(row):
+        return "  ".join(str(entry).ljust(width) for entry, width in zip(row, widths)).rstrip()
+
+    return [rule, line(headers), rule] + [line(row) for row in rows] + [rule, ""]
+
+
+def section(number, title):
+    heading = f"{number}. {title}"
+    return [heading, "-" * len(heading), ""]
+
+
+def literal(text):
+    return f"``{text}``"
+
+
+def text(name, libraries, schematic, lef, inputs_digest):
+    info = library.get(name)
+    found = cells(libraries, name)
+    labels = [corner(each) for each in libraries]
+    for each in libraries:
+        each.check_units()
+    voltages = [each.number("nom_voltage") for each in libraries]
+    temperatures = [each.number("nom_temperature") for each in libraries]
+    try:
+        circuit = cdl.cell(schematic, name)
+        nmos, pmos = count.count(schematic, name)
+    except cdl.CdlError as error:
+        raise DatasheetError(str(error)) from None
+    width, height = lef_size(lef, name)
+    paper = count.paper(info)
+
+    lines = [f".. Generated by axstil datasheet (inputs {inputs_digest}); do not edit.", "",
+             "=" * len(name), name, "=" * len(name), ""]
+
+    # function
+    lines += section(1, "Function")
+    lines += [f"The cell is built in the {info.style} style. The function of each output is "
+              f"given in the table below.", ""]
+    lines += table(["output", "function"],
+                   [[output, literal(function)] for output, function in info.functions.items()])
+    if info.legal:
+        lines += [f"Only input states in which {literal(info.legal)} is true are legal. "
+                  f"Every input must be driven together with its complement.", ""]
+
+    # ports
+    lines += section(2, "Ports")
+    lines += ["The ports are listed in the table below, with the capacitance of each input "
+              "in fF at each corner.", ""]
+    rows = []
+    for port in circuit.ports:
+        code = circuit.directions.get(port, "").upper()
+        if code not in DIRECTIONS:
+            raise DatasheetError(f"{schematic}: port {port} has no direction in *.PININFO")
+        row = [port, DIRECTIONS[code]]
+        for each, cell in zip(libraries, found):
+            if port in info.inputs:
+                if port not in cell.pins or cell.pins[port].capacitance is None:
+                    raise DatasheetError(f"{each.path}: cell {name} pin {port} has no capacitance")
+                row.append(f"{cell.pins[port].capacitance * 1000:.3f}")
+            else:
+                row.append("")
+        rows.append(row)
+    lines += table(["port", "direction"] + labels, rows)
+
+    # physical
+    lines += section(3, "Physical")
+    lines += ["The transistor count and the size of the cell are given in the table below. "
+              "The size is that of the cell's LEF abstract.", ""]
+    rows = [["NMOS", f"{nmos}"], ["PMOS", f"{pmos}"], ["transistors", f"{nmos + pmos}"]]
+    if paper is not None:
+        rows.append(["transistors in Table 1 of the paper", f"{paper}"])
+    rows += [["width (um)", f"{width:.3f}"], ["height (um)", f"{height:.3f}"],
+             ["area (um2)", f"{width * height:.4f}"]]
+    lines += table(["figure", "value"], rows)
+    if paper is not None:
+        lines += [f"The count of the paper is that of its {info.style} full adder in Table 1 of {PAPER}.", ""]
+
+    # timing
+    lines += section(4, "Timing")
+    lines += ["The figures are given at the corners listed in the table below.", ""]
+    lines += table(["corner", "library", "voltage (V)", "temperature (C)"],
+                   [[label, each.name, f"{voltage:.2f}", f"{temperature:.0f}"]
+                    for label, each, voltage, temperature in zip(labels, libraries, voltages, temperatures)])
+    first, second = POINTS
+    lines += [f"The delay and output slew of every arc are given in ps in the table below, at point 1 "
+              f"(input slew {first[0]:g} ns, load {first[1]:g} pF) and point 2 "
+              f"(input slew {second[0]:g} ns, load {second[1]:g} pF).", ""]
+    rows = []
+    for arc in arcs(info, found[0], libraries[0].path):
+        for edge, delay, slew in (("rise", "cell_rise", "rise_transition"),
+                                  ("fall", "cell_fall", "fall_transition")):
+            for label, each, cell in zip(labels, libraries, found):
+                row = [f"{arc[0]} to {arc[1]}", edge, label]
+                for point in POINTS:
+                    row += [f"{figure(each, cell, arc, delay, point) * 1000:.1f}",
+                            f"{figure(each, cell, arc, slew, point) * 1000:.1f}"]
+                rows.append(row)
+    lines += table(["arc", "output", "corner", "delay 1 (ps)", "slew 1 (ps)", "delay 2 (ps)", "slew 2 (ps)"], rows)
+
+    # standby current
+    lines += section(5, "Standby current")
+    lines += ["The standby current of every legal input state is given in pA in the table below. "
+              "It is the leakage power of the state divided by the corner's nominal voltage.", ""]
+    states = [standby(info, each, cell) for each, cell in zip(libraries, found)]
+    rows = []
+    for index, (state, when, _) in enumerate(states[0]):
+        row = [state, literal(when)]
+        for voltage, corner_states in zip(voltages, states):
+            row.append(f"{corner_states[index][2] / voltage:.2f}")
+        rows.append(row)
+    lines += table(["inputs", "when"] + labels, rows)
+
+    lines += [f"Figures from `make lib` and `axstil datasheet`, input digest {inputs_digest}.", ""]
+    return "\n".join(lines)
+
+
+def write(name, libraries, schematic, lef, inputs_digest, folder=OUT):
+    content = text(name, libraries, schematic, lef, inputs_digest)
+    path = Path(folder) / f"{name}.rst"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(content)
+    return path

@@ -1,0 +1,105 @@
+# ----------------------------------------------------------------------
+# test_characterise.py    Measurements of the characteriser
+# ----------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from axstil import library, spice
+from axstil.characterise import bench, measure
+from axstil.characterise import settings as cfg
+
+TIMES = [0.0, 1.0, 2.0, 3.0, 4.0]
+RAMP = [0.0, 0.0, 1.0, 1.0, 0.0]
+NETLIST = Path("build/extracted/axs_nand2_scmos_1.spice")
+
+
+# ----------------------------------------------------------------------
+# Crossings and windows
+# ----------------------------------------------------------------------
+
+def test_crossing_inside_window():
+    assert measure.crossing(TIMES, RAMP, 0.5, "rise", 0.0, 4.0) == pytest.approx(1.5)
+    assert measure.crossing(TIMES, RAMP, 0.5, "fall", 0.0, 4.0) == pytest.approx(3.5)
+
+
+@pytest.mark.parametrize("start, end", [(2.0, 4.0), (0.0, 1.4), (1.6, 2.0)])
+def test_crossing_outside_window_fails(start, end):
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(TIMES, RAMP, 0.5, "rise", start, end)
+
+
+def test_edge_never_reaching_upper_threshold_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.edge(TIMES, [0.0, 0.0, 0.7, 0.7, 0.7], 1.0, "rise", 0.0, 4.0)
+
+
+def test_integral_of_a_step():
+    assert measure.integral(TIMES, RAMP, 2.0, 3.0) == pytest.approx(1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.integral(TIMES, RAMP, 3.0, 3.0)
+
+
+def test_settled_just_past_one_percent():
+    assert measure.settled([0.0, 1.0], [1.0, 0.9895], 1.0, 1, 1.0, 0.011)
+    assert not measure.settled([0.0, 1.0], [1.0, 0.9895], 1.0, 1, 1.0, 0.01)
+
+
+# ----------------------------------------------------------------------
+# Garbled and missing inputs
+# ----------------------------------------------------------------------
+
+def test_wrdata_reads_pairs_of_columns():
+    columns = measure.read_wrdata(" 0 1 0 2\n 1 3 1 4\n", ["v(a)", "i(b)"])
+    assert columns["time"] == [0.0, 1.0] and columns["i(b)"] == [2.0, 4.0]
+
+
+@pytest.mark.parametrize("text", [" 0 1 0\n 1 3 1 4\n", " 0 1 0 x\n 1 3 1 4\n", " 0 1 0 nan\n 1 3 1 4\n", ""])
+def test_garbled_wrdata_fails(text):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(text, ["v(a)", "i(b)"])
+
+
+def test_garbled_printed_figure_fails():
+    with pytest.raises(spice.SpiceError):
+        spice.figures("supply_00 = 1.2.3\n", "supply_")
+
+
+def test_missing_netlist_fails(tmp_path):
+    corner = spice.corners()[0]
+    with pytest.raises(spice.SpiceError, match="not found"):
+        spice.deck("t", corner, [tmp_path / "none.spice"], "")
+
+
+# ----------------------------------------------------------------------
+# Slowest side state
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("delays, expected", [({"B0": 1.0, "B1": 2.0}, "B1"), ({"B0": 2.0, "B1": 1.0}, "B0")])
+def test_slowest_side_state_in_either_order(delays, expected):
+    assert measure.slowest(delays) == expected
+
+
+def test_no_side_state_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.slowest({})
+
+
+# ----------------------------------------------------------------------
+# Switching energy against the window
+# ----------------------------------------------------------------------
+
+def test_nand2_energy_moves_less_than_5_percent_with_window_doubled(tmp_path, monkeypatch):
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} is missing: run make extract first")
+    corner = spice.corners()[0]
+    cell = bench.Cell(library.get("axs_nand2_scmos_1"), "cells/axs_nand2_scmos_1.cdl", NETLIST)
+    standby, _ = bench.standby(cell, corner, tmp_path / "standby")
+    run = bench.Run("A", (("B", 1),), 0.174, 0.039)
+    short = bench.simulate(cell, corner, run, tmp_path / "short", standby)
+    monkeypatch.setattr(cfg, "SETTLE_NS", 2 * cfg.SETTLE_NS + cfg.SETTLE_NS_PER_PF * run.load)
+    long = bench.simulate(cell, corner, run, tmp_path / "long", standby)
+    cycle = sum(half.energy for half in short)
+    assert cycle > 0
+    assert abs(sum(half.energy for half in long) - cycle) < 0.05 * cycle

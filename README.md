@@ -68,7 +68,37 @@ the extracted netlists at both sign-off corners and writes the tables to
 of its rail, starting from the opposite output state. The same benches are
 `[[spec]]` rows of the sign-off.
 
-## 4. Kit files
+## 4. Views and characterisation
+
+Every view is built under `build/` and copied by `make views` into the folder
+that is committed. The views are listed in the table below.
+
+| view | committed | written by |
+|---|---|---|
+| LEF abstract | `lef/NAME.lef` | `axstil lef`, from the GDS |
+| Liberty, one file per corner | `lib/axstil_CORNER.lib` | `axstil characterise` |
+| Verilog with specify delays | `verilog/NAME.v` | `axstil verilog`, from the typical Liberty |
+| datasheet | `doc/datasheets/NAME.rst` | `axstil datasheet` |
+
+`axstil characterise` runs ngspice on the netlists that `signoff extract`
+writes, at typ_1p20V_25C and slow_1p08V_125C. Inputs are straight ramps, with
+the kit's thresholds (delay at 50%, slew from 20% to 80%) and index values.
+Single-height cells use the kit's 7 x 7 grid and double-height cells a 5 x 5
+subset. A differential pair (A with A_N) switches in one run with opposite
+ramps, and every output of the cell carries the same load in that run. Each
+run has its own folder under `build/char/`, one ngspice thread and Gear
+integration, and a process pool as wide as `nproc` runs them. A run is
+lengthened until every output has settled within 1% of its rail before the
+next edge.
+
+Switching energy is the supply energy of each half-cycle, less the standby
+current of each state over its time and less C VDD times the swing of every
+rising output. The rest is shared equally among the outputs that switched, so
+a power tool that adds the tables of every switching output counts it once.
+Leakage is the power of VDD and every input source from an `.op` of each legal
+input state. Pin capacitance is the charge of the input source over the swing.
+
+## 5. Kit files
 
 Layer numbers and rule values are read at run time from the kit. The metal
 layers and their pin and text purposes come from `sg13g2.map`. That map has no
@@ -76,15 +106,16 @@ front-end layers (Activ, GatPoly, Cont, pSD, NWell) and names the boundary
 DIEAREA, so these come from the kit's layer properties file `sg13g2.lyp`. Rule
 values come from the DRC deck's `sg13g2_tech_default.json`.
 
-## 5. Repository
+## 6. Repository
 
 The folders are listed in the table below.
 
 | path | contents |
 |---|---|
-| `axstil/` | the package: `tech.py`, `pcells/`, `cells/`, `lef.py`, `verilog.py`, `cli.py` |
+| `axstil/` | the package: `tech.py`, `pcells/`, `cells/`, `lef.py`, `characterise/`, `liberty.py`, `verilog.py`, `datasheet.py`, `cli.py` |
 | `cells/` | hand-written CDL, one file per cell |
-| `lef/`, `verilog/` | committed views |
+| `lef/`, `lib/`, `verilog/` | committed views |
+| `benches/` | SPICE benches of the sign-off `[[bench]]` rows |
 | `signoff/` | `axstil.toml`, the locked `axstil.limits.toml`, `pending` |
 | `tests/` | pytest tests, `tests/cases/` own inputs, `tests/fixtures/` files from elsewhere, `tests/faults/` planted faults |
 | `doc/` | design review table, datasheets and the study report |
