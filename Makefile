@@ -9,7 +9,7 @@ CORNERS := typ_1p20V_25C slow_1p08V_125C
 LAYOUT  := $(wildcard axstil/*.py axstil/pcells/*.py axstil/cells/*.py)
 
 GDS       := $(CELLS:%=build/gds/%.gds)
-LEF       := $(CELLS:%=build/lef/%.lef)
+LEF       := $(CELLS:%=build/lef/%.lef) build/lef/axstil_sites.lef
 VERILOG   := $(CELLS:%=build/verilog/%.v)
 LIB       := $(CORNERS:%=build/lib/axstil_%.lib)
 DATASHEET := $(CELLS:%=build/doc/datasheets/%.rst)
@@ -34,6 +34,9 @@ lef: $(LEF)
 
 build/lef/%.lef: build/gds/%.gds cells/%.cdl axstil/lef.py
 	$(AXSTIL) lef $*
+
+build/lef/axstil_sites.lef: axstil/lef.py axstil/template.py
+	$(AXSTIL) lef $(firstword $(CELLS))
 
 extract: $(EXTRACTED)
 

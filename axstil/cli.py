@@ -32,6 +32,7 @@ def command_gds(arguments):
 
 def command_lef(arguments):
     from axstil import lef
+    print(f"lef  {lef.write_sites(Path(arguments.out) / 'axstil_sites.lef')}")
     for name in arguments.cells or LIBRARY:
         path = lef.write(Path(arguments.gds) / f"{name}.gds", schematic(name), Path(arguments.out) / f"{name}.lef")
         print(f"lef  {path}")
@@ -91,6 +92,11 @@ def command_characterise(arguments):
 
 def command_levels(arguments):
     from axstil import levels
+    if arguments.bench:
+        for name in sorted(levels.GENERATED):
+            levels.BENCHES[name].write_text(levels.bench(name))
+            print(f"sp   {levels.BENCHES[name]}")
+        return
     failed = []
     for name in arguments.cells or list(levels.BENCHES):
         results = levels.measure(name)
@@ -147,6 +153,7 @@ def main(argv=None):
 
     levels = commands.add_parser("levels", help="DC output levels of ratioed cells at both corners")
     levels.add_argument("cells", nargs="*")
+    levels.add_argument("--bench", action="store_true", help="write the generated level benches")
     levels.set_defaults(run=command_levels)
 
     arguments = parser.parse_args(argv)

@@ -30,6 +30,10 @@ DRAWN = {
     "Metal2":     ("Metal2", "drawing"),
     "Metal2.pin": ("Metal2", "pin"),
     "Metal2.text": ("Metal2", "text"),
+    "Via2":       ("Via2", "drawing"),
+    "Metal3":     ("Metal3", "drawing"),
+    "Metal3.pin": ("Metal3", "pin"),
+    "Metal3.text": ("Metal3", "text"),
     "prBoundary": ("prBoundary", "boundary"),
 }
 

@@ -49,9 +49,10 @@ The findings are listed in the table below.
        56% of VDD at both corners.
      - Ratioed loads take a longer L, and an ``.op`` level bench checks every
        ratioed size at both corners.
-     - ``benches/levels_dcvsl.sp`` through spec rows dcvsl_low_level and
-       dcvsl_high_level at both corners, and ``axstil levels``. The
-       pseudo-NMOS cells are not built yet.
+     - ``benches/levels_dcvsl.sp`` and ``benches/levels_fa_dcvsl.sp``
+       through spec rows dcvsl_low_level, dcvsl_high_level,
+       dcvsl_fa_low_level and dcvsl_fa_high_level at both corners, and
+       ``axstil levels``. The pseudo-NMOS cells are not built yet.
    * - DR-4
      - high
      - Pseudo-NMOS energy taken as supply charge less C V\ :sup:`2` is almost

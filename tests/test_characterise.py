@@ -97,9 +97,9 @@ def test_nand2_energy_moves_less_than_5_percent_with_window_doubled(tmp_path, mo
     cell = bench.Cell(library.get("axs_nand2_scmos_1"), "cells/axs_nand2_scmos_1.cdl", NETLIST)
     standby, _ = bench.standby(cell, corner, tmp_path / "standby")
     run = bench.Run("A", (("B", 1),), 0.174, 0.039)
-    short = bench.simulate(cell, corner, run, tmp_path / "short", standby)
-    monkeypatch.setattr(cfg, "SETTLE_NS", 2 * cfg.SETTLE_NS + cfg.SETTLE_NS_PER_PF * run.load)
-    long = bench.simulate(cell, corner, run, tmp_path / "long", standby)
+    window = cfg.SETTLE_NS + cfg.SETTLE_NS_PER_PF * run.load
+    short, _ = bench.simulate(cell, corner, run, tmp_path / "short", standby, window)
+    long, _ = bench.simulate(cell, corner, run, tmp_path / "long", standby, 2 * window)
     cycle = sum(half.energy for half in short)
     assert cycle > 0
     assert abs(sum(half.energy for half in long) - cycle) < 0.05 * cycle

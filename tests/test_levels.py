@@ -73,3 +73,14 @@ def test_function_evaluation():
     with pytest.raises(ValueError):
         logic.evaluate("A & (B", {"A": 1, "B": 1})
     assert [label for label, _ in logic.states(["A", "A_N", "B", "B_N"])] == ["00", "01", "10", "11"]
+
+
+def test_committed_generated_bench_is_current():
+    for cell in levels.GENERATED:
+        assert levels.bench(cell) == levels.BENCHES[cell].read_text()
+
+
+def test_generated_bench_probes_every_gate_of_the_adder():
+    text = levels.bench("axs_fa_dcvsl_1")
+    assert text.count(".nodeset") == 8 * 16
+    assert "let level_v_n_111 = 100 * v(x111.v_n) / supply" in text

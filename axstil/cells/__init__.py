@@ -2,10 +2,10 @@
 # __init__.py    Cell generators by cell name
 # ----------------------------------------------------------------------
 
-from axstil.cells import dcvsl, scmos
+from axstil.cells import adders, dcvsl, scmos
 
 GENERATORS = {}
-for family in (scmos, dcvsl):
+for family in (scmos, dcvsl, adders):
     GENERATORS.update(family.GENERATORS)
 
 

@@ -49,22 +49,27 @@ class Builder:
     def __init__(self, name, schematic, height, sites):
         self.name = name
         self.tech = kit.load()
-        self.schematic = cdl.cell(schematic, name)
+        self.circuits = cdl.read(schematic)
+        if name not in self.circuits:
+            raise cdl.CdlError(f"{schematic}: no subcircuit {name}")
+        self.schematic = self.circuits[name]
         self.height = height
         self.width = shapes.snap(sites * tp.SITE_WIDTH)
         pcells.register()
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
+        self.trans = db.DCplxTrans()
         self.canvas = shapes.Canvas(self.layout, self.top, self.tech)
         self.pins = {}
+        self.terminals = {}
         self._instance("Row", {"height": height, "width": self.width}, 0.0, 0.0)
 
     def _instance(self, pcell, parameters, x, y, mirror=False):
         variant = self.layout.create_cell(pcell, pcells.LIBRARY, parameters)
         if variant is None:
             raise shapes.LayoutError(f"{self.name}: PCell {pcell} not found")
-        trans = db.DCplxTrans(1.0, 0.0, mirror, x, y)
+        trans = self.trans * db.DCplxTrans(1.0, 0.0, mirror, x, y)
         self.top.insert(db.DCellInstArray(variant.cell_index(), trans))
         return variant
 
@@ -72,11 +77,10 @@ class Builder:
     # Devices
     # ------------------------------------------------------------------
 
-    def mos(self, names, x, contacts="", gap=0.0, row=0):
+    def mos(self, names, x, contacts="", gap=0.0):
         """Places the named schematic devices as fingers of one Mos, left to right.
 
-        The NMOS sits on the row's NMOS band and the PMOS on its PMOS band;
-        row 1 of a double-height cell is the mirrored upper row.
+        The NMOS sits on the row's NMOS band and the PMOS on its PMOS band.
         """
         devices = [self.schematic.device(name) for name in names]
         first = devices[0]
@@ -89,8 +93,6 @@ class Builder:
             y = tp.NMOS_BOTTOM
         else:
             y = tp.PMOS_TOP - first.w
-        if row == 1:
-            y = 2 * tp.ROW_HEIGHT - y - first.w
         parameters = {"type": first.type, "w": first.w, "l": first.l, "fingers": len(devices),
                       "contacts": contacts, "gap": gap}
         self._instance("Mos", parameters, x, y)
@@ -126,6 +128,18 @@ class Builder:
     def via(self, x, y):
         self._instance("Via", {"rows": 1, "columns": 1}, x, y)
 
+    def subcircuit(self, instance):
+        for name, subckt, _ in self.schematic.instances:
+            if name == instance:
+                if subckt not in self.circuits:
+                    raise cdl.CdlError(f"{self.name}: {instance} calls {subckt}, which is not in the schematic")
+                return self.circuits[subckt]
+        raise cdl.CdlError(f"{self.name}: no instance {instance} in the schematic")
+
+    def part(self, instance, x, row, nets):
+        """A gate of this cell drawn in its own frame: row 1 is mirrored about the top rail."""
+        return Part(self, instance, x, row, nets)
+
     # ------------------------------------------------------------------
     # Pins
     # ------------------------------------------------------------------
@@ -139,6 +153,18 @@ class Builder:
         x1, y1, x2, y2 = boxes[0]
         self.canvas.text("Metal1.text", name, (x1 + x2) / 2, (y1 + y2) / 2)
         self.pins.setdefault(name, []).extend(boxes)
+
+    def expose(self, net):
+        """Marks the Metal1 of a net routed between parts as this cell's pin."""
+        groups = self.terminals.get(net)
+        if not groups:
+            raise shapes.LayoutError(f"{self.name}: port {net} reaches no part")
+        for group in groups:
+            for box in group:
+                self.canvas.box("Metal1.pin", box.left, box.bottom, box.right, box.top)
+        for group in groups:
+            self.canvas.text("Metal1.text", net, group[0].center().x, group[0].center().y)
+        self.pins.setdefault(net, []).extend(box for group in groups for box in group)
 
     def rails(self):
         half = tp.RAIL_WIDTH / 2
@@ -181,3 +207,34 @@ class Builder:
         options.write_context_info = False
         layout.write(str(path), options)
         return path
+
+
+class Part(Builder):
+    """One gate inside a larger cell: shares its layout, maps pins to the cell's nets."""
+
+    def __init__(self, parent, instance, x, row, nets):
+        self.parent = parent
+        self.name = f"{parent.name}/{instance}"
+        self.tech = parent.tech
+        self.schematic = parent.subcircuit(instance)
+        self.height = 1
+        self.layout = parent.layout
+        self.top = parent.top
+        mirror = row == 1
+        frame = db.DCplxTrans(1.0, 0.0, mirror, x, 2 * tp.ROW_HEIGHT if mirror else 0.0)
+        self.trans = parent.trans * frame
+        self.canvas = parent.canvas.framed(frame)
+        self.nets = nets
+        self.pins = {}
+
+    def pin(self, name, *boxes):
+        if name not in self.nets:
+            raise shapes.LayoutError(f"{self.name}: pin {name} has no net")
+        for box in boxes:
+            self.canvas.box("Metal1", *box)
+        placed = [db.DBox(*box).transformed(self.canvas.trans) for box in boxes]
+        self.parent.terminals.setdefault(self.nets[name], []).append(placed)
+        self.pins.setdefault(name, []).extend(boxes)
+
+    def rails(self):
+        pass

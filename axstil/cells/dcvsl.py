@@ -7,7 +7,11 @@ from axstil.cells.common import Builder
 
 def and2(name, schematic):
     cell = Builder(name, schematic, height=1, sites=7)
+    draw_and2(cell)
+    return cell
 
+
+def draw_and2(cell):
     # NMOS trees share one strip: Y A n0 B VSS B_N X A_N VSS
     nmos = cell.mos(["MN0", "MN1", "MN3", "MN2"], 0.555, contacts="10111", gap=0.35)
 
@@ -46,7 +50,6 @@ def and2(name, schematic):
     cell.pin("B", (1.31, 0.96, 1.57, 2.30))
     cell.pin("B_N", (1.79, 1.40, 2.05, 2.30))
     cell.pin("A_N", (2.29, 1.40, 2.56, 2.30))
-    return cell
 
 
 GENERATORS = {"axs_and2_dcvsl_1": and2}

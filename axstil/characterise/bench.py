@@ -84,12 +84,25 @@ def timing(run, settle):
     return start, ramp, start + half, start + 2 * half
 
 
-def transient_deck(cell, corner, run, settle):
-    vdd = corner.vdd
+def ramps(run, settle, vdd):
+    """PWL points of the toggled pin and of its complement."""
     start, ramp, second, stop = timing(run, settle)
-    rising = f"pwl(0 0 {start}n 0 {start + ramp}n {vdd} {second}n {vdd} {second + ramp}n 0)"
-    falling = f"pwl(0 {vdd} {start}n {vdd} {start + ramp}n 0 {second}n 0 {second + ramp}n {vdd})"
-    values = cell.values(run.pin, 0, run.side)
+    rising = f"0 0 {start:.6g}n 0 {start + ramp:.6g}n {vdd} {second:.6g}n {vdd} {second + ramp:.6g}n 0"
+    falling = f"0 {vdd} {start:.6g}n {vdd} {start + ramp:.6g}n 0 {second:.6g}n 0 {second + ramp:.6g}n {vdd}"
+    return rising, falling, stop
+
+
+def transient_deck(cell, corner, runs, settles):
+    """A deck that toggles one pin once for each load of runs.
+
+    The runs share pin, side state and slew. Each load gets its own time
+    base through alter, so the netlist and models are read only once.
+    """
+    first = runs[0]
+    vdd = corner.vdd
+    rising, falling, _ = ramps(first, settles[0], vdd)
+    values = cell.values(first.pin, 0, first.side)
+    complement = f"{first.pin}_N"
 
     lines = [f"VVDD vdd 0 {vdd}"]
     nodes = []
@@ -100,43 +113,113 @@ def transient_deck(cell, corner, run, settle):
             nodes.append("0")
         elif port in cell.info.inputs:
             node = f"in_{port.lower()}"
-            if port == run.pin:
-                lines.append(f"V_{port} {node} 0 {rising}")
-            elif port == f"{run.pin}_N":
-                lines.append(f"V_{port} {node} 0 {falling}")
+            if port == first.pin:
+                lines.append(f"V_{port} {node} 0 pwl({rising})")
+            elif port == complement:
+                lines.append(f"V_{port} {node} 0 pwl({falling})")
             else:
                 lines.append(f"V_{port} {node} 0 {vdd if values[port] else 0}")
             nodes.append(node)
         else:
             node = f"out_{port.lower()}"
-            lines.append(f"C_{port} {node} 0 {run.load}p")
+            lines.append(f"C_{port} {node} 0 {first.load}p")
             nodes.append(node)
     lines.append(f"X1 {' '.join(nodes)} {cell.name}")
 
-    step = (stop / cfg.STEPS_PER_RUN)
-    vectors = [f"v(in_{run.pin.lower()})"] + [f"v(out_{name.lower()})" for name in cell.outputs]
-    vectors += ["i(vvdd)"] + [f"i(v_{name.lower()})" for name in (run.pin, f"{run.pin}_N")
+    vectors = [f"v(in_{first.pin.lower()})"] + [f"v(out_{name.lower()})" for name in cell.outputs]
+    vectors += ["i(vvdd)"] + [f"i(v_{name.lower()})" for name in (first.pin, complement)
                               if name in cell.info.inputs]
-    lines += [f".options {cfg.OPTIONS}",
-              f".tran {step:.6g}n {stop:.6g}n 0 {step:.6g}n",
-              ".control", "run", f"wrdata wave.txt {' '.join(vectors)}", ".endc", ".end"]
+    lines += [f".options {cfg.OPTIONS}", ".control"]
+    for index, (run, settle) in enumerate(zip(runs, settles)):
+        rising, falling, stop = ramps(run, settle, vdd)
+        step = stop / cfg.STEPS_PER_RUN
+        lines += [f"alter c_{name.lower()} = {run.load}p" for name in cell.outputs]
+        lines.append(f"alter @v_{first.pin.lower()}[pwl] = [ {rising} ]")
+        if complement in cell.info.inputs:
+            lines.append(f"alter @v_{complement.lower()}[pwl] = [ {falling} ]")
+        lines += [f"tran {step:.6g}n {stop:.6g}n 0 {step:.6g}n",
+                  f"wrdata wave_{index}.txt {' '.join(vectors)}",
+                  "destroy all"]
+    lines += [".endc", ".end"]
     return "\n".join(lines), vectors
 
 
-def simulate(cell, corner, run, folder, standby):
-    """Runs one toggle of run.pin, lengthening the run until every output settles."""
-    settle = cfg.SETTLE_NS + cfg.SETTLE_NS_PER_PF * run.load
-    for attempt in range(cfg.RETRIES + 1):
-        body, vectors = transient_deck(cell, corner, run, settle)
-        text = spice.deck(f"{cell.name} {run.label} at {corner.name}", corner, [cell.netlist], body)
-        spice.run(text, folder)
-        wave = measure.read_wrdata((Path(folder) / "wave.txt").read_text(), vectors)
+def session(cell, corner, runs, folder, standby, settles):
+    """Simulates runs of one pin, side state and slew in one ngspice process.
+
+    Returns {run: halves} for the runs that settled in time, {run: settling
+    time in ns} for the same runs, and the errors of the others.
+    """
+    body, vectors = transient_deck(cell, corner, runs, settles)
+    label = f"{runs[0].pin} {runs[0].side} {runs[0].slew:g} ns"
+    text = spice.deck(f"{cell.name} {label} at {corner.name}", corner, [cell.netlist], body)
+    spice.run(text, folder)
+    results, needs, errors = {}, {}, {}
+    for index, (run, settle) in enumerate(zip(runs, settles)):
+        wave = measure.read_wrdata((Path(folder) / f"wave_{index}.txt").read_text(), vectors)
         try:
-            return halves(cell, corner, run, settle, wave, vectors, standby)
+            results[run], needs[run] = halves(cell, corner, run, settle, wave, vectors, standby)
         except measure.MeasureError as error:
-            last = error
-            settle *= 2
-    raise measure.MeasureError(f"{cell.name} {run.label} at {corner.name}: {last} after {cfg.RETRIES} longer runs")
+            errors[run] = str(error)
+    return results, needs, errors
+
+
+def simulate(cell, corner, run, folder, standby, settle=None, growth=2):
+    """Runs one toggle of run.pin, lengthening the run until every output settles.
+
+    Returns the two halves and the settling time, in ns, that the run needed.
+    """
+    settle = settle or cfg.SETTLE_NS + cfg.SETTLE_NS_PER_PF * run.load
+    for attempt in range(cfg.RETRIES + 1):
+        done, needs, errors = session(cell, corner, [run], folder, standby, [settle])
+        if run in done:
+            return done[run], needs[run]
+        settle *= growth
+    raise measure.MeasureError(f"{cell.name} {run.label} at {corner.name}: {errors[run]} "
+                               f"after {cfg.RETRIES} longer runs")
+
+
+def calibrate(cell, corner, runs, folder, standby):
+    """Runs of one pin and side state in rising load, each lengthened until it settles.
+
+    A run starts from the last one's settling time scaled by the load, so
+    that a slow cell does not retry every run. Returns {run: halves} and
+    {(pin, side, load): settling time in ns}.
+    """
+    results, settling = {}, {}
+    previous = None
+    for run in sorted(runs, key=lambda run: run.load):
+        settle = cfg.SETTLE_NS + cfg.SETTLE_NS_PER_PF * run.load
+        if previous is not None:
+            load, needed = previous
+            scale = (run.load + cfg.INTERNAL_PF) / (load + cfg.INTERNAL_PF)
+            settle = max(settle, cfg.SETTLE_MARGIN * needed * scale)
+        results[run], needed = simulate(cell, corner, run, Path(folder) / run.label, standby, settle,
+                                        cfg.CALIBRATION_GROWTH)
+        settling[(run.pin, run.side, run.load)] = needed
+        previous = (run.load, needed)
+    return results, settling
+
+
+def sweep(cell, corner, runs, folder, standby, needed):
+    """Runs of one pin, side state and slew in one process, with a lone retry for any that did not settle.
+
+    needed maps the smallest and the largest load to the settling time that
+    each took; other loads get a settling time interpolated between them.
+    """
+    folder = Path(folder)
+    (low, low_time), (high, high_time) = sorted(needed.items())
+    settles = []
+    for run in runs:
+        share = (run.load - low) / (high - low) if high > low else 1.0
+        settles.append(max(cfg.SETTLE_NS, cfg.SETTLE_MARGIN * (low_time + share * (high_time - low_time))))
+    first = runs[0]
+    side = "".join(f"{name}{value}" for name, value in first.side) or "none"
+    done, _, _ = session(cell, corner, runs, folder / f"{first.pin}_{side}_{first.slew:g}", standby, settles)
+    for run, settle in zip(runs, settles):
+        if run not in done:
+            done[run], _ = simulate(cell, corner, run, folder / run.label, standby, 2 * settle)
+    return done
 
 
 def halves(cell, corner, run, settle, wave, vectors, standby):
@@ -152,7 +235,7 @@ def halves(cell, corner, run, settle, wave, vectors, standby):
     after = cell.state(cell.values(run.pin, 1, run.side))
     supply = [-value for value in wave["i(vvdd)"]]
 
-    result = []
+    result, needed = [], 0.0
     for begin, end, old, new, flip in ((start, second, before, after, False),
                                        (second, stop, after, before, True)):
         moment = begin + ramp / 2
@@ -166,6 +249,8 @@ def halves(cell, corner, run, settle, wave, vectors, standby):
             if not measure.settled(times, values, vdd, expected, end, cfg.SETTLED):
                 raise measure.MeasureError(f"{name} has not settled by {end:.4g} s")
             middle, transition = measure.edge(times, values, vdd, direction, begin, end)
+            taken = measure.settling(times, values, vdd, expected, begin, end, cfg.SETTLED) - ramp
+            needed = max(needed, taken * 1e9)
             edges[name] = (direction, middle - moment, transition,
                            measure.value_at(times, values, begin), measure.value_at(times, values, end))
 
@@ -182,7 +267,7 @@ def halves(cell, corner, run, settle, wave, vectors, standby):
             if key in wave:
                 charge[name] = -measure.integral(times, wave[key], begin, end)
         result.append(Half(edges, energy, charge))
-    return result
+    return result, needed
 
 
 # ----------------------------------------------------------------------
@@ -211,7 +296,7 @@ def standby_deck(cell, corner):
         power = " + ".join([f"{vdd} * i(vvdd_{label})"] + [f"{level} * i({name})" for name, level in sources])
         prints += [f"let supply_{label} = -i(vvdd_{label})", f"let power_{label} = -({power})",
                    f"print supply_{label} power_{label}"]
-    lines += [".options reltol=1e-6 abstol=1e-15 gmin=1e-15", ".control", "op"] + prints + [".endc", ".end"]
+    lines += [".options reltol=1e-6 abstol=1e-15 gmin=1e-15 gminsteps=0", ".control", "op"] + prints + [".endc", ".end"]
     return "\n".join(lines)
 
 

@@ -99,6 +99,16 @@ def settled(times, values, vdd, expected, moment, tolerance=0.1):
     return abs(level - target) <= tolerance * vdd
 
 
+def settling(times, values, vdd, expected, start, end, tolerance):
+    """Time after start at which the output last enters its band around the rail."""
+    target = vdd if expected else 0.0
+    last = start
+    for moment, level in zip(times, values):
+        if start <= moment <= end and abs(level - target) > tolerance * vdd:
+            last = moment
+    return last - start
+
+
 def slowest(candidates):
     """The key whose delay is the largest, from {key: delay}."""
     if not candidates:

@@ -58,8 +58,10 @@ def sense_of(cell, pin, output):
 
 
 def worker(job):
-    cell, corner, run, folder, standby = job
-    return run, bench.simulate(cell, corner, run, folder, standby)
+    cell, corner, runs, folder, standby, settling = job
+    if settling is None:
+        return bench.calibrate(cell, corner, runs, folder, standby)
+    return bench.sweep(cell, corner, runs, folder, standby, settling), {}
 
 
 class Runner:
@@ -71,22 +73,24 @@ class Runner:
         self.planned = 0
 
     def map(self, jobs):
-        self.planned += len(jobs)
-        results = {}
+        self.planned += sum(len(job[2]) for job in jobs)
+        results, settling = {}, {}
         if self.processes == 1:
-            iterator = map(worker, jobs)
-            for run, halves in iterator:
-                results[run] = halves
-                self.tick()
-            return results
-        with multiprocessing.Pool(self.processes) as pool:
-            for run, halves in pool.imap(worker, jobs):
-                results[run] = halves
-                self.tick()
-        return results
+            outcomes = map(worker, jobs)
+        else:
+            pool = multiprocessing.Pool(self.processes)
+            outcomes = pool.imap(worker, jobs)
+        for done, needed in outcomes:
+            results.update(done)
+            settling.update(needed)
+            self.tick(len(done))
+        if self.processes != 1:
+            pool.close()
+            pool.join()
+        return results, settling
 
-    def tick(self):
-        self.done += 1
+    def tick(self, count):
+        self.done += count
         if sys.stderr.isatty():
             print(f"\r  runs {self.done} of {self.planned}", end="", file=sys.stderr, flush=True)
 
@@ -98,31 +102,34 @@ def characterise(name, corner, netlist, schematic, out, runner):
     folder = Path(out) / name / corner.name
     standby, power = bench.standby(cell, corner, folder / "standby")
 
-    def jobs(runs):
-        return [(cell, corner, run, folder / run.label, standby) for run in runs]
+    # every side state at the fastest slew and both end loads: this finds the
+    # slowest side state and sizes the runs of the sweeps
+    combinations = sorted({(pin, side) for pin in cell.free for side in cell.sides(pin)
+                           if cell.responses(pin, side)})
+    calibration = [(cell, corner, [bench.Run(pin, side, slews[0], load) for load in (loads[0], loads[-1])],
+                    folder, standby, None) for pin, side in combinations]
+    probed, measured = runner.map(calibration)
+    settling = {}
+    for (pin, side, load), needed in measured.items():
+        settling.setdefault((pin, side), {})[load] = needed
 
-    # slowest side state, at the middle grid point first
-    middle_slew, middle_load = slews[len(slews) // 2], loads[len(loads) // 2]
-    choices = candidates(cell)
-    probes = sorted({bench.Run(pin, side, middle_slew, load)
-                     for (pin, output), edges in choices.items() if any(len(sides) > 1 for sides in edges.values())
-                     for sides in edges.values() for side in sides
-                     for load in (loads[0], middle_load, loads[-1])},
-                    key=lambda run: run.label)
-    probed = runner.map(jobs(probes))
+    def jobs(runs):
+        """One process per pin, side state and slew, with every load of it."""
+        groups = {}
+        for run in runs:
+            groups.setdefault((run.pin, run.side, run.slew), []).append(run)
+        return [(cell, corner, sorted(group, key=lambda run: run.load), folder, standby, settling[key[:2]])
+                for key, group in sorted(groups.items())]
 
     arcs = []
-    for (pin, output), edges in sorted(choices.items()):
+    for (pin, output), edges in sorted(candidates(cell).items()):
         arc = Arc(pin, output, sense_of(cell, pin, output))
         for direction, sides in sorted(edges.items()):
-            if len(sides) == 1:
-                arc.sides[direction] = sides
-                continue
             kept = set()
-            for load in (loads[0], middle_load, loads[-1]):
+            for load in (loads[0], loads[-1]):
                 delays = {}
                 for side in sides:
-                    for half in probed[bench.Run(pin, side, middle_slew, load)]:
+                    for half in probed[bench.Run(pin, side, slews[0], load)]:
                         edge = half.edges.get(output)
                         if edge and edge[0] == direction:
                             delays[side] = edge[1]
@@ -133,9 +140,10 @@ def characterise(name, corner, netlist, schematic, out, runner):
     # full grid for the kept side states
     needed = sorted({(arc.pin, side) for arc in arcs for sides in arc.sides.values() for side in sides})
     sweeps = [bench.Run(pin, side, slew, load) for pin, side in needed for slew in slews for load in loads]
-    runs = runner.map(jobs(sweeps))
+    runs, _ = runner.map(jobs(sweeps))
 
     # pin capacitance, charge over swing at the middle point of the first kept side state
+    middle_slew, middle_load = slews[len(slews) // 2], loads[len(loads) // 2]
     capacitance = {}
     for pin, side in needed:
         if pin in capacitance:

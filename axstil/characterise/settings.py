@@ -21,6 +21,15 @@ SETTLE_NS = 0.5
 SETTLE_NS_PER_PF = 60.0
 RETRIES = 4
 SETTLED = 0.01
+
+# the next load of a sweep starts from the last settling time, scaled by
+# the load plus a guess of the cell's own output capacitance
+INTERNAL_PF = 0.01
+SETTLE_MARGIN = 1.3
+
+# calibration runs only size the sweeps and pick the slowest side state, so
+# they may run long; the sweeps simulate every grid point again
+CALIBRATION_GROWTH = 4
 START_NS = 0.05
 
 # Gear, with the step held to a thousandth of the run

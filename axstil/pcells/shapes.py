@@ -19,13 +19,20 @@ def snap(value, grid=0.005):
 
 
 class Canvas:
-    """Draws boxes on the kit's layers into one cell, in um."""
+    """Draws boxes on the kit's layers into one cell, in um, through a transform."""
 
-    def __init__(self, layout, cell, tech):
+    def __init__(self, layout, cell, tech, trans=None):
         self.layout = layout
         self.cell = cell
         self.tech = tech
+        self.trans = trans or db.DCplxTrans()
         self.index = {}
+
+    def framed(self, trans):
+        """The same cell, drawn through trans after this canvas's own transform."""
+        canvas = Canvas(self.layout, self.cell, self.tech, self.trans * trans)
+        canvas.index = self.index
+        return canvas
 
     def layer(self, name):
         if name not in self.index:
@@ -36,16 +43,12 @@ class Canvas:
     def box(self, name, x1, y1, x2, y2):
         if x2 <= x1 or y2 <= y1:
             raise LayoutError(f"empty {name} box ({x1}, {y1}; {x2}, {y2}) in {self.cell.name}")
-        shape = db.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
+        shape = db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)).transformed(self.trans)
         self.cell.shapes(self.layer(name)).insert(shape)
         return shape
 
-    def polygon(self, name, points):
-        self.cell.shapes(self.layer(name)).insert(
-            db.DPolygon([db.DPoint(snap(x), snap(y)) for x, y in points]))
-
     def text(self, name, label, x, y):
-        self.cell.shapes(self.layer(name)).insert(db.DText(label, snap(x), snap(y)))
+        self.cell.shapes(self.layer(name)).insert(db.DText(label, snap(x), snap(y)).transformed(self.trans))
 
 
 # ----------------------------------------------------------------------

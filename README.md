@@ -51,8 +51,12 @@ The cells built so far are listed in the table below.
 |---|---|---|---|---|---|
 | axs_nand2_scmos_1 | SCMOS | 1 row | A B | Y = !(A&B) | 7.2576 |
 | axs_and2_dcvsl_1 | DCVSL | 1 row | A A_N B B_N | X = A&B, Y = !(A&B) | 12.701 |
+| axs_fa_scmos_1 | SCMOS | 2 rows | A B CI | S, CO | 79.834 |
+| axs_fa_dcvsl_1 | DCVSL | 2 rows | A A_N B B_N CI CI_N | S S_N, CO CO_N | 101.61 |
 
-The area is the `lvs` figure of `signoff run signoff/axstil.toml`.
+The area is the `lvs` figure of `signoff run signoff/axstil.toml`. The kit's
+reference for an adder, eight NAND2 or NOR2 and three inverters of
+sg13g2_stdcell, takes 74.39 um2.
 
 The single-height template is the kit's CoreSite row (0.48 x 3.78 um). Metal1
 rails of 0.44 um carry VSS at y = 0 and VDD at y = 3.78 um. A p+ tap under VSS
@@ -61,6 +65,29 @@ bands and the rails lie at the heights of the kit's own cells, so the cells
 abut sg13g2_stdcell cells. Every NMOS is 0.30 um wide (the least contacted
 Activ) and no PMOS is wider than 0.90 um. The cross-coupled loads of the DCVSL
 gate are 0.30 um wide with L = 0.30 um.
+
+The full adders use the double-height template: two rows of 3.78 um, the upper
+one mirrored, so VSS runs on both outer Metal1 rails and VDD on the shared rail
+in the middle, with one NWell around it and taps under all three rails. Their
+site is DoubleHeightSite (0.48 x 7.56 um) in `lef/axstil_sites.lef`. Each adder
+is built from its style's own gates, drawn in place, and implements
+Cout = AB + BCi + ACi and Sum = ABCi + not(Co)(A+B+Ci) through the eight
+functions P = AB, Q = A+B, R = Q Ci, CO = P+R, T = P Ci, U = Q+Ci,
+V = not(CO) U and S = T+V. The SCMOS adder makes them from NAND2, NOR2 and
+inverters, and the DCVSL adder from eight AND/NAND gates, OR being the same
+gate on swapped rails. The carry path from CI to CO is two gates in both. The
+nets between the gates are routed in Metal2 columns on the 0.48 um site grid
+and Metal3 rows on the 0.42 um track grid, because Metal1 is taken by the gates
+and a single layer cannot cross. The ports of an adder are its gates' Metal1
+pin bars together with the Metal2 and Metal3 that join them.
+
+`axstil count` prints the transistors of every cell. The adders are printed
+beside the totals of Table 1 of the paper, for comparison only.
+
+| cell | NMOS | PMOS | total | paper, Table 1 |
+|---|---|---|---|---|
+| axs_fa_scmos_1 | 19 | 19 | 38 | 40 |
+| axs_fa_dcvsl_1 | 32 | 16 | 48 | 54 |
 
 `make levels` runs the ratioed cells' level benches (`benches/levels_*.sp`) on
 the extracted netlists at both sign-off corners and writes the tables to
