@@ -6,7 +6,7 @@ PYTHON  ?= python3
 AXSTIL   = $(PYTHON) -m axstil.cli
 CELLS   := $(basename $(notdir $(wildcard cells/*.cdl)))
 CORNERS := typ_1p20V_25C slow_1p08V_125C
-LAYOUT  := $(wildcard axstil/*.py axstil/pcells/*.py axstil/cells/*.py)
+LAYOUT  := axstil/cdl.py axstil/tech.py axstil/template.py $(wildcard axstil/pcells/*.py axstil/cells/*.py)
 
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef) build/lef/axstil_sites.lef
@@ -15,9 +15,14 @@ LIB       := $(CORNERS:%=build/lib/axstil_%.lib)
 DATASHEET := $(CELLS:%=build/doc/datasheets/%.rst)
 EXTRACTED := build/extracted/.done
 TYPICAL   := build/lib/axstil_typ_1p20V_25C.lib
+KIT_CELLS := sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_inv_1
 
-.PHONY: all gds lef extract lib verilog datasheet views levels unit signoff test \
-        stage-layout stage-characterisation stage-unit stage-signoff clean
+BLOCK         := build/block
+BLOCK_RESULTS := $(BLOCK)/results/ihp-sg13g2/axstil_block/base
+NUM_CORES     ?= $(shell nproc)
+
+.PHONY: all gds lef extract lib verilog datasheet views levels crosscheck block unit signoff test \
+        stage-layout stage-characterisation stage-study stage-block stage-unit stage-signoff clean
 
 all: views
 
@@ -42,6 +47,7 @@ extract: $(EXTRACTED)
 
 $(EXTRACTED): $(GDS) cells/*.cdl
 	signoff extract signoff/axstil.toml
+	signoff extract signoff/axstil.toml $(KIT_CELLS)
 	touch $@
 
 # ----------------------------------------------------------------------
@@ -50,7 +56,7 @@ $(EXTRACTED): $(GDS) cells/*.cdl
 
 lib: $(LIB)
 
-$(LIB) &: $(EXTRACTED) $(LEF) $(wildcard axstil/characterise/*.py) axstil/library.py signoff/axstil.limits.toml
+$(LIB) &: $(EXTRACTED) $(wildcard axstil/characterise/*.py) axstil/library.py signoff/axstil.limits.toml | $(LEF)
 	$(AXSTIL) characterise
 
 verilog: $(VERILOG)
@@ -66,6 +72,9 @@ $(DATASHEET) &: $(LIB) $(LEF) axstil/datasheet.py
 levels: $(EXTRACTED)
 	$(AXSTIL) levels
 
+crosscheck: $(EXTRACTED) $(TYPICAL)
+	$(AXSTIL) chain --crosscheck --liberty $(TYPICAL)
+
 views: lef lib verilog datasheet
 	mkdir -p lef lib verilog doc/datasheets
 	cp $(LEF) lef/
@@ -74,13 +83,27 @@ views: lef lib verilog datasheet
 	cp $(DATASHEET) doc/datasheets/
 
 # ----------------------------------------------------------------------
+# Routed block
+# ----------------------------------------------------------------------
+
+block: $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds
+
+# ORFS does not follow the hook scripts, so every run starts from a clean
+# work folder.
+$(BLOCK)/6_final.odb $(BLOCK)/6_final.gds &: $(wildcard flow/block/*) $(GDS) $(LEF) $(LIB)
+	rm -rf $(BLOCK)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk \
+	        WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$(NUM_CORES)
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK)/
+
+# ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
 
 unit: $(EXTRACTED)
 	$(PYTHON) -m pytest -q tests
 
-signoff: lef lib verilog datasheet
+signoff: lef lib verilog datasheet block
 	signoff run signoff/axstil.toml
 
 STAGE = t=$$(date +%s); trap 'printf "stage %-20s %5d s\n" "$@" $$(( $$(date +%s) - t ))' EXIT;
@@ -88,6 +111,8 @@ STAGE = t=$$(date +%s); trap 'printf "stage %-20s %5d s\n" "$@" $$(( $$(date +%s
 test:
 	@$(MAKE) --no-print-directory stage-layout
 	@$(MAKE) --no-print-directory stage-characterisation
+	@$(MAKE) --no-print-directory stage-study
+	@$(MAKE) --no-print-directory stage-block
 	@$(MAKE) --no-print-directory stage-unit
 	@$(MAKE) --no-print-directory stage-signoff
 
@@ -96,6 +121,12 @@ stage-layout:
 
 stage-characterisation:
 	@$(STAGE) $(MAKE) --no-print-directory lib verilog datasheet
+
+stage-study:
+	@$(STAGE) $(MAKE) --no-print-directory crosscheck
+
+stage-block:
+	@$(STAGE) $(MAKE) --no-print-directory block
 
 stage-unit:
 	@$(STAGE) $(MAKE) --no-print-directory unit

@@ -14,6 +14,8 @@ from axstil import levels as level_bench
 from axstil import liberty as liberty_reader
 from axstil import spice
 from axstil.characterise.measure import MeasureError
+from axstil.study.chain import ChainError
+from axstil.study.crosscheck import CrossCheckError
 from axstil.pcells.shapes import LayoutError
 
 LIBRARY = library.names()
@@ -90,6 +92,27 @@ def command_characterise(arguments):
     characterise.run(arguments.cells or None, processes=arguments.processes)
 
 
+def command_chain(arguments):
+    from axstil.study import chain, crosscheck
+    corner = spice.corners()[0]
+    folder = Path("build/study/chain")
+    results = chain.simulate_all(corner, folder, arguments.extracted)
+    lines = [f"carry chain of four adders at {corner.name}, A high, B low, 20 fF on every output",
+             f"{'style':<12}{'rising (ps)':>14}{'falling (ps)':>14}{'ripple (ps)':>14}"]
+    for name, result in results.items():
+        lines.append(f"{name:<12}{result.rising * 1e12:>14.1f}{result.falling * 1e12:>14.1f}{result.delay * 1e12:>14.1f}")
+    if arguments.crosscheck:
+        rising, falling = crosscheck.opensta(arguments.liberty, folder / "opensta")
+        lines.append(f"{'OpenSTA':<12}{rising * 1e12:>14.1f}{falling * 1e12:>14.1f}"
+                     f"{max(rising, falling) * 1e12:>14.1f}   SCMOS chain, {arguments.liberty}")
+    text = "\n".join(lines) + "\n"
+    (folder / f"chain_{corner.name}.txt").write_text(text)
+    print(text)
+    if arguments.crosscheck:
+        crosscheck.compare(results["SCMOS"], (rising, falling))
+        print(f"crosscheck: SCMOS ripple delay agrees with OpenSTA within {crosscheck.LIMIT:.0%} on both edges")
+
+
 def command_levels(arguments):
     from axstil import levels
     if arguments.bench:
@@ -151,6 +174,12 @@ def main(argv=None):
     characterise.add_argument("--processes", type=int, default=None, help="pool width (default: nproc)")
     characterise.set_defaults(run=command_characterise)
 
+    chain = commands.add_parser("chain", help="carry-chain ripple delays at the typical corner")
+    chain.add_argument("--crosscheck", action="store_true", help="compare the SCMOS chain with OpenSTA")
+    chain.add_argument("--extracted", default="build/extracted")
+    chain.add_argument("--liberty", default=str(liberty_reader.path("typ_1p20V_25C")))
+    chain.set_defaults(run=command_chain)
+
     levels = commands.add_parser("levels", help="DC output levels of ratioed cells at both corners")
     levels.add_argument("cells", nargs="*")
     levels.add_argument("--bench", action="store_true", help="write the generated level benches")
@@ -159,7 +188,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (tech.TechError, cdl.CdlError, LayoutError, lef_writer.LefError, level_bench.LevelError, spice.SpiceError, MeasureError,
+    except (tech.TechError, cdl.CdlError, LayoutError, lef_writer.LefError, level_bench.LevelError, spice.SpiceError, MeasureError, ChainError, CrossCheckError,
             liberty_reader.LibertyError, input_digest.DigestError, datasheet_writer.DatasheetError,
             OSError, ValueError, KeyError) as error:
         print(f"axstil: {error}", file=sys.stderr)

@@ -11,6 +11,8 @@ from axstil import template as tp
 
 ROUTING = ("Metal1", "Metal2", "Metal3")
 
+CUTS = ("Via1", "Via2")
+
 SITES = {tp.ROW_HEIGHT: "CoreSite", 2 * tp.ROW_HEIGHT: "DoubleHeightSite"}
 
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
@@ -300,6 +302,13 @@ def text(gds_path, cdl_path):
         if not free.is_empty():
             obstruction.append(f"    LAYER {metal} ;")
             obstruction.extend(geometry(cell, free, "      "))
+
+    # the cell's own cuts, so that a router keeps its vias clear of them
+    for cut in CUTS:
+        vias = cell.region(cut)
+        if not vias.is_empty():
+            obstruction.append(f"    LAYER {cut} ;")
+            obstruction.extend(geometry(cell, vias, "      "))
     if obstruction:
         lines += ["  OBS"] + obstruction + ["  END"]
     lines += [f"END {cell.name}", "", "END LIBRARY", ""]

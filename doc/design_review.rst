@@ -80,7 +80,11 @@ The findings are listed in the table below.
      - A ripple-delay cross-check at 25% on the larger edge passes a swapped
        edge.
      - Compare rising with rising and falling with falling, each within 15%.
-     - Not built yet (routed block, OpenSTA cross-check).
+     - ``axstil chain --crosscheck`` (``make crosscheck``): the SCMOS chain
+       gave 1152.1 ps rising and 1892.6 ps falling in ngspice against
+       1103.7 ps and 1873.2 ps in OpenSTA at typ_1p20V_25C. The planted patch
+       ``chain_edge_swap`` fails it in ``tests/test_chain.py`` and as a
+       sign-off fault.
    * - DR-8
      - medium
      - A layout fault with no build step is checked against the unpatched

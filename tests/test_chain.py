@@ -1,0 +1,91 @@
+# ----------------------------------------------------------------------
+# test_chain.py    Ripple delay measurement and its OpenSTA cross-check
+# ----------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from axstil.characterise import measure
+from axstil.study import chain, crosscheck
+
+ROOT = Path(__file__).resolve().parents[1]
+TIMES = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0]
+CARRY_IN = [0.0, 1.2, 1.2, 1.2, 1.2, 0.0, 0.0, 0.0, 0.0]
+
+
+def carry_out(rise_at, fall_at):
+    """A carry that rises through 0.6 V at rise_at and falls through it at fall_at."""
+    return [0.0 if time < rise_at - 0.5 else 1.2 if time < fall_at - 0.5 else 0.0 for time in TIMES]
+
+
+# ----------------------------------------------------------------------
+# Delay measurement
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("rise_at, fall_at", [(2.0, 7.0), (3.0, 6.0)])
+def test_unequal_edges_in_either_order(rise_at, fall_at):
+    rising, falling = chain.ripple(TIMES, CARRY_IN, carry_out(rise_at, fall_at), 1.2, 0.0, 4.0, 8.0)
+    assert rising == pytest.approx(rise_at - 0.5 - 0.5)
+    assert falling == pytest.approx(fall_at - 0.5 - 4.5)
+    result = chain.Ripple("t", rising, falling)
+    assert result.delay == max(rising, falling)
+
+
+def test_carry_out_outside_its_window_fails():
+    late = [0.0] * 6 + [1.2] * 3
+    with pytest.raises(measure.MeasureError):
+        chain.ripple(TIMES, CARRY_IN, late, 1.2, 0.0, 4.0, 8.0)
+
+
+def test_garbled_opensta_report_fails():
+    with pytest.raises(crosscheck.CrossCheckError):
+        crosscheck.arrivals("   1.1037   data arrival time\n  -1.1037   data arrival time\n")
+    with pytest.raises(crosscheck.CrossCheckError):
+        crosscheck.arrivals("Error: no paths found\n")
+
+
+# ----------------------------------------------------------------------
+# Cross-check limits
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("scale, passes", [(1.149, True), (1.151, False), (0.851, True), (0.849, False)])
+def test_each_edge_within_15_percent(scale, passes):
+    spice = chain.Ripple("SCMOS", 1.0e-9 * scale, 2.0e-9)
+    if passes:
+        crosscheck.compare(spice, (1.0e-9, 2.0e-9))
+    else:
+        with pytest.raises(crosscheck.CrossCheckError, match="rising"):
+            crosscheck.compare(spice, (1.0e-9, 2.0e-9))
+
+
+@pytest.mark.parametrize("rising, falling", [(1.15e-9, 1.89e-9), (1.89e-9, 1.15e-9)])
+def test_swapped_edges_fail(rising, falling):
+    with pytest.raises(crosscheck.CrossCheckError):
+        crosscheck.compare(chain.Ripple("SCMOS", falling, rising), (rising, falling))
+
+
+# ----------------------------------------------------------------------
+# Planted edge swap
+# ----------------------------------------------------------------------
+
+def test_planted_edge_swap_fails_the_crosscheck(tmp_path):
+    extracted = ROOT / "build" / "extracted"
+    liberty = ROOT / "build" / "lib" / "axstil_typ_1p20V_25C.lib"
+    for needed in (extracted / "axs_fa_scmos_1.spice", extracted / "sg13g2_nand2_1.spice", liberty):
+        if not needed.is_file():
+            pytest.fail(f"{needed} is missing: run make extract lib first")
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "axstil", copy / "axstil")
+    shutil.copytree(ROOT / "signoff", copy / "signoff")
+    patch = ROOT / "tests" / "faults" / "chain_edge_swap.patch"
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
+    result = subprocess.run([sys.executable, "-m", "axstil.cli", "chain", "--crosscheck",
+                             "--extracted", str(extracted), "--liberty", str(liberty)],
+                            cwd=copy, env=dict(os.environ, PYTHONPATH=str(copy)), capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "ripple delay disagrees with OpenSTA" in result.stderr

@@ -33,9 +33,12 @@ The tools below must be installed. `.ci/run` installs the Python packages into
 | KLayout Python module (`klayout`) | layouts, PCells, LEF |
 | ngspice 45 | characterisation and the study |
 | Magic, Netgen | called by `signoff` for extraction and LVS |
+| OpenROAD-flow-scripts (`$FLOW_HOME`), OpenROAD | the routed block |
+| OpenSTA (`sta`) | the ripple-delay cross-check |
 | pytest | unit tests |
 
-The environment must set `PDK_ROOT` to the folder that holds `ihp-sg13g2`.
+The environment must set `PDK_ROOT` to the folder that holds `ihp-sg13g2` and
+`FLOW_HOME` to the `flow` folder of OpenROAD-flow-scripts.
 
 Sign-off is the command `signoff run signoff/axstil.toml`. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
@@ -125,7 +128,52 @@ a power tool that adds the tables of every switching output counts it once.
 Leakage is the power of VDD and every input source from an `.op` of each legal
 input state. Pin capacitance is the charge of the input source over the swing.
 
-## 5. Kit files
+## 5. Carry-chain testbench
+
+`axstil chain` runs the paper's testbench (its Fig. 2b) on the extracted
+netlists at typ_1p20V_25C: four full adders of one style chained from CO to CI,
+A high and B low in every adder, the first CI driven by an ideal 50 ps edge
+(20% to 80%), and 20 fF on every output of every adder, complement rails
+included. The ripple delay runs from CI of the first adder at 50% of VDD to CO
+of the fourth at 50%, for the rising and the falling carry, and the larger of
+the two is reported. The kit reference is the same adder built from
+sg13g2_nand2_1, sg13g2_nor2_1 and sg13g2_inv_1, simulated from the netlists
+that `signoff extract` writes for those kit cells, without wiring between them.
+
+`make crosscheck` runs the bench and times the SCMOS chain in OpenSTA with the
+project's typical Liberty, the same input edge and the same loads. Each edge
+must agree with ngspice within 15%, rising with rising and falling with
+falling. The two edges of the SCMOS chain differ by more than 30%, so a bench
+that swaps them fails. The planted patch `tests/faults/chain_edge_swap.patch`
+does exactly that, and `tests/test_chain.py` and the sign-off fault run apply
+it to a copy.
+
+## 6. Routed block
+
+`make block` places and routes `flow/block/` with OpenROAD-flow-scripts on the
+ihp-sg13g2 platform and copies `6_final.odb` and `6_final.gds` to
+`build/block/`, where `signoff` checks them under `[routed]`. The structural
+netlist `flow/block/block.v` contains the four-adder carry chain of
+axs_fa_scmos_1, the same chain of axs_fa_dcvsl_1, the kit SCMOS reference chain
+built from sg13g2_nand2_1, sg13g2_nor2_1 and sg13g2_inv_1, one instance of each
+gate, and kit inverters that make the complement rails of block inputs. The
+netlist is taken as synthesised (SYNTH_NETLIST_FILES) and every instance is
+kept as written. The cells' LEF, Liberty and GDS come from `build/`.
+
+The floorplan adds DoubleHeightSite rows (ADDITIONAL_SITES). Such a row has
+VSS on its outer rails only when it starts on an R0 CoreSite row, so
+`flow/block/check_rows.tcl` stops the flow after the floorplan when a
+DoubleHeightSite row starts anywhere else, or when there is none. FILL_CELLS
+holds fill cells only, because the kit's decap cells break rule M1.b.
+
+The full adders route their inner nets in Metal2 and Metal3, and the kit's
+power grid drops via stacks from the TopMetal1 straps to the Metal1 rails
+through those layers. `flow/block/strap_blockages.tcl` therefore keeps cells
+out from under each strap, 0.48 um to either side. The adders' LEF lists their
+Via1 and Via2 cuts as obstructions, so the router keeps its own vias clear of
+them.
+
+## 7. Kit files
 
 Layer numbers and rule values are read at run time from the kit. The metal
 layers and their pin and text purposes come from `sg13g2.map`. That map has no
@@ -133,7 +181,7 @@ front-end layers (Activ, GatPoly, Cont, pSD, NWell) and names the boundary
 DIEAREA, so these come from the kit's layer properties file `sg13g2.lyp`. Rule
 values come from the DRC deck's `sg13g2_tech_default.json`.
 
-## 6. Repository
+## 8. Repository
 
 The folders are listed in the table below.
 
@@ -143,6 +191,7 @@ The folders are listed in the table below.
 | `cells/` | hand-written CDL, one file per cell |
 | `lef/`, `lib/`, `verilog/` | committed views |
 | `benches/` | SPICE benches of the sign-off `[[bench]]` rows |
+| `flow/block/` | ORFS design of the routed block |
 | `signoff/` | `axstil.toml`, the locked `axstil.limits.toml`, `pending` |
 | `tests/` | pytest tests, `tests/cases/` own inputs, `tests/fixtures/` files from elsewhere, `tests/faults/` planted faults |
 | `doc/` | design review table, datasheets and the study report |
