@@ -21,10 +21,10 @@ BLOCK         := build/block
 BLOCK_RESULTS := $(BLOCK)/results/ihp-sg13g2/axstil_block/base
 NUM_CORES     ?= $(shell nproc)
 
-.PHONY: all gds lef extract lib verilog datasheet views levels crosscheck block unit signoff test \
+.PHONY: all gds lef extract lib verilog datasheet views levels crosscheck block balance unit signoff test \
         stage-layout stage-characterisation stage-study stage-block stage-unit stage-signoff clean
 
-all: views
+all: views levels crosscheck block balance
 
 # ----------------------------------------------------------------------
 # Layout and abstracts
@@ -41,7 +41,7 @@ build/lef/%.lef: build/gds/%.gds cells/%.cdl axstil/lef.py
 	$(AXSTIL) lef $*
 
 build/lef/axstil_sites.lef: axstil/lef.py axstil/template.py
-	$(AXSTIL) lef $(firstword $(CELLS))
+	$(AXSTIL) lef --sites
 
 extract: $(EXTRACTED)
 
@@ -89,12 +89,16 @@ views: lef lib verilog datasheet
 block: $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds
 
 # ORFS does not follow the hook scripts, so every run starts from a clean
-# work folder.
+# work folder. Its steps race under a parallel make, so it runs with -j1 and
+# takes its threads from NUM_CORES.
 $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds &: $(wildcard flow/block/*) $(GDS) $(LEF) $(LIB)
 	rm -rf $(BLOCK)
-	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk \
+	$(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk \
 	        WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$(NUM_CORES)
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK)/
+
+balance: block $(LIB)
+	$(AXSTIL) balance
 
 # ----------------------------------------------------------------------
 # Tests and sign-off
@@ -126,7 +130,7 @@ stage-study:
 	@$(STAGE) $(MAKE) --no-print-directory crosscheck
 
 stage-block:
-	@$(STAGE) $(MAKE) --no-print-directory block
+	@$(STAGE) $(MAKE) --no-print-directory block balance
 
 stage-unit:
 	@$(STAGE) $(MAKE) --no-print-directory unit

@@ -16,6 +16,8 @@ from axstil import spice
 from axstil.characterise.measure import MeasureError
 from axstil.study.chain import ChainError
 from axstil.study.crosscheck import CrossCheckError
+from axstil.balance import BalanceError
+from axstil.characterise.imbalance import ImbalanceError
 from axstil.pcells.shapes import LayoutError
 
 LIBRARY = library.names()
@@ -34,7 +36,9 @@ def command_gds(arguments):
 
 def command_lef(arguments):
     from axstil import lef
-    print(f"lef  {lef.write_sites(Path(arguments.out) / 'axstil_sites.lef')}")
+    if arguments.sites:
+        print(f"lef  {lef.write_sites(Path(arguments.out) / 'axstil_sites.lef')}")
+        return
     for name in arguments.cells or LIBRARY:
         path = lef.write(Path(arguments.gds) / f"{name}.gds", schematic(name), Path(arguments.out) / f"{name}.lef")
         print(f"lef  {path}")
@@ -113,6 +117,28 @@ def command_chain(arguments):
         print(f"crosscheck: SCMOS ripple delay agrees with OpenSTA within {crosscheck.LIMIT:.0%} on both edges")
 
 
+def command_balance(arguments):
+    from axstil import balance
+    from axstil.characterise import imbalance
+    corner = spice.corners()[0]
+    found = balance.pairs(balance.extract(Path("build/block/balance")))
+    ranges = {cell: tuple(imbalance.read(imbalance.path(cell, corner.name))["allowed"])
+              for cell in sorted({pair.cell for pair in found})}
+    bad, listed = balance.judge(found, ranges, balance.listed_rows())
+    lines = [f"complementary output loads in the routed block, against the ranges of {corner.name}",
+             f"{'instance':<16}{'output':<8}{'load (fF)':>11}{'complement (fF)':>17}{'ratio':>8}{'range':>14}  verdict"]
+    for pair in found:
+        low, high = ranges[pair.cell]
+        verdict = "open (listed)" if pair in listed else "fail" if pair in bad else "pass"
+        lines.append(f"{pair.instance:<16}{pair.output:<8}{pair.load * 1e3:>11.3f}{pair.complement_load * 1e3:>17.3f}"
+                     f"{pair.ratio:>8.3f}{f'{low:g} to {high:g}':>14}  {verdict}")
+    text = "\n".join(lines) + "\n"
+    Path("build/block/balance.txt").write_text(text)
+    print(text)
+    if bad:
+        raise ValueError(f"{len(bad)} complementary output pairs are loaded outside the range of their tables")
+
+
 def command_levels(arguments):
     from axstil import levels
     if arguments.bench:
@@ -150,6 +176,7 @@ def main(argv=None):
     lef.add_argument("cells", nargs="*")
     lef.add_argument("--gds", default="build/gds")
     lef.add_argument("--out", default="build/lef")
+    lef.add_argument("--sites", action="store_true", help="write the site LEF only")
     lef.set_defaults(run=command_lef)
 
     verilog = commands.add_parser("verilog", help="write behavioural Verilog with specify delays")
@@ -180,6 +207,9 @@ def main(argv=None):
     chain.add_argument("--liberty", default=str(liberty_reader.path("typ_1p20V_25C")))
     chain.set_defaults(run=command_chain)
 
+    balance = commands.add_parser("balance", help="complementary output loads in the routed block")
+    balance.set_defaults(run=command_balance)
+
     levels = commands.add_parser("levels", help="DC output levels of ratioed cells at both corners")
     levels.add_argument("cells", nargs="*")
     levels.add_argument("--bench", action="store_true", help="write the generated level benches")
@@ -188,7 +218,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (tech.TechError, cdl.CdlError, LayoutError, lef_writer.LefError, level_bench.LevelError, spice.SpiceError, MeasureError, ChainError, CrossCheckError,
+    except (tech.TechError, cdl.CdlError, LayoutError, lef_writer.LefError, level_bench.LevelError, spice.SpiceError, MeasureError, ChainError, CrossCheckError, BalanceError, ImbalanceError,
             liberty_reader.LibertyError, input_digest.DigestError, datasheet_writer.DatasheetError,
             OSError, ValueError, KeyError) as error:
         print(f"axstil: {error}", file=sys.stderr)

@@ -6,6 +6,7 @@ import re
 from pathlib import Path
 
 from axstil import cdl, count, library, logic
+from axstil.characterise import imbalance
 
 OUT = Path("build/doc/datasheets")
 
@@ -237,6 +238,23 @@ def text(name, libraries, schematic, lef, inputs_digest):
             row.append(f"{corner_states[index][2] / voltage:.2f}")
         rows.append(row)
     lines += table(["inputs", "when"] + labels, rows)
+
+    # complementary outputs
+    pairs = imbalance.pairs(info)
+    if pairs:
+        data = imbalance.read(imbalance.path(name, labels[0]))
+        low, high = data["allowed"]
+        names = ", ".join(f"{first} and {second}" for first, second in pairs)
+        lines += section(6, "Complementary outputs")
+        lines += [f"The tables were measured with equal loads on {names}. The delays at "
+                  f"{data['corner']} change with the load of the second output of each pair as the "
+                  f"table below gives, at input slew {data['slew_ns']:g} ns and load {data['load_pf']:g} pF "
+                  f"on the first. The change is the largest over every arc and edge.", ""]
+        lines += table(["load ratio", "delay change (%)"],
+                       [[f"{ratio:g}", f"{change:.2f}"] for ratio, change in data["changes_pct"].items()])
+        lines += [f"The tables hold within {data['limit_pct']:g}% while the second output of a pair carries "
+                  f"between {low:g} and {high:g} times the load of the first. `axstil balance` checks this "
+                  f"range on the routed block.", ""]
 
     lines += [f"Figures from `make lib` and `axstil datasheet`, input digest {inputs_digest}.", ""]
     return "\n".join(lines)

@@ -141,9 +141,13 @@ The findings are listed in the table below.
        the datasheet states the load ratio for which the tables hold, and the
        routed block checks every complementary net pair against it.
      - ``axstil characterise`` loads every output of a run with the same
-       load, and ``signoff run``, check arcs, passes the DCVSL gate. The load
-       ratio in the datasheet and the block check are not built yet, open as
-       ``axstil-spec:review:complement_load``.
+       load (``tests/test_characterise.py``), and ``signoff run``, check arcs,
+       passes the DCVSL gate and adder. It also measures the delays with the
+       complement at 0.8 to 1.25 times the load: 20% more load on Y moved the
+       gate's delays by 11.2% at typ_1p20V_25C, so the datasheets state a
+       range of 0.9 to 1.1. ``axstil balance`` checks every pair of the routed
+       block against it. Two S pairs lie outside, open as
+       ``axstil-spec:balance:dcvsl_fa*/S``.
    * - R2-4
      - high
      - The supply charge of a DCVSL gate switching X and Y belongs to the
@@ -155,11 +159,47 @@ The findings are listed in the table below.
        the switching outputs so that it sums once. OpenSTA power of a DCVSL
        adder is compared with a separate supply-energy simulation.
      - ``axstil characterise`` subtracts every rising output's load and
-       shares the rest equally among the outputs that switched. The OpenSTA
-       comparison on a DCVSL adder is not built yet, open as
+       shares the rest equally among the outputs that switched, so the power
+       tables of X and Y add up to the cell energy once
+       (``tests/test_characterise.py``). The OpenSTA comparison on the DCVSL
+       adder is not built yet, open as
        ``axstil-spec:review:energy_per_output``.
 
-2. Notes
+2. Changes to the plan
+======================
+
+The changes below were made while building Release 1. They have not had an
+independent review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - change
+     - reason
+     - test or run that covers it
+   * - The full adders route between their gates in Metal2 columns and Metal3
+       rows, where the plan allowed Metal2 only.
+     - Metal1 is taken by the gates, and one layer cannot cross: in the SCMOS
+       adder A and B both reach XPN and XQN from opposite sides.
+     - ``signoff run``: drc, lvs and lef of both adders, and routed.
+   * - The block keeps cells out from under the TopMetal1 straps, 0.48 um to
+       either side.
+     - The kit's power grid drops via stacks through Metal2 and Metal3 to the
+       Metal1 rails and shorted two DCVSL carry nets to VDD in the first LVS
+       of the block.
+     - ``signoff run``, check routed: 528 devices match.
+   * - The LEF lists the cells' Via1 and Via2 cuts as obstructions.
+     - Router vias beside the adders' own vias merged into cuts that are not
+       0.19 um square (V1.a, V2.a) at four places in the first routed block.
+     - ``signoff run``, check routed: no DRC violation.
+   * - The slowest side state is found at the fastest slew and both end
+       loads, and the same runs size the sweeps.
+     - These runs set the settling time of every sweep. A run of the middle
+       grid point alone gave no settling time for the largest load.
+     - ``signoff run``, check arcs: 270 items pass.
+
+3. Notes
 ========
 
 The DoubleHeightSite rows carry VSS on their outer rails only when each starts

@@ -103,3 +103,29 @@ def test_nand2_energy_moves_less_than_5_percent_with_window_doubled(tmp_path, mo
     cycle = sum(half.energy for half in short)
     assert cycle > 0
     assert abs(sum(half.energy for half in long) - cycle) < 0.05 * cycle
+
+
+# ----------------------------------------------------------------------
+# Cases of the second plan review
+# ----------------------------------------------------------------------
+
+def test_every_output_carries_the_arc_load():
+    cell = bench.Cell(library.get("axs_and2_dcvsl_1"), "cells/axs_and2_dcvsl_1.cdl", NETLIST)
+    run = bench.Run("A", (("B", 1),), 0.174, 0.3)
+    text, _ = bench.transient_deck(cell, spice.corners()[0], [run], [1.0])
+    assert "C_X out_x 0 0.3p" in text and "C_Y out_y 0 0.3p" in text
+    assert "alter c_x = 0.3p" in text and "alter c_y = 0.3p" in text
+
+
+def test_cell_energy_is_shared_once_among_switching_outputs():
+    from axstil.characterise import liberty as writer
+    from axstil.characterise import plan
+    run = bench.Run("A", (("B", 1),), 0.174, 0.039)
+    rising = bench.Half({"X": ("rise", 1e-10, 2e-10, 0.0, 1.2), "Y": ("fall", 1e-10, 2e-10, 1.2, 0.0)}, 8e-15, {})
+    falling = bench.Half({"X": ("fall", 1e-10, 2e-10, 1.2, 0.0), "Y": ("rise", 1e-10, 2e-10, 0.0, 1.2)}, 6e-15, {})
+    result = plan.Result("axs_and2_dcvsl_1", spice.corners()[0], [0.174], [0.039], [], {run: [rising, falling]},
+                         {}, {}, {})
+    x = writer.arc_tables(result, plan.Arc("A", "X", "positive_unate", {"rise": [run.side], "fall": [run.side]}))
+    y = writer.arc_tables(result, plan.Arc("A", "Y", "negative_unate", {"rise": [run.side], "fall": [run.side]}))
+    assert x["rise"][2][0][0] + y["fall"][2][0][0] == pytest.approx(8e-3)
+    assert x["fall"][2][0][0] + y["rise"][2][0][0] == pytest.approx(6e-3)

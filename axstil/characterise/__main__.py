@@ -2,12 +2,14 @@
 # __main__.py    Liberty at every sign-off corner for the library
 # ----------------------------------------------------------------------
 
+import multiprocessing
+import os
 import re
 import time
 from pathlib import Path
 
 from axstil import library, spice
-from axstil.characterise import liberty, plan
+from axstil.characterise import imbalance, liberty, plan
 
 
 def area(lef_path):
@@ -15,6 +17,13 @@ def area(lef_path):
     if not match:
         raise ValueError(f"{lef_path}: no SIZE")
     return round(float(match.group(1)) * float(match.group(2)), 6)
+
+
+def _imbalance(job):
+    name, corner, work = job
+    result = imbalance.measure_cell(name, corner, Path("build/extracted") / f"{name}.spice",
+                                    Path("cells") / f"{name}.cdl", Path(work) / name / f"imbalance_{corner.name}")
+    return name, result
 
 
 def run(cells=None, out="build/lib", work="build/char", processes=None):
@@ -31,4 +40,11 @@ def run(cells=None, out="build/lib", work="build/char", processes=None):
         path.write_text(liberty.write(corner.name, results, areas))
         print(f"lib  {path}  ({runner.done} runs so far, {time.time() - started:.0f} s)")
         written.append(path)
+
+    # complement loads, at the typical corner only
+    typical = spice.corners()[0]
+    jobs = [(name, typical, work) for name in cells if imbalance.pairs(library.get(name))]
+    with multiprocessing.Pool(max(1, min(len(jobs), processes or os.cpu_count() or 1))) as pool:
+        for name, result in pool.map(_imbalance, jobs):
+            print(f"json {imbalance.write(result, imbalance.path(name, typical.name))}")
     return written

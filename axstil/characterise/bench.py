@@ -17,11 +17,20 @@ class Run:
     side: tuple
     slew: float
     load: float
+    ratio: float = 1.0
+    pairs: tuple = ()
 
     @property
     def label(self):
         side = "".join(f"{name}{value}" for name, value in self.side) or "none"
-        return f"{self.pin}_{side}_{self.slew:g}_{self.load:g}"
+        label = f"{self.pin}_{side}_{self.slew:g}_{self.load:g}"
+        return label if self.ratio == 1.0 else f"{label}_x{self.ratio:g}"
+
+    def load_of(self, output):
+        """The load of one output: the second output of each pair carries ratio times the load."""
+        if any(output == second for _, second in self.pairs):
+            return self.load * self.ratio
+        return self.load
 
 
 @dataclass
@@ -122,7 +131,7 @@ def transient_deck(cell, corner, runs, settles):
             nodes.append(node)
         else:
             node = f"out_{port.lower()}"
-            lines.append(f"C_{port} {node} 0 {first.load}p")
+            lines.append(f"C_{port} {node} 0 {first.load_of(port):.6g}p")
             nodes.append(node)
     lines.append(f"X1 {' '.join(nodes)} {cell.name}")
 
@@ -133,7 +142,7 @@ def transient_deck(cell, corner, runs, settles):
     for index, (run, settle) in enumerate(zip(runs, settles)):
         rising, falling, stop = ramps(run, settle, vdd)
         step = stop / cfg.STEPS_PER_RUN
-        lines += [f"alter c_{name.lower()} = {run.load}p" for name in cell.outputs]
+        lines += [f"alter c_{name.lower()} = {run.load_of(name):.6g}p" for name in cell.outputs]
         lines.append(f"alter @v_{first.pin.lower()}[pwl] = [ {rising} ]")
         if complement in cell.info.inputs:
             lines.append(f"alter @v_{complement.lower()}[pwl] = [ {falling} ]")
@@ -259,7 +268,7 @@ def halves(cell, corner, run, settle, wave, vectors, standby):
         energy -= vdd * (standby[old] * (moment - begin) + standby[new] * (end - moment))
         for name, (direction, _, _, first, last) in edges.items():
             if direction == "rise":
-                energy -= run.load * 1e-12 * vdd * (last - first)
+                energy -= run.load_of(name) * 1e-12 * vdd * (last - first)
 
         charge = {}
         for name in (run.pin, f"{run.pin}_N"):

@@ -15,12 +15,12 @@ project's own ngspice runs.
 
 The two commands are:
 
-    make         # cells, views and everything else the library builds
-    make test    # unit tests, the build, and signoff run
+    make         # cells, views, level benches, carry chains and the routed block
+    make test    # the build, unit tests, and signoff run
 
-`make views` copies the built LEF and Verilog from `build/` into the committed
-`lef/` and `verilog/` folders. The committed views must equal the built ones,
-so they are copied and committed after every change.
+`make views` copies the built LEF, Liberty, Verilog and datasheets from
+`build/` into the committed folders. The committed views must equal the built
+ones, so they are copied and committed after every change.
 
 ## 2. Tools
 
@@ -165,6 +165,12 @@ VSS on its outer rails only when it starts on an R0 CoreSite row, so
 `flow/block/check_rows.tcl` stops the flow after the floorplan when a
 DoubleHeightSite row starts anywhere else, or when there is none. FILL_CELLS
 holds fill cells only, because the kit's decap cells break rule M1.b.
+
+The DCVSL cells' tables were measured with equal loads on both outputs of a
+complementary pair, and their datasheets give the load ratio for which the
+tables hold within 5%. `make balance` extracts the routed block with OpenROAD
+and checks the load ratio of every complementary pair against that range.
+Pairs outside it fail unless `signoff/pending` lists them.
 
 The full adders route their inner nets in Metal2 and Metal3, and the kit's
 power grid drops via stacks from the TopMetal1 straps to the Metal1 rails
