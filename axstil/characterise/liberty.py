@@ -68,7 +68,7 @@ def function(expression):
     return re.sub(r"\s+", "", expression)
 
 
-def write(name, results, areas):
+def write(results, areas):
     """One library for one corner: results is a list of plan.Result."""
     corner = results[0].corner
     size = {len(result.slews) for result in results}
