@@ -44,7 +44,7 @@ Sign-off is the command `signoff run signoff/axstil.toml`. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item is listed in `signoff/pending`, which is the one list of open
 work. It also holds, under `axstil-spec:` keys, every cell, study row and fault
-that is not built yet.
+that is not built yet, and no release is cut while it holds a row.
 
 ## 3. Library
 
