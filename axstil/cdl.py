@@ -64,11 +64,17 @@ def _lines(path):
     return merged
 
 
-def read(path):
-    """All subcircuits of a CDL file, by name."""
+def read(path, _seen=()):
+    """All subcircuits of a CDL file and of the files it includes, by name.
+
+    An .include path is taken relative to the including file, as ngspice
+    and netgen take it.
+    """
     path = Path(path)
     if not path.is_file():
         raise CdlError(f"{path}: file not found")
+    if path.resolve() in _seen:
+        raise CdlError(f"{path}: includes itself")
     circuits, current = {}, None
     for number, text in _lines(path):
         where = f"{path}:{number}"
@@ -96,6 +102,8 @@ def read(path):
         elif head == ".ENDS":
             if current is None:
                 raise CdlError(f"{where}: .ENDS without .SUBCKT")
+            if current.name in circuits:
+                raise CdlError(f"{where}: subcircuit {current.name} is defined twice")
             circuits[current.name] = current
             current = None
         elif head.startswith("M"):
@@ -106,6 +114,16 @@ def read(path):
             if current is None or len(fields) < 2:
                 raise CdlError(f"{where}: bad instance line")
             current.instances.append((fields[0], fields[-1], fields[1:-1]))
+        elif head in (".INCLUDE", ".INC"):
+            if current is not None or len(fields) != 2:
+                raise CdlError(f"{where}: bad .include line")
+            included = path.parent / fields[1].strip("'\"")
+            if not included.is_file():
+                raise CdlError(f"{where}: included file {included} not found")
+            for name, circuit in read(included, _seen + (path.resolve(),)).items():
+                if name in circuits:
+                    raise CdlError(f"{where}: subcircuit {name} of {included} is defined twice")
+                circuits[name] = circuit
         elif head in (".GLOBAL", ".PARAM", ".END"):
             continue
         else:

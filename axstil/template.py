@@ -19,6 +19,8 @@ PSD_BAND     = (1.76, 3.60)  # pSD over the PMOS half of a row
 PSD_BEYOND   = 0.07          # pSD past the cell edge
 TAP_PSD      = 0.18          # pSD half height over the substrate tap
 
+ACTIV_EDGE   = 0.30          # Activ from the cell edge, as the kit's cells keep it
+
 # device bands inside one row, as distances from the VSS rail centre
 NMOS_BOTTOM  = 0.50          # pSD.j from the tap implant
 PMOS_TOP     = 3.30          # pSD.i below the band edge

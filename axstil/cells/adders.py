@@ -2,71 +2,202 @@
 # adders.py    Double-height full adders built from each style's gates
 # ----------------------------------------------------------------------
 
+import klayout.db as db
+
 from axstil import template as tp
-from axstil.cells import dcvsl, route, scmos
+from axstil import cells as library
+from axstil.cells import route
 from axstil.cells.common import Builder
+from axstil.pcells import shapes
 
-# instance, gate, site offset, row, pins to nets
-SCMOS = [
-    ("XPN", scmos.draw_nand2, 0, 0, {"A": "A", "B": "B", "Y": "P_N"}),
-    ("XQN", scmos.draw_nor2, 4, 0, {"A": "A", "B": "B", "Y": "Q_N"}),
-    ("XQ", scmos.draw_inv, 8, 0, {"A": "Q_N", "Y": "Q"}),
-    ("XP", scmos.draw_inv, 11, 0, {"A": "P_N", "Y": "P"}),
-    ("XRN", scmos.draw_nand2, 14, 0, {"A": "CI", "B": "Q", "Y": "R_N"}),
-    ("XCO", scmos.draw_nand2, 18, 0, {"A": "R_N", "B": "P_N", "Y": "CO"}),
-    ("XTN", scmos.draw_nand2, 0, 1, {"A": "CI", "B": "P", "Y": "T_N"}),
-    ("XUN", scmos.draw_nor2, 4, 1, {"A": "CI", "B": "Q", "Y": "U_N"}),
-    ("XV", scmos.draw_nor2, 8, 1, {"A": "CO", "B": "U_N", "Y": "V"}),
-    ("XVN", scmos.draw_inv, 12, 1, {"A": "V", "Y": "V_N"}),
-    ("XS", scmos.draw_nand2, 15, 1, {"A": "T_N", "B": "V_N", "Y": "S"}),
-]
+# Gates of each row, left to right, by instance name of the schematic.
+# The nets come from the schematic's instance lines.
+SCMOS = (["XPN", "XQN", "XQ", "XP", "XRN", "XCO"],
+         ["XTN", "XUN", "XVN", "XV", "XS"])
+DCVSL = (["XP", "XQ", "XR", "XCO"],
+         ["XT", "XU", "XV", "XS"])
 
-
-def rails(a, b):
-    """Pins of one DCVSL AND/NAND gate: inputs a and b with their complements."""
-    return {"A": a, "A_N": complement(a), "B": b, "B_N": complement(b)}
+# A net that spans both rows crosses the middle rail in GatPoly, through a
+# gap in the n+ tap, between two contacted heads as close to the rail as
+# their Metal1 allows. Metal2 and Metal3 never cross a rail band.
+HEAD_Y      = 3.20      # head centre from the outer VSS rail: its pad 0.18 under the VDD rail
+PAD         = (0.26, 0.36)  # M1.d at a Via1 landing
+TAP_GAP     = 0.24      # n+ tap cut back this far either side of a crossing
+PITCH       = 0.48      # crossings apart: two heads and Gat.b
+SCAN        = 0.01
+SPACERS     = 8         # sites added, one at a time, when a placement will not route
 
 
-def complement(net):
-    return net[:-2] if net.endswith("_N") else f"{net}_N"
+def build(name, schematic, rows):
+    failures = []
+    for extra in range(SPACERS + 1):
+        try:
+            return attempt(name, schematic, rows, extra)
+        except route.RouteError as error:
+            failures.append(str(error))
+    raise shapes.LayoutError(f"{name}: no placement routes with up to {SPACERS} spare sites; "
+                             f"last: {failures[-1]}")
 
 
-DCVSL = [
-    ("XP", dcvsl.draw_and2, 0, 0, {**rails("A", "B"), "X": "P", "Y": "P_N"}),
-    ("XQ", dcvsl.draw_and2, 7, 0, {**rails("A_N", "B_N"), "X": "Q_N", "Y": "Q"}),
-    ("XR", dcvsl.draw_and2, 14, 0, {**rails("CI", "Q"), "X": "R", "Y": "R_N"}),
-    ("XCO", dcvsl.draw_and2, 21, 0, {**rails("R_N", "P_N"), "X": "CO_N", "Y": "CO"}),
-    ("XT", dcvsl.draw_and2, 0, 1, {**rails("CI", "P"), "X": "T", "Y": "T_N"}),
-    ("XU", dcvsl.draw_and2, 7, 1, {**rails("CI_N", "Q_N"), "X": "U_N", "Y": "U"}),
-    ("XV", dcvsl.draw_and2, 14, 1, {**rails("CO_N", "U"), "X": "V", "Y": "V_N"}),
-    ("XS", dcvsl.draw_and2, 21, 1, {**rails("T_N", "V_N"), "X": "S_N", "Y": "S"}),
-]
+def attempt(name, schematic, rows, extra):
+    cell = Builder(name, schematic, height=2)
 
+    # gates, with spare sites spread over the gaps of both rows
+    ends = []
+    for row, instances in enumerate(rows):
+        x, gaps = 0.0, spread(extra, len(instances) - 1)
+        for index, instance in enumerate(instances):
+            part = cell.part(instance, x, row)
+            x += library.gate(part.schematic.name)(part) * tp.SITE_WIDTH
+            if index < len(instances) - 1:
+                x += gaps[index] * tp.SITE_WIDTH
+        ends.append(x)
+    count = round(max(ends) / tp.SITE_WIDTH)
+    width = shapes.snap(count * tp.SITE_WIDTH)
 
-def build(name, schematic, sites, placement):
-    cell = Builder(name, schematic, height=2, sites=sites)
-    for instance, draw, offset, row, nets in placement:
-        draw(cell.part(instance, offset * tp.SITE_WIDTH, row, nets))
-    cell.rails()
+    # terminals of every net, in the frame of their own row
+    terminals = [{}, {}]
+    for net, groups in cell.terminals.items():
+        for group in groups:
+            row = 1 if group[0].center().y > tp.ROW_HEIGHT else 0
+            boxes = [local(box, row) for box in group]
+            terminals[row].setdefault(net, []).append(route.Terminal(net, boxes))
 
-    # nets between parts, in Metal2 columns and Metal3 rows
-    router = route.Router(cell.width, 2 * tp.ROW_HEIGHT)
-    router.route_all(cell.terminals)
+    # crossings for the nets in both rows
+    crossing = [net for net in terminals[0] if net in terminals[1]]
+    spans = {net: [span(terminals[row][net]) for row in (0, 1)] for net in crossing}
+    places = route.spaced(free(cell, width), PITCH)
+    chosen = route.assign(spans, places)
+    for net, x in chosen.items():
+        for row in (0, 1):
+            pad = (x - PAD[0] / 2, HEAD_Y - PAD[1] / 2, x + PAD[0] / 2, HEAD_Y + PAD[1] / 2)
+            terminals[row][net].append(route.Terminal(net, [pad]))
+
+    # Metal2 and Metal3 of each row
+    routers = []
+    for row in (0, 1):
+        router = route.Row(width)
+        router.route_all({net: found for net, found in terminals[row].items() if len(found) > 1})
+        routers.append(router)
+
+    # drawing
+    for net, x in sorted(chosen.items(), key=lambda item: item[1]):
+        draw_crossing(cell, x)
     ports = [port for port in cell.schematic.ports if port not in ("VDD", "VSS")]
-    for net in sorted(cell.terminals):
-        router.draw(cell.canvas, net, pin=net in ports)
+    for row, router in enumerate(routers):
+        draw_row(cell, router, row, ports)
+    cell.close(count, gaps=[(x - TAP_GAP, x + TAP_GAP) for x in chosen.values()])
     for port in ports:
         cell.expose(port)
-        router.label(cell.canvas, port)
+    cell.crossings = chosen
+    cell.tracks = [sorted(router.tracks) for router in routers]
     return cell
 
 
+def spread(extra, gaps):
+    """Spare sites over the gaps between gates, outer gaps first."""
+    counts = [0] * max(gaps, 1)
+    order = sorted(range(len(counts)), key=lambda index: abs(index - (len(counts) - 1) / 2), reverse=True)
+    for k in range(extra):
+        counts[order[k % len(counts)]] += 1
+    return counts
+
+
+def local(box, row):
+    """A box of the cell in the frame of its row, measured from the row's outer VSS rail."""
+    if row == 0:
+        return (box.left, box.bottom, box.right, box.top)
+    height = 2 * tp.ROW_HEIGHT
+    return (box.left, height - box.top, box.right, height - box.bottom)
+
+
+def placed(box, row):
+    return local(db.DBox(*box), row) if row == 1 else box
+
+
+def span(terminals):
+    return (min(terminal.span[0] for terminal in terminals), max(terminal.span[1] for terminal in terminals))
+
+
+# ----------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------
+
+def free(cell, width):
+    """x intervals where a crossing clears every gate in both rows."""
+    rule = cell.tech.rule
+    regions = {}
+    for name in ("Activ", "GatPoly", "Metal1"):
+        index = cell.layout.layer(*cell.tech.layers[name])
+        regions[name] = db.Region(cell.top.begin_shapes_rec(index))
+    dbu = cell.layout.dbu
+    poly_half = rule("Cnt_a") / 2 + rule("Cnt_d")
+    keep = [("GatPoly", rule("Gat_b")), ("Activ", max(rule("Gat_d"), rule("Cnt_e") - rule("Cnt_d"))),
+            ("Metal1", rule("M1_b"))]
+    low, high = TAP_GAP, width - TAP_GAP
+    intervals, start = [], None
+    steps = int(round((high - low) / SCAN))
+    for k in range(steps + 1):
+        x = shapes.snap(low + k * SCAN)
+        clear = True
+        for name, space in keep:
+            for row in (0, 1):
+                if name == "Metal1":
+                    box = (x - PAD[0] / 2, HEAD_Y - PAD[1] / 2, x + PAD[0] / 2, HEAD_Y + PAD[1] / 2)
+                else:
+                    box = (x - poly_half, HEAD_Y - poly_half, x + poly_half, tp.ROW_HEIGHT)
+                x1, y1, x2, y2 = placed(box, row)
+                probe = db.Region(db.Box(round((x1 - space) / dbu), round((y1 - space) / dbu),
+                                         round((x2 + space) / dbu), round((y2 + space) / dbu)))
+                if not (regions[name] & probe).is_empty():
+                    clear = False
+                    break
+            if not clear:
+                break
+        if clear and start is None:
+            start = x
+        if not clear and start is not None:
+            intervals.append((start, shapes.snap(x - SCAN)))
+            start = None
+    if start is not None:
+        intervals.append((start, high))
+    return intervals
+
+
+def draw_crossing(cell, x):
+    poly = cell.tech.rule("Gat_a") / 2
+    for row in (0, 1):
+        y = HEAD_Y if row == 0 else 2 * tp.ROW_HEIGHT - HEAD_Y
+        cell.contact(x, y)
+        cell.metal(x - PAD[0] / 2, y - PAD[1] / 2, x + PAD[0] / 2, y + PAD[1] / 2)
+    cell.poly(x - poly, HEAD_Y, x + poly, 2 * tp.ROW_HEIGHT - HEAD_Y)
+
+
+# ----------------------------------------------------------------------
+# Metal2 and Metal3
+# ----------------------------------------------------------------------
+
+def draw_row(cell, router, row, ports):
+    canvas = cell.canvas
+    for layer, wires in (("Metal2", router.metal2), ("Metal3", router.metal3)):
+        for net, box in wires:
+            x1, y1, x2, y2 = placed(box, row)
+            canvas.box(layer, x1, y1, x2, y2)
+            if net in ports:
+                canvas.box(f"{layer}.pin", x1, y1, x2, y2)
+                canvas.text(f"{layer}.text", net, (x1 + x2) / 2, (y1 + y2) / 2)
+    half = route.CUT / 2
+    for net, layer, x, y in router.vias:
+        x1, y1, x2, y2 = placed((x - half, y - half, x + half, y + half), row)
+        canvas.box(layer, x1, y1, x2, y2)
+
+
 def full_adder_scmos(name, schematic):
-    return build(name, schematic, 22, SCMOS)
+    return build(name, schematic, SCMOS)
 
 
 def full_adder_dcvsl(name, schematic):
-    return build(name, schematic, 28, DCVSL)
+    return build(name, schematic, DCVSL)
 
 
 GENERATORS = {"axs_fa_scmos_1": full_adder_scmos, "axs_fa_dcvsl_1": full_adder_dcvsl}

@@ -1,95 +1,121 @@
 # ----------------------------------------------------------------------
-# scmos.py    SCMOS cells: NAND2
+# scmos.py    SCMOS gates: NAND2, NOR2 and inverter
 # ----------------------------------------------------------------------
 
-from axstil.cells.common import Builder
+from axstil import template as tp
+from axstil.cells import common
+from axstil.cells.common import NMOS, PMOS, Builder, Channel
+
+PIN     = 0.26      # pin bar width: a Via1 with its side enclosure and some play
+OVERLAP = 0.03      # head poly over the edge of its finger
 
 
-def nand2(name, schematic):
-    cell = Builder(name, schematic, height=1, sites=4)
-    draw_nand2(cell)
-    return cell
+def single(draw):
+    """A library cell of one gate, as wide as its devices need."""
+    def build(name, schematic):
+        cell = Builder(name, schematic, height=1)
+        return cell.close(draw(cell))
+    return build
 
+
+def beside(cell, device, index, side):
+    """Centre of a head that overlaps a finger from the left or the right."""
+    left, right = device.gate(index)
+    offset = cell.tech.rule("Cnt_a") / 2 + cell.tech.rule("Cnt_d") - OVERLAP
+    return left - offset if side == "left" else right + offset
+
+
+def bar(x, low, high):
+    return (x - PIN / 2, low, x + PIN / 2, high)
+
+
+# ----------------------------------------------------------------------
+# NAND2
+# ----------------------------------------------------------------------
 
 def draw_nand2(cell):
-    # devices, left gate B and right gate A
-    nmos = cell.mos(["MN1", "MN0"], 0.30, contacts="101")
-    pmos = cell.mos(["MP1", "MP0"], 0.30, contacts="111")
+    # VSS | B | n0 | A | Y  over  VDD | B | Y | A | VDD
+    nmos = cell.mos(["MN1", "MN0"], NMOS, x=tp.ACTIV_EDGE, contacts="101")
+    pmos = cell.mos(["MP1", "MP0"], PMOS, x=tp.ACTIV_EDGE, contacts="111")
+    channel = Channel(cell.tech, nmos, pmos)
+    channel.fits(cell.name, 0.0, "the input heads")
     cell.strap(nmos, pmos, 0)
     cell.strap(nmos, pmos, 1)
 
     # supplies
-    x1, y1, x2, y2 = nmos.pad(0)
-    cell.metal(x1, 0.0, x2, y2)
-    for column in (0, 2):
-        x1, y1, x2, y2 = pmos.pad(column)
-        cell.metal(x1, y1, x2, 3.78)
-    cell.rails()
+    cell.supply(nmos, 0)
+    cell.supply(pmos, 0)
+    cell.supply(pmos, 2)
 
-    # output
-    x1, y1, x2, y2 = pmos.pad(1)
-    cell.metal(x1, y1, x2, y2)
-    nx1, ny1, nx2, ny2 = nmos.pad(2)
-    cell.pin("Y", (0.83, 0.95, 1.09, y2), (0.83, 0.95, 1.60, 1.21), (1.34, ny1, 1.60, 1.21))
+    # output: the PMOS middle column drops to a jog at the NMOS pad level
+    middle, right = pmos.column(1), nmos.column(2)
+    jog = (middle - PIN / 2, channel.n_metal - PIN, right + PIN / 2, channel.n_metal)
+    cell.pin("Y", bar(middle, jog[1], pmos.pad(1)[3]), jog)
 
     # inputs
-    cell.head(nmos, 0, 0.53, 1.58)
-    cell.head(nmos, 1, 1.40, 1.78)
-    cell.pin("B", (0.36, 1.00, 0.65, 2.15))
-    cell.pin("A", (1.27, 1.40, 1.67, 2.15))
-
-
-GENERATORS = {"axs_nand2_scmos_1": nand2}
+    height = channel.middle()
+    for pin, index, side in (("B", 0, "left"), ("A", 1, "right")):
+        x = beside(cell, nmos, index, side)
+        cell.head(nmos, index, x, height)
+        cell.pin(pin, bar(x, channel.bar_low, channel.bar_high))
+    return common.sites(max(nmos.right, pmos.right))
 
 
 # ----------------------------------------------------------------------
-# Gates used only inside the SCMOS full adder
+# NOR2
 # ----------------------------------------------------------------------
 
 def draw_nor2(cell):
-    # devices, left gate B and right gate A
-    nmos = cell.mos(["MN1", "MN0"], 0.30, contacts="111")
-    pmos = cell.mos(["MP1", "MP0"], 0.30, contacts="101")
+    # VSS | B | Y | A | VSS  under  VDD | B | p0 | A | Y
+    nmos = cell.mos(["MN1", "MN0"], NMOS, x=tp.ACTIV_EDGE, contacts="111")
+    pmos = cell.mos(["MP1", "MP0"], PMOS, x=tp.ACTIV_EDGE, contacts="101")
+    channel = Channel(cell.tech, nmos, pmos)
+    channel.fits(cell.name, 0.0, "the input heads")
     cell.strap(nmos, pmos, 0)
     cell.strap(nmos, pmos, 1)
 
     # supplies
-    for column in (0, 2):
-        x1, y1, x2, y2 = nmos.pad(column)
-        cell.metal(x1, 0.0, x2, y2)
-    x1, y1, x2, y2 = pmos.pad(0)
-    cell.metal(x1, y1, x2, 3.78)
-    cell.rails()
+    cell.supply(nmos, 0)
+    cell.supply(nmos, 2)
+    cell.supply(pmos, 0)
 
-    # output
-    nx1, ny1, nx2, ny2 = nmos.pad(1)
-    px1, py1, px2, py2 = pmos.pad(2)
-    cell.metal(nx1, ny1, nx2, ny2)
-    cell.pin("Y", (0.83, ny1, 1.09, 2.40), (0.83, 2.14, 1.60, 2.40), (1.34, 2.14, 1.60, py2))
+    # output: the NMOS middle column rises to a jog at the PMOS pad level
+    middle, right = nmos.column(1), pmos.column(2)
+    jog = (middle - PIN / 2, channel.p_metal, right + PIN / 2, channel.p_metal + PIN)
+    cell.pin("Y", bar(middle, nmos.pad(1)[1], jog[3]), jog)
 
     # inputs
-    cell.head(nmos, 0, 0.53, 1.58)
-    cell.head(nmos, 1, 1.40, 1.45)
-    cell.pin("B", (0.36, 0.96, 0.65, 2.30))
-    cell.pin("A", (1.27, 0.96, 1.56, 1.96))
+    height = channel.middle()
+    for pin, index, side in (("B", 0, "left"), ("A", 1, "right")):
+        x = beside(cell, nmos, index, side)
+        cell.head(nmos, index, x, height)
+        cell.pin(pin, bar(x, channel.bar_low, channel.bar_high))
+    return common.sites(max(nmos.right, pmos.right))
 
+
+# ----------------------------------------------------------------------
+# Inverter
+# ----------------------------------------------------------------------
 
 def draw_inv(cell):
-    nmos = cell.mos(["MN0"], 0.30, contacts="11")
-    pmos = cell.mos(["MP0"], 0.30, contacts="11")
+    nmos = cell.mos(["MN0"], NMOS, x=tp.ACTIV_EDGE, contacts="11")
+    pmos = cell.mos(["MP0"], PMOS, x=tp.ACTIV_EDGE, contacts="11")
+    channel = Channel(cell.tech, nmos, pmos)
+    channel.fits(cell.name, 0.0, "the input head")
     cell.strap(nmos, pmos, 0)
 
     # supplies
-    x1, y1, x2, y2 = nmos.pad(0)
-    cell.metal(x1, 0.0, x2, y2)
-    x1, y1, x2, y2 = pmos.pad(0)
-    cell.metal(x1, y1, x2, 3.78)
-    cell.rails()
+    cell.supply(nmos, 0)
+    cell.supply(pmos, 0)
 
     # output and input
-    nx1, ny1, nx2, ny2 = nmos.pad(1)
-    px1, py1, px2, py2 = pmos.pad(1)
-    cell.metal(px1, py1, px2, py2)
-    cell.pin("Y", (0.83, ny1, 1.09, py2))
-    cell.head(nmos, 0, 0.53, 1.58)
-    cell.pin("A", (0.36, 0.96, 0.65, 2.30))
+    cell.pin("Y", bar(nmos.column(1), nmos.pad(1)[1], pmos.pad(1)[3]))
+    x = beside(cell, nmos, 0, "left")
+    cell.head(nmos, 0, x, channel.middle())
+    cell.pin("A", bar(x, channel.bar_low, channel.bar_high))
+    return common.sites(max(nmos.right, pmos.right))
+
+
+# library cells, and gates by the subcircuit names that adders call
+GENERATORS = {"axs_nand2_scmos_1": single(draw_nand2)}
+GATES = {"axs_nand2_scmos_1": draw_nand2, "axs_nor2_scmos": draw_nor2, "axs_inv_scmos": draw_inv}

@@ -26,15 +26,12 @@ class MosCell(_Base):
         self.param("fingers", self.TypeInt, "Fingers", default=1)
         self.param("contacts", self.TypeString, "Contacted columns (0/1 each)", default="")
         self.param("gap", self.TypeDouble, "Uncontacted gap (um, 0 for pitch)", default=0.0)
-        self.param("gate_contact", self.TypeString, "Gate contact side", default="none",
-                   choices=[["none", "none"], ["top", "top"], ["bottom", "bottom"]])
 
     def display_text_impl(self):
         return f"Mos {self.type} {self.w}/{self.l} x{self.fingers}"
 
     def produce_impl(self):
-        shapes.Mos(self.type, self.w, self.l, self.fingers, self.contacts,
-                   self.gap, self.gate_contact).draw(self.canvas())
+        shapes.Mos(self.type, self.w, self.l, self.fingers, self.contacts, self.gap).draw(self.canvas())
 
 
 class TapCell(_Base):
@@ -52,34 +49,26 @@ class TapCell(_Base):
         shapes.tap(self.canvas(), self.type, self.width)
 
 
-class ViaCell(_Base):
-
-    def __init__(self):
-        super().__init__()
-        self.param("layers", self.TypeString, "Layers", default="Metal1-Metal2",
-                   choices=[["Metal1-Metal2", "Metal1-Metal2"]])
-        self.param("rows", self.TypeInt, "Rows", default=1)
-        self.param("columns", self.TypeInt, "Columns", default=1)
-
-    def display_text_impl(self):
-        return f"Via1 {self.rows}x{self.columns}"
-
-    def produce_impl(self):
-        shapes.via1(self.canvas(), 0.0, 0.0, self.rows, self.columns)
-
-
 class RowCell(_Base):
 
     def __init__(self):
         super().__init__()
         self.param("height", self.TypeInt, "Height (rows)", default=1, choices=[["1", 1], ["2", 2]])
         self.param("width", self.TypeDouble, "Width (um)", default=0.96)
+        self.param("gaps", self.TypeString, "Gaps in the n+ tap (um, left:right ...)", default="")
 
     def display_text_impl(self):
         return f"Row x{self.height} {self.width}"
 
     def produce_impl(self):
-        shapes.row(self.canvas(), self.height, self.width)
+        gaps = []
+        for item in self.gaps.split():
+            left, _, right = item.partition(":")
+            try:
+                gaps.append((float(left), float(right)))
+            except ValueError:
+                raise shapes.LayoutError(f"Row gap '{item}' is not left:right in um") from None
+        shapes.row(self.canvas(), self.height, self.width, gaps)
 
 
 class AxstilLibrary(db.Library):
@@ -91,7 +80,6 @@ class AxstilLibrary(db.Library):
         layout.dbu = 0.001
         layout.register_pcell("Mos", MosCell())
         layout.register_pcell("Tap", TapCell())
-        layout.register_pcell("Via", ViaCell())
         layout.register_pcell("Row", RowCell())
         self.register(LIBRARY)
 

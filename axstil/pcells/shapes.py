@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# shapes.py    Device, tap, via and row geometry in um
+# shapes.py    Device, tap and row geometry in um
 # ----------------------------------------------------------------------
 
 import math
@@ -69,7 +69,6 @@ class Mos:
     fingers: int = 1
     contacts: str = ""
     gap: float = 0.0
-    gate_contact: str = "none"
     columns: list = field(default_factory=list, init=False)
     gates: list = field(default_factory=list, init=False)
     length: float = field(default=0.0, init=False)
@@ -92,8 +91,6 @@ class Mos:
             raise LayoutError(f"Mos length {self.l} um is below Gat.a")
         if self.gap and self.gap < rule("Gat_b") - 1e-9:
             raise LayoutError(f"Mos gap {self.gap} um is below Gat.b")
-        if self.gate_contact not in ("none", "top", "bottom"):
-            raise LayoutError(f"Mos gate_contact must be none, top or bottom, not '{self.gate_contact}'")
         return contacts
 
     def plan(self, tech):
@@ -158,14 +155,7 @@ class Mos:
 
         endcap = rule("Gat_c")
         for left, right in self.gates:
-            bottom, top = y0 - endcap, y0 + self.w + endcap
-            if self.gate_contact == "top":
-                top = y0 + self.w + rule("Cnt_e") + size + rule("Cnt_d")
-                gate_head(canvas, (x0 + left + x0 + right) / 2, y0 + self.w + rule("Cnt_e") + size / 2)
-            elif self.gate_contact == "bottom":
-                bottom = y0 - rule("Cnt_e") - size - rule("Cnt_d")
-                gate_head(canvas, (x0 + left + x0 + right) / 2, y0 - rule("Cnt_e") - size / 2)
-            canvas.box("GatPoly", x0 + left, bottom, x0 + right, top)
+            canvas.box("GatPoly", x0 + left, y0 - endcap, x0 + right, y0 + self.w + endcap)
         return self
 
 
@@ -180,11 +170,11 @@ def gate_head(canvas, x, y):
 
 
 # ----------------------------------------------------------------------
-# Tap, via and row
+# Tap and row
 # ----------------------------------------------------------------------
 
-def tap(canvas, kind, width, y=0.0):
-    """A contacted tie along the whole width, centred on a rail at y."""
+def tap(canvas, kind, width, y=0.0, gaps=()):
+    """A contacted tie along the whole width, centred on a rail at y, cut at the gaps."""
     rule = canvas.tech.rule
     if kind not in ("p", "n"):
         raise LayoutError(f"Tap type must be p or n, not '{kind}'")
@@ -192,39 +182,38 @@ def tap(canvas, kind, width, y=0.0):
         raise LayoutError(f"Tap width {width} um is below one site")
     half = tp.TAP_HEIGHT / 2
     size = rule("Cnt_a")
-    canvas.box("Activ", 0, y - half, width, y + half)
     if kind == "p":
         canvas.box("pSD", -tp.PSD_BEYOND, y - tp.TAP_PSD, width + tp.PSD_BEYOND, y + tp.TAP_PSD)
-    count = int(round((width - 2 * tp.TAP_OFFSET) / tp.TAP_PITCH)) + 1
-    for k in range(count):
-        centre = tp.TAP_OFFSET + k * tp.TAP_PITCH
-        canvas.box("Cont", centre - size / 2, y - size / 2, centre + size / 2, y + size / 2)
+    for left, right in pieces(width, gaps):
+        canvas.box("Activ", left, y - half, right, y + half)
+        count = int(round((width - 2 * tp.TAP_OFFSET) / tp.TAP_PITCH)) + 1
+        for k in range(count):
+            centre = tp.TAP_OFFSET + k * tp.TAP_PITCH
+            if left + rule("Cnt_c") <= centre - size / 2 + 1e-9 and centre + size / 2 + rule("Cnt_c") <= right + 1e-9:
+                canvas.box("Cont", centre - size / 2, y - size / 2, centre + size / 2, y + size / 2)
     canvas.box("Metal1", 0, y - tp.RAIL_WIDTH / 2, width, y + tp.RAIL_WIDTH / 2)
 
 
-def via1(canvas, x, y, rows=1, columns=1):
-    """A Via1 array centred at (x, y), Metal1 wide in x and Metal2 tall in y."""
-    rule = canvas.tech.rule
-    if rows < 1 or columns < 1:
-        raise LayoutError("Via needs at least one row and one column")
-    size, space = rule("V1_a"), rule("V1_b")
-    if rows > 3 and columns > 3:
-        space = rule("V1_b1")
-    width = columns * size + (columns - 1) * space
-    height = rows * size + (rows - 1) * space
-    left, bottom = x - width / 2, y - height / 2
-    for i in range(columns):
-        for j in range(rows):
-            cx, cy = left + i * (size + space), bottom + j * (size + space)
-            canvas.box("Via1", cx, cy, cx + size, cy + size)
-    canvas.box("Metal1", left - rule("V1_c1"), bottom - rule("V1_c"),
-               left + width + rule("V1_c1"), bottom + height + rule("V1_c"))
-    canvas.box("Metal2", left - rule("M2_c"), bottom - rule("M2_c1"),
-               left + width + rule("M2_c"), bottom + height + rule("M2_c1"))
+def pieces(width, gaps):
+    """The parts of [0, width] outside the gaps, each at least one Act.a long."""
+    found, start = [], 0.0
+    for left, right in sorted(gaps):
+        if left < -1e-9 or right > width + 1e-9 or right <= left:
+            raise LayoutError(f"tap gap {left}:{right} is not inside the row of {width} um")
+        if left > start + 1e-9:
+            found.append((start, left))
+        start = max(start, right)
+    if start < width - 1e-9:
+        found.append((start, width))
+    return found
 
 
-def row(canvas, height, width):
-    """Rails, taps, NWell, implant bands and boundary of a 1 or 2 row cell."""
+def row(canvas, height, width, gaps=()):
+    """Rails, taps, NWell, implant bands and boundary of a 1 or 2 row cell.
+
+    The n+ tap under the VDD rail is cut at the gaps, where GatPoly crosses
+    between the rows of a double-height cell.
+    """
     if height not in (1, 2):
         raise LayoutError(f"Row height must be 1 or 2, not {height}")
     steps = width / tp.SITE_WIDTH
@@ -233,7 +222,7 @@ def row(canvas, height, width):
     top = height * tp.ROW_HEIGHT
 
     tap(canvas, "p", width, 0.0)
-    tap(canvas, "n", width, tp.ROW_HEIGHT)
+    tap(canvas, "n", width, tp.ROW_HEIGHT, gaps)
     if height == 2:
         tap(canvas, "p", width, top)
 
