@@ -23,14 +23,29 @@ from axstil.pcells.shapes import LayoutError
 LIBRARY = library.names()
 
 
-def schematic(name):
-    return Path("cells") / f"{name}.cdl"
+def schematic(name, folder="cells"):
+    return Path(folder) / f"{name}.cdl"
+
+
+def chosen(arguments):
+    """The cells named, or every cell of the library, or every schematic of another folder."""
+    if arguments.cells:
+        return arguments.cells
+    if Path(arguments.cdl) == Path("cells"):
+        return LIBRARY
+    names = sorted(path.stem for path in Path(arguments.cdl).glob("*.cdl"))
+    if not names:
+        raise ValueError(f"{arguments.cdl}: no schematics")
+    return names
 
 
 def command_gds(arguments):
     from axstil import cells
-    for name in arguments.cells or LIBRARY:
-        path = cells.build(name, schematic(name)).write(Path(arguments.out) / f"{name}.gds")
+    for name in chosen(arguments):
+        path = Path(arguments.out) / f"{name}.gds"
+        # a refused size must leave no layout of an earlier build behind
+        path.unlink(missing_ok=True)
+        cells.build(name, schematic(name, arguments.cdl)).write(path)
         print(f"gds  {path}")
 
 
@@ -39,8 +54,9 @@ def command_lef(arguments):
     if arguments.sites:
         print(f"lef  {lef.write_sites(Path(arguments.out) / 'axstil_sites.lef')}")
         return
-    for name in arguments.cells or LIBRARY:
-        path = lef.write(Path(arguments.gds) / f"{name}.gds", schematic(name), Path(arguments.out) / f"{name}.lef")
+    for name in chosen(arguments):
+        path = lef.write(Path(arguments.gds) / f"{name}.gds", schematic(name, arguments.cdl),
+                         Path(arguments.out) / f"{name}.lef")
         print(f"lef  {path}")
 
 
@@ -169,11 +185,13 @@ def main(argv=None):
 
     gds = commands.add_parser("gds", help="draw cell layouts")
     gds.add_argument("cells", nargs="*")
+    gds.add_argument("--cdl", default="cells", help="folder of the schematics")
     gds.add_argument("--out", default="build/gds")
     gds.set_defaults(run=command_gds)
 
     lef = commands.add_parser("lef", help="write LEF abstracts from the layouts")
     lef.add_argument("cells", nargs="*")
+    lef.add_argument("--cdl", default="cells", help="folder of the schematics")
     lef.add_argument("--gds", default="build/gds")
     lef.add_argument("--out", default="build/lef")
     lef.add_argument("--sites", action="store_true", help="write the site LEF only")

@@ -66,8 +66,9 @@ def attempt(name, schematic, rows, extra):
     # crossings for the nets in both rows
     crossing = [net for net in terminals[0] if net in terminals[1]]
     spans = {net: [span(terminals[row][net]) for row in (0, 1)] for net in crossing}
-    places = route.spaced(free(cell, width), PITCH)
-    chosen = route.assign(spans, places)
+    landings = [(net, landing[0], landing[1]) for row in (0, 1) for net, found in terminals[row].items()
+                for terminal in found for landing in terminal.landings]
+    chosen = route.assign(spans, route.places(free(cell, width)), landings, PITCH)
     for net, x in chosen.items():
         for row in (0, 1):
             pad = (x - PAD[0] / 2, HEAD_Y - PAD[1] / 2, x + PAD[0] / 2, HEAD_Y + PAD[1] / 2)
@@ -179,13 +180,25 @@ def draw_crossing(cell, x):
 
 def draw_row(cell, router, row, ports):
     canvas = cell.canvas
+    dbu = cell.layout.dbu
+    close = round(route.SPACE / 2 / dbu)
     for layer, wires in (("Metal2", router.metal2), ("Metal3", router.metal3)):
-        for net, box in wires:
-            x1, y1, x2, y2 = placed(box, row)
-            canvas.box(layer, x1, y1, x2, y2)
+        for net in sorted({net for net, _ in wires}):
+            # drops of one net closer than Mn.b are joined, so that no notch is left between them
+            region = db.Region()
+            for other, box in wires:
+                if other == net:
+                    x1, y1, x2, y2 = placed(box, row)
+                    region.insert(db.Box(round(x1 / dbu), round(y1 / dbu), round(x2 / dbu), round(y2 / dbu)))
+            region = region.merged().sized(close).merged().sized(-close)
+            canvas.region(layer, region)
             if net in ports:
-                canvas.box(f"{layer}.pin", x1, y1, x2, y2)
-                canvas.text(f"{layer}.text", net, (x1 + x2) / 2, (y1 + y2) / 2)
+                canvas.region(f"{layer}.pin", region)
+                for polygon in region.each():
+                    centre = polygon.bbox().center()
+                    if not polygon.inside(centre):
+                        centre = polygon.each_point_hull().__next__()
+                    canvas.text(f"{layer}.text", net, centre.x * dbu, centre.y * dbu)
     half = route.CUT / 2
     for net, layer, x, y in router.vias:
         x1, y1, x2, y2 = placed((x - half, y - half, x + half, y + half), row)

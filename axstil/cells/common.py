@@ -293,7 +293,7 @@ class Builder:
         self.width = shapes.snap(count * tp.SITE_WIDTH)
         parameters = {"height": self.height, "width": self.width}
         if gaps:
-            shapes.pieces(self.width, gaps)
+            shapes.pieces(self.tech, self.width, gaps)
             parameters["gaps"] = " ".join(f"{left:g}:{right:g}" for left, right in gaps)
         self._instance("Row", parameters, 0.0, 0.0)
         half = tp.RAIL_WIDTH / 2

@@ -4,12 +4,12 @@
 
 from axstil.cells import common
 from axstil.cells.common import LOAD, NMOS, Channel
+from axstil.cells.route import DROP
 from axstil.cells.scmos import PIN, single
 from axstil.pcells import shapes
 
 LOADS_X = 0.33      # puts the Y drain of the loads on a site column
 N0_GAP  = 0.35      # uncontacted n0 column of the series pair, Gat.b plus margin
-DROP    = 0.455     # Metal2 drops this far apart clear Mn.b between a Via2 pad and a bar
 
 
 def draw_and2(cell):
@@ -51,7 +51,7 @@ def draw_and2(cell):
     target = (bars["A_N"][0] + bars["A_N"][1]) / 2
     heads["A_N"] = shapes.snap(min(max(target, low_x), fingers[3][1] + head))
     x_x = shapes.snap(max(gy_x + 2 * head + poly_space, gy_right + poly_space + head,
-                          y_bar + PIN / 2 + space - bars["A"][0]))
+                          y_bar + PIN / 2 + space - bars["A"][0], y_bar + DROP - (bars["A"][0] + PIN / 2)))
     nmos = cell.mos(["MN0", "MN1", "MN3", "MN2"], NMOS, x=shapes.snap(x_x - x_column),
                     contacts="10111", gap=N0_GAP)
     channel = Channel(cell.tech, nmos, loads)

@@ -2,7 +2,6 @@
 # route.py    Metal2 and Metal3 router inside a double-height cell
 # ----------------------------------------------------------------------
 
-import itertools
 from dataclasses import dataclass, field
 
 from axstil import template as tp
@@ -28,8 +27,7 @@ M3_BAND = 0.100 + SPACE
 # half a wire from the band.
 TRACKS = (0.455, 3.325, 0.865, 2.915, 1.275, 2.505, 1.685, 2.095)
 
-SEARCH  = 4000     # track placements tried before a row is given up
-CHOICES = 400      # Via1 places tried for one net on one track
+DROP    = 0.455    # drops this far apart clear Mn.b between a Via2 pad and a bar
 
 
 class RouteError(Exception):
@@ -64,7 +62,7 @@ class Terminal:
         found = []
         for left, right, bottom, top in self.landings:
             y = shapes.snap(min(max(track, bottom), top))
-            steps = max(1, int((right - left) / 0.1))
+            steps = max(2, int((right - left) / 0.05))
             for k in range(steps + 1):
                 x = shapes.snap(left + (right - left) * k / steps)
                 found.append((abs(y - track), abs(x - (left + right) / 2), x, y))
@@ -113,7 +111,13 @@ def apart(first, second, space=SPACE):
 # ----------------------------------------------------------------------
 
 class Row:
-    """Routes the nets of one row, each on one Metal3 track with Metal2 drops to its pins."""
+    """Routes the nets of one row, each on one Metal3 track with Metal2 drops to its pins.
+
+    Every pin first gets one Via1 column, and the columns of different nets
+    lie a drop apart, so that no two drops can meet. Tracks are then filled
+    one at a time from the rail bands inwards, each with the nets that fit
+    on it taken by their left end, as a channel router's left-edge pass does.
+    """
 
     def __init__(self, width):
         self.width = width
@@ -121,117 +125,69 @@ class Row:
         self.metal3 = []            # (net, box)
         self.vias = []              # (net, layer, x, y)
         self.tracks = set()
-        self.landings = []          # (net, landing) of every pin, to keep drops off them
 
-    def crowds(self, net, bar):
-        """How many Via1 landings of other nets a Metal2 bar fences off."""
-        count = 0
-        for other, (left, right, bottom, top) in self.landings:
-            if other == net:
-                continue
-            reach = (left - WIDTH / 2, bottom - CUT / 2 - ENDCAP, right + WIDTH / 2, top + CUT / 2 + ENDCAP)
-            if not apart(bar, reach):
-                count += 1
-        return count
+    def columns(self, nets):
+        """One Via1 column and its landings per pin, the pins with least choice placed first."""
+        picked = {}
+        pins = [(net, index, terminal) for net in nets for index, terminal in enumerate(nets[net])]
+        pins.sort(key=lambda pin: (sum(landing[1] - landing[0] for landing in pin[2].landings), pin[0], pin[1]))
+        for net, index, terminal in pins:
+            taken = [x for (other, _), (x, _) in picked.items() if other != net]
+            options = sorted({x for x, _ in terminal.choices(0.0)})
+            good = [x for x in options if all(abs(x - other) >= DROP - 1e-9 for other in taken)]
+            if not good:
+                raise RouteError(f"net {net}: every Via1 place of a pin at x {terminal.span[0]:.3f} um "
+                                 f"lies within {DROP} um of another net's")
+            middle = sum(terminal.span) / 2
+            x = min(good, key=lambda value: (abs(value - middle), value))
+            reach = [(bottom, top) for left, right, bottom, top in terminal.landings if left - 1e-9 <= x <= right + 1e-9]
+            picked[(net, index)] = (x, reach)
+        return picked
 
-    def fits(self, net, box, wires):
+    def fits(self, box, wires):
         if box[0] < EDGE - 1e-9 or box[2] > self.width - EDGE + 1e-9:
             return False
-        for other, placed in wires:
-            if apart(box, placed):
-                continue
-            # the same net may overlap itself on one column, never sit beside it
-            if other == net and overlap(box, placed):
-                continue
-            return False
-        return True
+        return all(apart(box, placed) for _, placed in wires)
 
-    def attempt(self, net, terminals, track):
-        """Drops and a run on one track for a net, or None; Via1 places are searched per pin."""
-        choices = []
-        for terminal in terminals:
-            options = [(x, y, drop(x, y, track)) for x, y in terminal.choices(track)]
-            options.sort(key=lambda option: self.crowds(net, option[2][0]))
-            choices.append(options)
-        budget = [CHOICES]
-
-        def pick(index, metal2, vias, xs):
-            if index == len(choices):
-                run = horizontal(min(xs), max(xs), track, self.width)
-                if self.fits(net, run, self.metal3):
-                    return metal2, run, vias
-                return None
-            wires = self.metal2 + [(net, placed) for placed in metal2]
-            for x, y, boxes in choices[index]:
-                budget[0] -= 1
-                if budget[0] < 0:
-                    return None
-                if all(self.fits(net, box, wires) for box in boxes):
-                    found = pick(index + 1, metal2 + boxes,
-                                 vias + [(net, "Via1", x, y), (net, "Via2", x, track)], xs + [x])
-                    if found:
-                        return found
+    def attempt(self, net, pins, track, end):
+        """Drops and a run on one track for a net, or None."""
+        metal2, vias, xs = [], [], []
+        for x, reach in pins:
+            y = min((min(max(track, bottom), top) for bottom, top in reach), key=lambda value: abs(value - track))
+            y = shapes.snap(y)
+            metal2 += drop(x, y, track)
+            vias += [(net, "Via1", x, y), (net, "Via2", x, track)]
+            xs.append(x)
+        run = horizontal(min(xs), max(xs), track, self.width)
+        if run[0] < end + SPACE - 1e-9 or not self.fits(run, self.metal3):
             return None
-
-        return pick(0, [], [], [])
-
-    def options(self):
-        """Tracks to try for the next net: those in use first, then fresh ones that keep the pitch."""
-        used = [track for track in TRACKS if track in self.tracks]
-        fresh = [track for track in TRACKS if track not in self.tracks
-                 and all(abs(track - other) >= WIDTH + SPACE - 1e-9 for other in self.tracks)]
-        return used + fresh
-
-    def commit(self, net, track, found):
-        metal2, run, vias = found
-        self.metal2 += [(net, box) for box in metal2]
-        self.metal3.append((net, run))
-        self.vias += vias
-        self.tracks.add(track)
-
-    def undo(self, net, track, found):
-        metal2, run, vias = found
-        del self.metal2[len(self.metal2) - len(metal2):]
-        self.metal3.pop()
-        del self.vias[len(self.vias) - len(vias):]
-        if not any(abs((box[1] + box[3]) / 2 - track) < 1e-9 for _, box in self.metal3):
-            self.tracks.discard(track)
+        if not all(box[0] >= EDGE - 1e-9 and box[2] <= self.width - EDGE + 1e-9 for box in metal2):
+            return None
+        return metal2, run, vias
 
     def route_all(self, nets):
-        """Routes {net: terminals} by a depth-first search over tracks, nets taken by their left end.
-
-        The search stops after SEARCH placements, so a placement that will
-        not route fails in a bounded time.
-        """
-        order = sorted(nets, key=lambda net: (left(nets[net]), net))
-        self.landings = [(net, landing) for net in nets for terminal in nets[net] for landing in terminal.landings]
+        """Routes {net: terminals}; raises RouteError naming the nets left over."""
+        picked = self.columns(nets)
+        pins = {net: [picked[(net, index)] for index in range(len(nets[net]))] for net in nets}
         self.metal2, self.metal3, self.vias, self.tracks = [], [], [], set()
-        budget = [SEARCH]
-        deepest = [0]
-
-        def place(index):
-            if index == len(order):
-                return True
-            deepest[0] = max(deepest[0], index)
-            net = order[index]
-            for track in self.options():
-                found = self.attempt(net, nets[net], track)
+        pending = sorted(nets, key=lambda net: (min(x for x, _ in pins[net]), net))
+        for track in TRACKS:
+            end = -1.0
+            for net in list(pending):
+                found = self.attempt(net, pins[net], track, end)
                 if not found:
                     continue
-                budget[0] -= 1
-                if budget[0] < 0:
-                    return False
-                self.commit(net, track, found)
-                if place(index + 1):
-                    return True
-                self.undo(net, track, found)
-            return False
-
-        if not place(0):
-            stuck = order[deepest[0]]
-            reason = "search limit reached" if budget[0] < 0 else "every track tried"
-            raise RouteError(f"net {stuck}: no Metal3 track reaches its {len(nets[stuck])} pins ({reason})")
-        return order
+                metal2, run, vias = found
+                self.metal2 += [(net, box) for box in metal2]
+                self.metal3.append((net, run))
+                self.vias += vias
+                self.tracks.add(track)
+                pending.remove(net)
+                end = run[2]
+            if not pending:
+                return
+        raise RouteError(f"net {pending[0]}: no Metal3 track is free along its {len(nets[pending[0]])} pins, "
+                         f"and {len(pending) - 1} more nets are left over")
 
 
 def left(terminals):
@@ -242,51 +198,55 @@ def left(terminals):
 # Crossings of the middle rail
 # ----------------------------------------------------------------------
 
-def assign(nets, slots):
+def assign(nets, places, landings=(), pitch=0.48):
     """Gives each net that spans both rows one crossing, least added wire first.
 
-    nets maps a net to its x span in each row; slots are crossing x places.
+    nets maps a net to its x span in each row; places are the x where a
+    crossing fits; landings are (net, left, right) of the Via1 places of
+    every pin. Crossings keep pitch apart, and a crossing must leave every
+    pin of another net a Via1 place a drop away.
     """
-    if len(slots) < len(nets):
-        raise RouteError(f"{len(nets)} nets cross the middle rail and there are {len(slots)} crossings")
 
     def cost(net, x):
         return sum(max(0.0, left - x, x - right) for left, right in nets[net])
 
-    names = sorted(nets, key=lambda net: -sum(right - left for left, right in nets[net]))
-    chosen, free = {}, list(slots)
-    for net in names:
-        best = min(free, key=lambda x: (cost(net, x), x))
-        chosen[net] = best
-        free.remove(best)
+    def clear(net, x):
+        for other, left, right in landings:
+            if other == net:
+                continue
+            # a bar pin keeps its middle; a pin with room along it can move off
+            if right - left < 2 * EDGE:
+                if abs(x - (left + right) / 2) < DROP - 1e-9:
+                    return False
+            elif right - DROP + 1e-9 < x < left + DROP - 1e-9:
+                return False
+        return True
 
-    # pairwise exchanges until no swap shortens the wiring
-    improved = True
-    while improved:
-        improved = False
-        for first, second in itertools.combinations(names, 2):
-            a, b = chosen[first], chosen[second]
-            if cost(first, b) + cost(second, a) < cost(first, a) + cost(second, b) - 1e-9:
-                chosen[first], chosen[second] = b, a
-                improved = True
+    def best(net, taken):
+        free = [x for x in places if clear(net, x) and all(abs(x - other) >= pitch - 1e-9 for other in taken)]
+        if not free:
+            raise RouteError(f"{len(nets)} nets cross the middle rail and there is no room for "
+                             f"a crossing of net {net}")
+        return min(free, key=lambda x: (cost(net, x), x))
+
+    # the nets with the fewest clear places choose first
+    names = sorted(nets, key=lambda net: (sum(1 for x in places if clear(net, x)), net))
+    chosen = {}
+    for net in names:
+        chosen[net] = best(net, chosen.values())
+
+    # each crossing moved to its best place given the others, a fixed number of rounds
+    for _ in range(4):
         for net in names:
-            for x in list(free):
-                if cost(net, x) < cost(net, chosen[net]) - 1e-9:
-                    free.append(chosen[net])
-                    free.remove(x)
-                    chosen[net] = x
-                    improved = True
+            others = [x for other, x in chosen.items() if other != net]
+            chosen[net] = best(net, others)
     return chosen
 
 
-def spaced(intervals, pitch):
-    """Crossing places on the free x intervals, at least pitch apart."""
-    places = []
+def places(intervals, step=0.01):
+    """Every x on the free intervals, on a fine grid."""
+    found = []
     for left, right in sorted(intervals):
-        x = left
-        if places and x < places[-1] + pitch:
-            x = places[-1] + pitch
-        while x <= right + 1e-9:
-            places.append(shapes.snap(x))
-            x += pitch
-    return places
+        count = int((right - left) / step + 1e-6)
+        found += [shapes.snap(left + k * step) for k in range(count + 1)]
+    return found

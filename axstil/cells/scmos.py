@@ -3,11 +3,12 @@
 # ----------------------------------------------------------------------
 
 from axstil import template as tp
+from axstil.pcells import shapes
 from axstil.cells import common
 from axstil.cells.common import NMOS, PMOS, Builder, Channel
+from axstil.cells.route import DROP
 
 PIN     = 0.26      # pin bar width: a Via1 with its side enclosure and some play
-OVERLAP = 0.03      # head poly over the edge of its finger
 
 
 def single(draw):
@@ -18,11 +19,17 @@ def single(draw):
     return build
 
 
-def beside(cell, device, index, side):
-    """Centre of a head that overlaps a finger from the left or the right."""
+def beside(cell, device, index, middle, side):
+    """Centre of a head beside a finger, a Metal2 drop from the output in the middle.
+
+    The head must still overlap its finger, or the gate is refused.
+    """
     left, right = device.gate(index)
-    offset = cell.tech.rule("Cnt_a") / 2 + cell.tech.rule("Cnt_d") - OVERLAP
-    return left - offset if side == "left" else right + offset
+    half = cell.tech.rule("Cnt_a") / 2 + cell.tech.rule("Cnt_d")
+    x = middle - DROP if side == "left" else middle + DROP
+    if x + half <= left + 1e-9 or x - half >= right - 1e-9:
+        raise shapes.LayoutError(f"{cell.name}: the head of finger {index} misses it")
+    return x
 
 
 def bar(x, low, high):
@@ -55,7 +62,7 @@ def draw_nand2(cell):
     # inputs
     height = channel.middle()
     for pin, index, side in (("B", 0, "left"), ("A", 1, "right")):
-        x = beside(cell, nmos, index, side)
+        x = beside(cell, nmos, index, middle, side)
         cell.head(nmos, index, x, height)
         cell.pin(pin, bar(x, channel.bar_low, channel.bar_high))
     return common.sites(max(nmos.right, pmos.right))
@@ -87,7 +94,7 @@ def draw_nor2(cell):
     # inputs
     height = channel.middle()
     for pin, index, side in (("B", 0, "left"), ("A", 1, "right")):
-        x = beside(cell, nmos, index, side)
+        x = beside(cell, nmos, index, middle, side)
         cell.head(nmos, index, x, height)
         cell.pin(pin, bar(x, channel.bar_low, channel.bar_high))
     return common.sites(max(nmos.right, pmos.right))
@@ -110,7 +117,7 @@ def draw_inv(cell):
 
     # output and input
     cell.pin("Y", bar(nmos.column(1), nmos.pad(1)[1], pmos.pad(1)[3]))
-    x = beside(cell, nmos, 0, "left")
+    x = beside(cell, nmos, 0, nmos.column(1), "left")
     cell.head(nmos, 0, x, channel.middle())
     cell.pin("A", bar(x, channel.bar_low, channel.bar_high))
     return common.sites(max(nmos.right, pmos.right))

@@ -47,6 +47,12 @@ class Canvas:
         self.cell.shapes(self.layer(name)).insert(shape)
         return shape
 
+    def region(self, name, region):
+        """Polygons given in database units of the layout, through this canvas's transform."""
+        trans = self.trans * db.DCplxTrans(self.layout.dbu)
+        for polygon in region.each():
+            self.cell.shapes(self.layer(name)).insert(polygon.to_dtype(self.layout.dbu).transformed(self.trans))
+
     def text(self, name, label, x, y):
         self.cell.shapes(self.layer(name)).insert(db.DText(label, snap(x), snap(y)).transformed(self.trans))
 
@@ -184,27 +190,33 @@ def tap(canvas, kind, width, y=0.0, gaps=()):
     size = rule("Cnt_a")
     if kind == "p":
         canvas.box("pSD", -tp.PSD_BEYOND, y - tp.TAP_PSD, width + tp.PSD_BEYOND, y + tp.TAP_PSD)
-    for left, right in pieces(width, gaps):
+    for left, right, centres in pieces(canvas.tech, width, gaps):
         canvas.box("Activ", left, y - half, right, y + half)
-        count = int(round((width - 2 * tp.TAP_OFFSET) / tp.TAP_PITCH)) + 1
-        for k in range(count):
-            centre = tp.TAP_OFFSET + k * tp.TAP_PITCH
-            if left + rule("Cnt_c") <= centre - size / 2 + 1e-9 and centre + size / 2 + rule("Cnt_c") <= right + 1e-9:
-                canvas.box("Cont", centre - size / 2, y - size / 2, centre + size / 2, y + size / 2)
+        for centre in centres:
+            canvas.box("Cont", centre - size / 2, y - size / 2, centre + size / 2, y + size / 2)
     canvas.box("Metal1", 0, y - tp.RAIL_WIDTH / 2, width, y + tp.RAIL_WIDTH / 2)
 
 
-def pieces(width, gaps):
-    """The parts of [0, width] outside the gaps, each at least one Act.a long."""
+def pieces(tech, width, gaps):
+    """The tap left outside the gaps, as (left, right, contact centres).
+
+    A piece shorter than a site, or with no whole contact, is left out too,
+    because a sliver of Activ fails Act.a, Act.d and the tie rules.
+    """
+    rule = tech.rule
+    size, inset = rule("Cnt_a"), rule("Cnt_c")
+    count = int(round((width - 2 * tp.TAP_OFFSET) / tp.TAP_PITCH)) + 1
+    contacts = [tp.TAP_OFFSET + k * tp.TAP_PITCH for k in range(count)]
     found, start = [], 0.0
-    for left, right in sorted(gaps):
-        if left < -1e-9 or right > width + 1e-9 or right <= left:
+    for left, right in sorted(gaps) + [(width, width)]:
+        if left < -1e-9 or right > width + 1e-9 or right < left:
             raise LayoutError(f"tap gap {left}:{right} is not inside the row of {width} um")
         if left > start + 1e-9:
-            found.append((start, left))
+            inside = [centre for centre in contacts
+                      if start + inset <= centre - size / 2 + 1e-9 and centre + size / 2 + inset <= left + 1e-9]
+            if left - start >= tp.SITE_WIDTH - 1e-9 and inside:
+                found.append((start, left, inside))
         start = max(start, right)
-    if start < width - 1e-9:
-        found.append((start, width))
     return found
 
 

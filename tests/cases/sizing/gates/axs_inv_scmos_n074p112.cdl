@@ -1,0 +1,9 @@
+* ----------------------------------------------------------------------
+* axs_inv_scmos_n074p112.cdl    SCMOS inverter sized for a generator test
+* ----------------------------------------------------------------------
+
+.SUBCKT axs_inv_scmos_n074p112 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+.ENDS
