@@ -5,6 +5,7 @@
 PYTHON  ?= python3
 AXSTIL   = $(PYTHON) -m axstil.cli
 CELLS   := $(basename $(notdir $(wildcard cells/*.cdl)))
+SCHEMATICS := $(wildcard cells/*.cdl cells/gates/*.cdl)
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 LAYOUT  := axstil/cdl.py axstil/tech.py axstil/template.py $(wildcard axstil/pcells/*.py axstil/cells/*.py)
 
@@ -21,8 +22,13 @@ BLOCK         := build/block
 BLOCK_RESULTS := $(BLOCK)/results/ihp-sg13g2/axstil_block/base
 NUM_CORES     ?= $(shell nproc)
 
+SIZING    := $(basename $(notdir $(wildcard tests/cases/sizing/*.cdl)))
+SIZING_GDS := $(SIZING:%=build/sizing/gds/%.gds)
+SIZING_LEF := $(SIZING:%=build/sizing/lef/%.lef)
+
 .PHONY: all gds lef extract lib verilog datasheet views levels crosscheck block balance unit signoff test \
-        stage-layout stage-characterisation stage-study stage-block stage-unit stage-signoff clean
+        sizing sizing-signoff stage-layout stage-sizing stage-characterisation stage-study stage-block \
+        stage-unit stage-signoff clean
 
 all: views levels crosscheck block balance
 
@@ -32,7 +38,8 @@ all: views levels crosscheck block balance
 
 gds: $(GDS)
 
-build/gds/%.gds: cells/%.cdl $(LAYOUT)
+# An adder includes its gates' schematics, so every layout follows every CDL.
+build/gds/%.gds: $(SCHEMATICS) $(LAYOUT)
 	$(AXSTIL) gds $*
 
 lef: $(LEF)
@@ -43,9 +50,29 @@ build/lef/%.lef: build/gds/%.gds cells/%.cdl axstil/lef.py
 build/lef/axstil_sites.lef: axstil/lef.py axstil/template.py
 	$(AXSTIL) lef --sites
 
+# ----------------------------------------------------------------------
+# Sized variants, a test of the generators
+# ----------------------------------------------------------------------
+
+sizing: $(SIZING_GDS) $(SIZING_LEF)
+
+build/sizing/gds/%.gds: tests/cases/sizing/%.cdl $(wildcard tests/cases/sizing/gates/*.cdl) $(SCHEMATICS) $(LAYOUT)
+	$(AXSTIL) gds $* --cdl tests/cases/sizing --out build/sizing/gds
+
+build/sizing/lef/%.lef: build/sizing/gds/%.gds axstil/lef.py
+	$(AXSTIL) lef $* --cdl tests/cases/sizing --gds build/sizing/gds --out build/sizing/lef
+
+# The variants are no library cells: only their drawn checks are run.
+sizing-signoff: sizing
+	signoff run signoff/sizing.toml --only drc,abutment,lvs,pex,lef,original
+
+# ----------------------------------------------------------------------
+# Extraction
+# ----------------------------------------------------------------------
+
 extract: $(EXTRACTED)
 
-$(EXTRACTED): $(GDS) cells/*.cdl
+$(EXTRACTED): $(GDS) $(SCHEMATICS)
 	signoff extract signoff/axstil.toml
 	signoff extract signoff/axstil.toml $(KIT_CELLS)
 	touch $@
@@ -114,6 +141,7 @@ STAGE = t=$$(date +%s); trap 'printf "stage %-20s %5d s\n" "$@" $$(( $$(date +%s
 
 test:
 	@$(MAKE) --no-print-directory stage-layout
+	@$(MAKE) --no-print-directory stage-sizing
 	@$(MAKE) --no-print-directory stage-characterisation
 	@$(MAKE) --no-print-directory stage-study
 	@$(MAKE) --no-print-directory stage-block
@@ -122,6 +150,9 @@ test:
 
 stage-layout:
 	@$(STAGE) $(MAKE) --no-print-directory lef extract levels
+
+stage-sizing:
+	@$(STAGE) $(MAKE) --no-print-directory sizing-signoff
 
 stage-characterisation:
 	@$(STAGE) $(MAKE) --no-print-directory lib verilog datasheet

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from axstil import tech
 
-SOURCES = ["cells/*.cdl", "axstil/cells/*.py", "axstil/pcells/*.py"]
+SOURCES = ["cells/*.cdl", "cells/gates/*.cdl", "axstil/cells/*.py", "axstil/pcells/*.py"]
 
 # the characteriser is being written and may not exist yet
 OPTIONAL = ["axstil/characterise/*.py"]

@@ -70,3 +70,46 @@ def test_malformed(tmp_path, body, ends, message):
 def test_missing_file(tmp_path):
     with pytest.raises(CdlError, match="not found"):
         cdl.read(tmp_path / "absent.cdl")
+
+
+# ----------------------------------------------------------------------
+# Includes
+# ----------------------------------------------------------------------
+
+INVERTER = """.SUBCKT t_inv A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos W=0.30u L=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos W=0.90u L=0.13u
+.ENDS
+"""
+
+
+def test_include_is_taken_from_the_including_folder(tmp_path):
+    (tmp_path / "gates").mkdir()
+    (tmp_path / "gates" / "t_inv.cdl").write_text(INVERTER)
+    top = tmp_path / "t_buf.cdl"
+    top.write_text(".include gates/t_inv.cdl\n.SUBCKT t_buf A Y VDD VSS\nX0 A n0 VDD VSS t_inv\n"
+                   "X1 n0 Y VDD VSS t_inv\n.ENDS\n")
+    circuits = cdl.read(top)
+    assert set(circuits) == {"t_inv", "t_buf"}
+
+
+def test_missing_include_fails_with_the_file(tmp_path):
+    top = tmp_path / "t_buf.cdl"
+    top.write_text(".include gates/t_inv.cdl\n")
+    with pytest.raises(CdlError, match=r"t_buf\.cdl:1: included file .*gates/t_inv\.cdl not found"):
+        cdl.read(top)
+
+
+def test_include_of_itself_fails(tmp_path):
+    top = tmp_path / "t_loop.cdl"
+    top.write_text(".include t_loop.cdl\n")
+    with pytest.raises(CdlError, match="includes itself"):
+        cdl.read(top)
+
+
+def test_subcircuit_defined_twice_fails(tmp_path):
+    (tmp_path / "t_inv.cdl").write_text(INVERTER)
+    top = tmp_path / "t_top.cdl"
+    top.write_text(".include t_inv.cdl\n" + INVERTER)
+    with pytest.raises(CdlError, match="t_inv is defined twice"):
+        cdl.read(top)

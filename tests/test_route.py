@@ -1,50 +1,131 @@
 # ----------------------------------------------------------------------
-# test_route.py    Metal2 and Metal3 router inside a cell
+# test_route.py    Router inside double-height cells
 # ----------------------------------------------------------------------
 
-import klayout.db as db
 import pytest
 
 from axstil.cells import route
 
 
-def bar(x, y1, y2):
+def bar(x, y1=1.0, y2=1.6):
     """A Metal1 pin bar 0.26 um wide, centred on x."""
-    return [db.DBox(x - 0.13, y1, x + 0.13, y2)]
+    return [(x - 0.13, y1, x + 0.13, y2)]
 
 
-def test_two_nets_that_cross_are_both_routed():
-    router = route.Router(4.32, 7.56)
-    nets = {"P": [bar(0.96, 1.0, 1.5), bar(2.88, 5.6, 6.4)],
-            "Q": [bar(2.88, 1.0, 1.5), bar(0.96, 5.6, 6.4)]}
-    router.route_all(nets)
-    first, second = router.paths["P"][0], router.paths["Q"][0]
-    assert not first & second
+def terminals(**nets):
+    return {net: [route.Terminal(net, bar(x)) for x in xs] for net, xs in nets.items()}
 
 
-def test_pin_off_the_grid_fails():
-    router = route.Router(4.32, 7.56)
-    nets = {"P": [bar(0.96, 1.0, 1.5), [db.DBox(1.10, 1.0, 1.30, 1.5)]]}
-    with pytest.raises(route.RouteError, match="no Via1 access"):
-        router.route_all(nets)
+def shapes(row, layer):
+    return [box for _, box in (row.metal2 if layer == 2 else row.metal3)]
 
 
-def test_wire_ends_of_other_nets_keep_a_node_apart():
-    router = route.Router(4.32, 7.56)
-    router.owner[(0, 2, 5)] = "P"
-    assert not router.free("Q", (0, 2, 6))
-    assert router.free("Q", (0, 2, 7))
-    assert router.free("Q", (0, 3, 5))
+def clear(boxes):
+    """True when every two boxes either touch (one net's own) or keep Mn.b."""
+    for index, first in enumerate(boxes):
+        for second in boxes[index + 1:]:
+            if not (route.apart(first, second) or route.overlap(first, second)):
+                return False
+    return True
 
 
-def test_walled_in_pin_fails():
-    router = route.Router(1.44, 7.56)
-    nets = {"P": [bar(0.48, 1.0, 1.5), bar(0.48, 6.0, 6.5)],
-            "Q": [bar(0.96, 1.0, 7.0), bar(0.96, 0.5, 0.9)]}
-    for j in router.rows:
-        for i in router.columns:
-            if j == 8:
-                router.owner[(0, i, j)] = "W"
-                router.owner[(1, i, j)] = "W"
-    with pytest.raises(route.RouteError):
-        router.route("P", nets["P"])
+# ----------------------------------------------------------------------
+# Pins
+# ----------------------------------------------------------------------
+
+def test_narrow_pin_has_no_landing():
+    with pytest.raises(route.RouteError, match="no room for a Via1"):
+        route.Terminal("A", [(1.0, 1.0, 1.16, 1.6)])
+
+
+def test_landing_keeps_off_the_rail_bands():
+    terminal = route.Terminal("A", [(0.87, 0.10, 1.13, 3.70)])
+    bottom = min(landing[2] for landing in terminal.landings)
+    top = max(landing[3] for landing in terminal.landings)
+    assert bottom >= route.M2_BAND + route.CUT / 2 + route.ENDCAP - 1e-9
+    assert top <= 3.78 - route.M2_BAND - route.CUT / 2 - route.ENDCAP + 1e-9
+
+
+def test_pins_of_two_nets_closer_than_a_drop_fail():
+    row = route.Row(4.8)
+    with pytest.raises(route.RouteError, match="within 0.455 um"):
+        row.route_all(terminals(P=[1.0, 3.0], Q=[1.40, 3.9]))
+
+
+def test_pins_a_drop_apart_route():
+    row = route.Row(4.8)
+    row.route_all(terminals(P=[1.0, 3.0], Q=[1.455, 3.9]))
+    assert len(row.metal3) == 2
+
+
+# ----------------------------------------------------------------------
+# Tracks
+# ----------------------------------------------------------------------
+
+def test_nets_that_overlap_take_two_tracks_and_keep_spacing():
+    row = route.Row(4.8)
+    row.route_all(terminals(P=[0.6, 3.4], Q=[1.2, 4.0]))
+    assert len(row.tracks) == 2
+    assert clear(shapes(row, 2)) and clear(shapes(row, 3))
+
+
+def test_nets_end_to_end_share_a_track():
+    row = route.Row(6.0)
+    row.route_all(terminals(P=[0.6, 1.6], Q=[2.6, 3.6]))
+    assert row.tracks == {route.TRACKS[0]}
+
+
+def test_tracks_start_at_the_rail_bands():
+    row = route.Row(6.0)
+    row.route_all(terminals(P=[0.6, 5.0], Q=[1.1, 4.0], R=[1.6, 3.0]))
+    assert sorted(row.tracks) == sorted(route.TRACKS[:3])
+    for _, box in row.metal3:
+        assert box[1] >= route.M3_BAND - 1e-9 and box[3] <= 3.78 - route.M3_BAND + 1e-9
+    for _, box in row.metal2:
+        assert box[1] >= route.M2_BAND - 1e-9 and box[3] <= 3.78 - route.M2_BAND + 1e-9
+
+
+def test_more_nets_than_tracks_fail():
+    nets = {f"N{k}": [route.Terminal(f"N{k}", bar(0.6 + 0.46 * k)),
+                      route.Terminal(f"N{k}", bar(6.0 + 0.46 * k))] for k in range(len(route.TRACKS) + 1)}
+    row = route.Row(12.0)
+    with pytest.raises(route.RouteError, match="no Metal3 track is free"):
+        row.route_all(nets)
+
+
+def test_short_wires_reach_the_least_area():
+    row = route.Row(4.8)
+    row.route_all(terminals(P=[1.0, 1.6]))
+    for _, box in row.metal2 + row.metal3:
+        if box[2] - box[0] < 0.25:
+            assert box[3] - box[1] >= route.LENGTH - 0.006
+        if box[3] - box[1] < 0.25 and box[2] - box[0] > 0.25:
+            assert box[2] - box[0] >= route.LENGTH - 0.006 or (box[2] - box[0]) * (box[3] - box[1]) < 0.1
+
+
+# ----------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------
+
+def test_crossing_goes_where_it_adds_least_wire():
+    nets = {"P": [(1.0, 2.0), (1.0, 2.0)]}
+    assert route.assign(nets, [5.0, 1.5]) == {"P": 1.5}
+    assert route.assign(nets, [1.5, 5.0]) == {"P": 1.5}
+
+
+def test_two_crossings_keep_their_pitch():
+    nets = {"P": [(1.0, 1.0), (1.0, 1.0)], "Q": [(1.2, 1.2), (1.2, 1.2)]}
+    chosen = route.assign(nets, route.places([(0.9, 3.0)]))
+    assert abs(chosen["P"] - chosen["Q"]) >= 0.48 - 1e-9
+
+
+def test_crossing_keeps_a_drop_from_another_pin():
+    nets = {"P": [(2.0, 2.0), (2.0, 2.0)]}
+    chosen = route.assign(nets, route.places([(1.0, 3.0)]), landings=[("Q", 1.975, 2.025)])
+    assert abs(chosen["P"] - 2.0) >= route.DROP - 1e-9
+
+
+def test_too_few_places_fail():
+    nets = {"P": [(1.0, 1.0), (1.0, 1.0)], "Q": [(1.2, 1.2), (1.2, 1.2)]}
+    with pytest.raises(route.RouteError, match="no room for a crossing"):
+        route.assign(nets, [1.0, 1.2])

@@ -1,0 +1,148 @@
+# ----------------------------------------------------------------------
+# test_generators.py    Cell generators: stated ranges and refusals
+# ----------------------------------------------------------------------
+
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from axstil import cdl, cli
+from axstil import cells as generators
+from axstil.cells import common
+from axstil.pcells.shapes import LayoutError
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ROOT / "cells"
+
+
+def resized(tmp_path, name, devices, width=None, length=None):
+    """A copy of a cell's schematic folder with W or L of the named devices replaced."""
+    folder = tmp_path / "cells"
+    if not folder.exists():
+        shutil.copytree(CELLS, folder)
+    path = folder / f"{name}.cdl"
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.split()[:1] and line.split()[0] in devices:
+            if width is not None:
+                line = re.sub(r"W=[0-9.]+u", f"W={width}u", line)
+            if length is not None:
+                line = re.sub(r"L=[0-9.]+u", f"L={length}u", line)
+        lines.append(line)
+    path.write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def draw(tmp_path, name, folder):
+    out = tmp_path / "gds"
+    out.mkdir(exist_ok=True)
+    stale = out / f"{name}.gds"
+    stale.write_text("an earlier build")
+    status = cli.main(["gds", name, "--cdl", str(folder), "--out", str(out)])
+    return status, stale
+
+
+# ----------------------------------------------------------------------
+# Stated ranges
+# ----------------------------------------------------------------------
+
+def test_narrow_end_is_the_least_contacted_activ():
+    from axstil import tech
+    rule = tech.load().rule
+    least = rule("Cnt_a") + 2 * rule("Cnt_c")
+    for allowed in (common.NMOS, common.PMOS, common.LOAD):
+        assert allowed.width[0] == pytest.approx(least)
+
+
+REFUSED = [
+    ("axs_nand2_scmos_1", ["MN0", "MN1"], 0.295, None, "Cnt.a \\+ 2 Cnt.c"),
+    ("axs_nand2_scmos_1", ["MN0", "MN1"], 0.745, None, "outside 0.3 to 0.74 um"),
+    ("axs_nand2_scmos_1", ["MP0", "MP1"], 0.295, None, "Cnt.a \\+ 2 Cnt.c"),
+    ("axs_nand2_scmos_1", ["MP0", "MP1"], 1.125, None, "outside 0.3 to 1.12 um"),
+    ("axs_nand2_scmos_1", ["MN0", "MN1", "MP0", "MP1"], None, 0.125, "Gat.a"),
+    ("axs_nand2_scmos_1", ["MN0", "MN1", "MP0", "MP1"], None, 0.135, "outside 0.13 um"),
+    ("axs_and2_dcvsl_1", ["MN0", "MN1", "MN2", "MN3"], 0.745, None, "outside 0.3 to 0.74 um"),
+    ("axs_and2_dcvsl_1", ["MP0", "MP1"], 1.125, None, "outside 0.3 to 1.12 um"),
+    ("axs_and2_dcvsl_1", ["MP0", "MP1"], None, 0.125, "Gat.a"),
+    ("axs_and2_dcvsl_1", ["MP0", "MP1"], None, 1.005, "outside 0.13 to 1 um"),
+    ("axs_and2_dcvsl_1", ["MP0", "MP1"], 0.333, None, "layout grid"),
+]
+
+
+@pytest.mark.parametrize("name, devices, width, length, message", REFUSED)
+def test_size_past_a_range_end_is_refused(tmp_path, capsys, name, devices, width, length, message):
+    folder = resized(tmp_path, name, devices, width, length)
+    status, stale = draw(tmp_path, name, folder)
+    assert status == 1
+    assert re.search(f"{name}: ({'|'.join(devices)}) .*{message}", capsys.readouterr().err)
+    assert not stale.exists()
+
+
+@pytest.mark.parametrize("name, devices, width, length", [
+    ("axs_nand2_scmos_1", ["MN0", "MN1"], 0.74, None),
+    ("axs_nand2_scmos_1", ["MP0", "MP1"], 1.12, None),
+    ("axs_and2_dcvsl_1", ["MP0", "MP1"], None, 1.00),
+    ("axs_and2_dcvsl_1", ["MP0", "MP1"], None, 0.13),
+])
+def test_size_at_a_range_end_is_drawn(tmp_path, name, devices, width, length):
+    folder = resized(tmp_path, name, devices, width, length)
+    status, stale = draw(tmp_path, name, folder)
+    assert status == 0
+    assert stale.stat().st_size > 1000
+
+
+def test_dcvsl_channel_too_short_for_the_cross_coupling_is_refused(tmp_path, capsys):
+    folder = resized(tmp_path, "axs_and2_dcvsl_1", ["MN0", "MN1", "MN2", "MN3"], 0.74)
+    resized(tmp_path, "axs_and2_dcvsl_1", ["MP0", "MP1"], 0.82)
+    status, stale = draw(tmp_path, "axs_and2_dcvsl_1", folder)
+    assert status == 1
+    assert "cross-coupling need" in capsys.readouterr().err
+    assert not stale.exists()
+
+
+def test_wider_loads_grow_the_gate_by_whole_sites(tmp_path):
+    folder = resized(tmp_path, "axs_and2_dcvsl_1", ["MP0", "MP1"], None, 1.00)
+    cell = generators.build("axs_and2_dcvsl_1", folder / "axs_and2_dcvsl_1.cdl")
+    assert cell.width == pytest.approx(10 * 0.48)
+
+
+def test_default_sizes_keep_the_release_1_areas():
+    widths = {name: generators.build(name, CELLS / f"{name}.cdl").width
+              for name in ("axs_nand2_scmos_1", "axs_and2_dcvsl_1")}
+    assert widths == {"axs_nand2_scmos_1": pytest.approx(1.92), "axs_and2_dcvsl_1": pytest.approx(3.36)}
+
+
+# ----------------------------------------------------------------------
+# Schematics of the adders
+# ----------------------------------------------------------------------
+
+def test_adder_takes_its_gate_from_the_gate_cell(tmp_path):
+    folder = resized(tmp_path, "axs_and2_dcvsl_1", ["MN0", "MN1", "MN2", "MN3"], 0.60)
+    circuits = cdl.read(folder / "axs_fa_dcvsl_1.cdl")
+    assert circuits["axs_and2_dcvsl_1"].device("MN0").w == 0.60
+
+
+def test_missing_include_names_the_file(tmp_path):
+    folder = tmp_path / "cells"
+    shutil.copytree(CELLS, folder)
+    (folder / "gates" / "axs_nor2_scmos.cdl").unlink()
+    with pytest.raises(cdl.CdlError, match="gates/axs_nor2_scmos.cdl not found"):
+        generators.build("axs_fa_scmos_1", folder / "axs_fa_scmos_1.cdl")
+
+
+def test_gate_missing_from_its_include_names_the_instance(tmp_path):
+    folder = tmp_path / "cells"
+    shutil.copytree(CELLS, folder)
+    path = folder / "gates" / "axs_inv_scmos.cdl"
+    path.write_text(path.read_text().replace("axs_inv_scmos", "axs_inv_scmos_other"))
+    with pytest.raises(cdl.CdlError, match="XQ calls axs_inv_scmos, which is not in the schematic"):
+        generators.build("axs_fa_scmos_1", folder / "axs_fa_scmos_1.cdl")
+
+
+def test_variant_name_finds_its_generator():
+    assert generators.family("axs_nand2_scmos_1_n074p112", generators.GENERATORS) \
+        is generators.GENERATORS["axs_nand2_scmos_1"]
+    with pytest.raises(KeyError, match="no generator"):
+        generators.family("nokit_nand2_1", generators.GENERATORS)
