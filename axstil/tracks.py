@@ -122,8 +122,9 @@ def cell(lef_path, flow_home=None):
         spans = [(box[0], box[2]) if axis == "x" else (box[1], box[3]) for box in found[layer]]
         merged = runs(spans)
         extent = size[0] if axis == "x" else size[1]
-        counts = [closed(merged, pitch, extent, k * STEP) for k in range(int(round(pitch / STEP)))]
-        total = int(extent / pitch + 1e-9)
+        offsets = [k * STEP for k in range(int(round(pitch / STEP)))]
+        counts = [closed(merged, pitch, extent, offset) for offset in offsets]
+        total = max(closed([(-1.0, extent + 1.0)], pitch, extent, offset) for offset in offsets)
         result.append(Closed(name, layer, len(merged), min(counts), max(counts), total))
     return result
 

@@ -11,8 +11,9 @@ Design review
 
 The plan was broken on concrete cases before design work started, and was
 changed as each row states. Rows DR-1 to DR-10 come from the first review of
-the plan, rows R2-1 to R2-4 from a second one. A covering test named "not built
-yet" belongs to a part that is open in ``signoff/pending``.
+the plan, rows R2-1 to R2-4 from a second one, and rows DR-11 to DR-18 from
+the probes of Release 1 and the review of the revised plan. A covering test
+named "not built yet" belongs to a part that is open in ``signoff/pending``.
 
 The findings are listed in the table below.
 
@@ -164,12 +165,96 @@ The findings are listed in the table below.
        (``tests/test_characterise.py``). The OpenSTA comparison on the DCVSL
        adder is not built yet, open as
        ``axstil-spec:review:energy_per_output``.
+   * - DR-11
+     - high
+     - Three of six single W or L edits (NAND2 NMOS 0.40 and 0.60 um, DCVSL
+       NMOS 0.50 um, the SCMOS adder's NAND2 NMOS 0.45 um) gave layouts that
+       failed the kit's DRC while ``make gds`` exited 0. A refused size left
+       the GDS of an earlier build, which was then judged. A resized gate left
+       its adder unchanged.
+     - Heads, pins and wiring are placed from the Mos geometry and a gate
+       grows by whole sites when its devices need the room. Every gate is
+       defined once, in its own CDL, which the adders include. A size that a
+       generator cannot draw stops ``make gds``, names the cell, the device
+       and the limit, and deletes the cell's GDS.
+     - ``signoff run signoff/sizing.toml --only drc,abutment,lvs,pex,lef,original``
+       (``make sizing-signoff``): all 16 variants under
+       ``tests/cases/sizing/`` passed every drawn check, the four edits above
+       among them. ``tests/test_generators.py``: a size just past each end of
+       every stated range is refused with its limit and leaves no GDS, and a
+       schematic whose gate is missing from its include fails with the file
+       named.
+   * - DR-12
+     - high
+     - Without the strap blockages, every 16-bit adder block at 40 to 80%
+       utilisation shorted adder nets (CO, CI_N) to VDD through the via stacks
+       of the power grid on the middle rail. With them, placement failed at
+       80% and wirelength grew by 124% at 70%. ORFS reported no violation.
+     - No Metal2 within 0.355 um and no Metal3 within 0.31 um of a rail
+       centre. The adders cross their middle rail in GatPoly through a gap in
+       the n+ tap. The block has no blockage and runs at 60 to 70%.
+     - ``signoff run``, check routed, on the block with the 16-bit adders:
+       not run yet.
+   * - DR-13
+     - medium
+     - Straight input ramps made an inverter's delay and slew 10 to 19% fast
+       near the table's diagonal against a gate-driven edge of the same slew.
+     - One stated driven edge for every run, also given to the sign-off as
+       ``[models] waveform``.
+     - Not built yet (issue "Characterisation for ten cells").
+   * - DR-14
+     - medium
+     - The whole C V swing was charged to the rising edge, so 140 of 2,976
+       energy entries were negative. Rise and fall pin capacitance exchanged
+       survived every test and the sign-off.
+     - Internal energy is the mean of VDD and VSS energy less half C V swing
+       per load, and pin capacitance is measured per edge.
+     - Not built yet (issue "Characterisation for ten cells").
+   * - DR-15
+     - high
+     - OpenSTA's ``write_path_spice`` ties every pin off the path to a DC
+       level, so the complement carry of a differential chain is held at 0 V
+       and three of five styles would have no routed ripple delay.
+     - The study writes each routed chain from the block's netlist, the
+       OpenRCX SPEF and the extracted cells, with both rails.
+       ``write_path_spice`` cross-checks the SCMOS chain only.
+     - Not built yet (issue "Release 2 study").
+   * - DR-16
+     - high
+     - ``signoff run`` whole on a configuration of sized variants failed
+       routed, liberty, arcs and logic, and making the variants full cells
+       would add about 1,750 s of CI.
+     - The variants are a generator test, run with ``--only`` the drawn
+       checks, and ``signoff/sizing.toml`` says why.
+     - ``make sizing-signoff`` in ``make test``: SIGNOFF PARTIAL with lef,
+       pex, lvs, drc and abutment passing on every variant.
+   * - DR-17
+     - medium
+     - A pseudo-NMOS NAND2 load of 0.30/0.50 um gave a low level of 10.7% of
+       VDD at sf, 1.08 V and 125 C, so a load range ending at L = 0.50 um
+       excluded the only full-swing load (0.30/1.0 um).
+     - The ratioed L range runs to 1.00 um.
+     - The DCVSL variants with 1.00 um loads pass every drawn check, and the
+       DCVSL gate grows from 7 to 10 sites for them. The pseudo-NMOS level
+       bench at all four corners is not built yet (issue "Release 2
+       pseudo-NMOS").
+   * - DR-18
+     - medium
+     - 7.56 um is not a multiple of the 0.48 um Metal3 pitch, so an in-cell
+       Metal3 row can close two router tracks. The DCVSL adder used about
+       eight Metal3 rows per half of 7.875 tracks.
+     - In-cell Metal3 at minimum pitch in as few rows as possible against the
+       rail bands, and the README gives the tracks each cell touches.
+     - ``axstil tracks`` gives the rows, columns and platform tracks of every
+       cell (README, section 3). The congestion of the block at 60 to 70% is
+       not run yet.
 
 2. Changes to the plan
 ======================
 
-The changes below were made while building Release 1. They have not had an
-independent review.
+The changes below were made while building Release 1 and while the
+generators were made to follow their CDL. They have not had an independent
+review.
 
 .. list-table::
    :header-rows: 1
@@ -183,16 +268,47 @@ independent review.
      - Metal1 is taken by the gates, and one layer cannot cross: in the SCMOS
        adder A and B both reach XPN and XQN from opposite sides.
      - ``signoff run``: drc, lvs and lef of both adders, and routed.
-   * - The block keeps cells out from under the TopMetal1 straps, 0.48 um to
-       either side.
-     - The kit's power grid drops via stacks through Metal2 and Metal3 to the
-       Metal1 rails and shorted two DCVSL carry nets to VDD in the first LVS
-       of the block.
-     - ``signoff run``, check routed: 528 devices match.
+   * - Each row of an adder is routed on its own: every pin gets one Via1
+       column, the columns of two nets lie at least 0.455 um apart, and the
+       Metal3 tracks are filled one at a time from the rail bands inwards.
+       Under a Via2 the Metal2 is a pad with its endcaps to the sides, so the
+       outer tracks sit half a wire from the band and a row holds eight.
+     - Drops closer than 0.455 um meet at a Via2 pad (0.29 um wide) whenever
+       their heights overlap, which a search over tracks could not undo in
+       bounded time. With seven tracks the DCVSL adder's upper row did not
+       route.
+     - ``tests/test_route.py``; drc and lvs of both adders and of the six
+       adder variants.
+   * - A net that spans both rows crosses the middle rail in GatPoly between
+       two contacted heads placed 3.20 um from the outer rails, through a
+       0.48 um gap in the n+ tap. A crossing keeps 0.48 um from the next and
+       0.455 um from every pin of another net. Where the gates leave too few
+       places, the generator adds spare sites between gates, one at a time,
+       in both rows.
+     - The via stacks of the power grid sit on the rails, so Metal2 and
+       Metal3 cannot cross them. The SCMOS adder has 4 such nets and needed
+       one spare site (23 sites, 83.46 um\ :sup:`2` from 79.83); the DCVSL
+       adder has 8 and needed five (33 sites, 119.75 um\ :sup:`2` from
+       101.61).
+     - drc, lvs and abutment of both adders and the adder variants. The
+       routed block with adders under straps is not run yet.
+   * - The DCVSL gate refuses an NMOS width and load width that together
+       leave too little channel for its input heads, the gX poly and the gY
+       head (loads up to 1.12 um at NMOS 0.40 um, 1.02 um at 0.50 um,
+       0.97 um at 0.60 um and 0.81 um at 0.74 um).
+     - The cross-coupling needs one crossing in GatPoly under Metal1, which
+       stacks three poly rows between the NMOS and the loads in a gate of
+       seven sites.
+     - ``tests/test_generators.py`` refuses NMOS 0.74 um with 0.82 um loads;
+       the variant at NMOS 0.74 um and 0.81 um loads passes.
    * - The LEF lists the cells' Via1 and Via2 cuts as obstructions.
      - Router vias beside the adders' own vias merged into cuts that are not
        0.19 um square (V1.a, V2.a) at four places in the first routed block.
      - ``signoff run``, check routed: no DRC violation.
+   * - The Via PCell was removed.
+     - No cell used it, and it named Metal2 rules that the kit's rule file
+       spells Mn; the router draws its own cuts.
+     - None needed.
    * - The slowest side state is found at the fastest slew and both end
        loads, and the same runs size the sweeps.
      - These runs set the settling time of every sweep. A run of the middle

@@ -51,7 +51,7 @@ def test_one_column_and_two_rows(tmp_path, platform):
     assert (metal2.runs, metal3.runs) == (1, 2)
     # a 0.20 um column closes one or two tracks at 0.42 um pitch
     assert (metal2.least, metal2.most) == (1, 2)
-    assert metal3.tracks == 15
+    assert metal3.tracks == 16
 
 
 def test_track_just_clear_of_a_run_is_free():
