@@ -6,7 +6,7 @@ PYTHON  ?= python3
 AXSTIL   = $(PYTHON) -m axstil.cli
 CELLS   := $(basename $(notdir $(wildcard cells/*.cdl)))
 SCHEMATICS := $(wildcard cells/*.cdl cells/gates/*.cdl)
-CORNERS := typ_1p20V_25C slow_1p08V_125C
+CORNERS := $(or $(shell $(AXSTIL) corners),$(error $(AXSTIL) corners named no sign-off corner))
 LAYOUT  := axstil/cdl.py axstil/tech.py axstil/template.py $(wildcard axstil/pcells/*.py axstil/cells/*.py)
 
 GDS       := $(CELLS:%=build/gds/%.gds)
@@ -15,7 +15,7 @@ VERILOG   := $(CELLS:%=build/verilog/%.v)
 LIB       := $(CORNERS:%=build/lib/axstil_%.lib)
 DATASHEET := $(CELLS:%=build/doc/datasheets/%.rst)
 EXTRACTED := build/extracted/.done
-TYPICAL   := build/lib/axstil_typ_1p20V_25C.lib
+TYPICAL   := $(firstword $(LIB))
 KIT_CELLS := sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_inv_1
 
 BLOCK         := build/block
@@ -88,7 +88,7 @@ $(LIB) &: $(EXTRACTED) $(wildcard axstil/characterise/*.py) axstil/library.py si
 
 verilog: $(VERILOG)
 
-build/verilog/%.v: cells/%.cdl $(TYPICAL) axstil/verilog.py axstil/library.py
+build/verilog/%.v: $(SCHEMATICS) $(TYPICAL) axstil/verilog.py axstil/library.py axstil/characterise/settings.py
 	$(AXSTIL) verilog $* --liberty $(TYPICAL)
 
 datasheet: $(DATASHEET)
@@ -114,6 +114,9 @@ views: lef lib verilog datasheet
 # ----------------------------------------------------------------------
 
 block: $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds
+
+flow/block/block.v: axstil/block.py axstil/library.py
+	$(PYTHON) -m axstil.block
 
 # ORFS does not follow the hook scripts, so every run starts from a clean
 # work folder. Its steps race under a parallel make, so it runs with -j1 and

@@ -10,13 +10,12 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from axstil import library
+from axstil import liberty, library, spice, tech
 from axstil.characterise import imbalance
 
 ODB = Path("build/block/6_final.odb")
 SDC = Path("flow/block/constraint.sdc")
 RULES = "platforms/ihp-sg13g2/IHP_rcx_patterns.rules"
-KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 PENDING = Path("signoff/pending")
 KEY = "axstil-spec:balance"
 
@@ -133,10 +132,11 @@ def extract(folder):
             raise BalanceError(f"{needed}: not found (run make block)")
     cells = [info.name for info in library.CELLS if imbalance.pairs(info)]
     pins = sorted({pin for name in cells for pair in imbalance.pairs(library.get(name)) for pin in pair})
+    typical = spice.corner_names()[0]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    script = SCRIPT.format(odb=ODB.resolve(), kit=Path(os.environ["PDK_ROOT"]) / KIT_LIBERTY,
-                           liberty=Path("build/lib/axstil_typ_1p20V_25C.lib").resolve(), sdc=SDC.resolve(),
+    script = SCRIPT.format(odb=ODB.resolve(), kit=tech.kit_root() / liberty.kit_path(typical),
+                           liberty=liberty.path(typical).resolve(), sdc=SDC.resolve(),
                            rules=Path(os.environ["FLOW_HOME"]) / RULES, cells=" ".join(cells), pins=" ".join(pins))
     (folder / "balance.tcl").write_text(script)
     result = subprocess.run(["openroad", "-no_splash", "-exit", "balance.tcl"], cwd=folder,

@@ -19,6 +19,7 @@ from axstil.study.crosscheck import CrossCheckError
 from axstil.balance import BalanceError
 from axstil.characterise.imbalance import ImbalanceError
 from axstil.pcells.shapes import LayoutError
+from axstil.tracks import TrackError
 
 LIBRARY = library.names()
 
@@ -64,7 +65,7 @@ def command_verilog(arguments):
     from axstil import verilog
     timing = None
     if not arguments.plain:
-        timing = Path(arguments.liberty)
+        timing = Path(arguments.liberty or liberty_reader.paths()[0])
         if not timing.is_file():
             raise liberty_reader.LibertyError(f"{timing}: Liberty not found, so no specify block can be "
                                               f"written (run make lib, or give --plain for logic only)")
@@ -91,7 +92,7 @@ def command_count(arguments):
 
 def command_datasheet(arguments):
     from axstil import datasheet, digest, liberty
-    paths = arguments.liberty or [liberty.path(corner) for corner in liberty.CORNERS]
+    paths = arguments.liberty or liberty.paths()
     libraries = [liberty.read(path) for path in paths]
     inputs = digest.digest(digest.inputs())
     written = 0
@@ -122,6 +123,7 @@ def command_chain(arguments):
     for name, result in results.items():
         lines.append(f"{name:<12}{result.rising * 1e12:>14.1f}{result.falling * 1e12:>14.1f}{result.delay * 1e12:>14.1f}")
     if arguments.crosscheck:
+        arguments.liberty = arguments.liberty or str(liberty_reader.paths()[0])
         rising, falling = crosscheck.opensta(arguments.liberty, folder / "opensta")
         lines.append(f"{'OpenSTA':<12}{rising * 1e12:>14.1f}{falling * 1e12:>14.1f}"
                      f"{max(rising, falling) * 1e12:>14.1f}   SCMOS chain, {arguments.liberty}")
@@ -179,6 +181,17 @@ def command_levels(arguments):
         raise ValueError("; ".join(failed))
 
 
+def command_corners(arguments):
+    for name in spice.corner_names():
+        print(name)
+
+
+def command_tracks(arguments):
+    from axstil import tracks
+    paths = [Path(arguments.lef) / f"{name}.lef" for name in arguments.cells or LIBRARY]
+    print(tracks.table(paths))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="axstil", description="Axstil cell library for IHP SG13G2")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -200,7 +213,7 @@ def main(argv=None):
     verilog = commands.add_parser("verilog", help="write behavioural Verilog with specify delays")
     verilog.add_argument("cells", nargs="*")
     verilog.add_argument("--out", default="build/verilog")
-    verilog.add_argument("--liberty", default=str(liberty_reader.path("typ_1p20V_25C")))
+    verilog.add_argument("--liberty", help="Liberty of the specify delays (default: the typical corner's)")
     verilog.add_argument("--plain", action="store_true", help="logic only, without a specify block")
     verilog.set_defaults(run=command_verilog)
 
@@ -222,7 +235,7 @@ def main(argv=None):
     chain = commands.add_parser("chain", help="carry-chain ripple delays at the typical corner")
     chain.add_argument("--crosscheck", action="store_true", help="compare the SCMOS chain with OpenSTA")
     chain.add_argument("--extracted", default="build/extracted")
-    chain.add_argument("--liberty", default=str(liberty_reader.path("typ_1p20V_25C")))
+    chain.add_argument("--liberty", help="Liberty of the cross-check (default: the typical corner's)")
     chain.set_defaults(run=command_chain)
 
     balance = commands.add_parser("balance", help="complementary output loads in the routed block")
@@ -233,10 +246,18 @@ def main(argv=None):
     levels.add_argument("--bench", action="store_true", help="write the generated level benches")
     levels.set_defaults(run=command_levels)
 
+    corners = commands.add_parser("corners", help="names of the sign-off corners, the typical corner first")
+    corners.set_defaults(run=command_corners)
+
+    tracks = commands.add_parser("tracks", help="platform Metal2 and Metal3 tracks that each cell closes")
+    tracks.add_argument("cells", nargs="*")
+    tracks.add_argument("--lef", default="lef")
+    tracks.set_defaults(run=command_tracks)
+
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (tech.TechError, cdl.CdlError, LayoutError, lef_writer.LefError, level_bench.LevelError, spice.SpiceError, MeasureError, ChainError, CrossCheckError, BalanceError, ImbalanceError,
+    except (TrackError, tech.TechError, cdl.CdlError, LayoutError, lef_writer.LefError, level_bench.LevelError, spice.SpiceError, MeasureError, ChainError, CrossCheckError, BalanceError, ImbalanceError,
             liberty_reader.LibertyError, input_digest.DigestError, datasheet_writer.DatasheetError,
             OSError, ValueError, KeyError) as error:
         print(f"axstil: {error}", file=sys.stderr)

@@ -7,11 +7,9 @@ from pathlib import Path
 
 from axstil import cdl, count, library, logic
 from axstil.characterise import imbalance
+from axstil.characterise import settings as cfg
 
 OUT = Path("build/doc/datasheets")
-
-# (input slew ns, load pF) on both the 7x7 and the 5x5 grids
-POINTS = [(0.174, 0.039), (0.6408, 0.108)]
 
 DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
 
@@ -210,7 +208,7 @@ def text(name, libraries, schematic, lef, inputs_digest):
     lines += table(["corner", "library", "voltage (V)", "temperature (C)"],
                    [[label, each.name, f"{voltage:.2f}", f"{temperature:.0f}"]
                     for label, each, voltage, temperature in zip(labels, libraries, voltages, temperatures)])
-    first, second = POINTS
+    first, second = cfg.POINTS
     lines += [f"The delay and output slew of every arc are given in ps in the table below, at point 1 "
               f"(input slew {first[0]:g} ns, load {first[1]:g} pF) and point 2 "
               f"(input slew {second[0]:g} ns, load {second[1]:g} pF).", ""]
@@ -220,7 +218,7 @@ def text(name, libraries, schematic, lef, inputs_digest):
                                   ("fall", "cell_fall", "fall_transition")):
             for label, each, cell in zip(labels, libraries, found):
                 row = [f"{arc[0]} to {arc[1]}", edge, label]
-                for point in POINTS:
+                for point in cfg.POINTS:
                     row += [f"{figure(each, cell, arc, delay, point) * 1000:.1f}",
                             f"{figure(each, cell, arc, slew, point) * 1000:.1f}"]
                 rows.append(row)

@@ -7,8 +7,10 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-FOLDER  = Path("build/lib")
-CORNERS = ["typ_1p20V_25C", "slow_1p08V_125C"]
+from axstil import spice
+
+FOLDER     = Path("build/lib")
+KIT_FOLDER = Path("libs.ref/sg13g2_stdcell/lib")
 
 # units every figure of the library is read in
 UNITS = {
@@ -39,6 +41,16 @@ TABLES = {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_
 
 def path(corner):
     return FOLDER / f"axstil_{corner}.lib"
+
+
+def paths():
+    """The library's Liberty of every sign-off corner, the typical corner first."""
+    return [path(corner) for corner in spice.corner_names()]
+
+
+def kit_path(corner):
+    """The kit's standard-cell Liberty of a corner, under the kit root."""
+    return KIT_FOLDER / f"sg13g2_stdcell_{corner}.lib"
 
 
 class LibertyError(Exception):

@@ -17,6 +17,7 @@ MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
 SPICEINIT = "libs.tech/ngspice/.spiceinit"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+CORNER_NAME = re.compile(r"[A-Za-z0-9_]+")
 
 
 class SpiceError(Exception):
@@ -47,7 +48,20 @@ def corners(path=LIMITS):
             raise SpiceError(f"{path}: corner {entry} lacks a name, process, vdd or temp") from None
     if not found:
         raise SpiceError(f"{path}: no [[corner]]")
+
+    # names go into file names and Make word lists
+    names = [corner.name for corner in found]
+    for name in names:
+        if not isinstance(name, str) or not CORNER_NAME.fullmatch(name):
+            raise SpiceError(f"{path}: corner name {name!r} is not a single word of letters, digits and _")
+        if names.count(name) > 1:
+            raise SpiceError(f"{path}: corner {name} is given twice")
     return found
+
+
+def corner_names(path=LIMITS):
+    """The sign-off corners by name, the typical corner first."""
+    return [corner.name for corner in corners(path)]
 
 
 def header(corner, netlists):

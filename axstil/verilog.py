@@ -6,11 +6,8 @@ import re
 from pathlib import Path
 
 from axstil import cdl, library, liberty
-
-# specify delays are read at this grid point, which lies on both the
-# 7x7 and the 5x5 grids
-SLEW = 0.174
-LOAD = 0.039
+from axstil.characterise.settings import SPECIFY_LOAD as LOAD
+from axstil.characterise.settings import SPECIFY_SLEW as SLEW
 
 
 def specify(name, ports, info, liberty_path):

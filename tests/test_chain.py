@@ -10,7 +10,9 @@ from pathlib import Path
 
 import pytest
 
+from axstil import liberty as liberty_reader
 from axstil.characterise import measure
+from axstil.spice import LIMITS, corner_names
 from axstil.study import chain, crosscheck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -75,7 +77,7 @@ def test_swapped_edges_fail(rising, falling):
 
 def test_planted_edge_swap_fails_the_crosscheck(tmp_path):
     extracted = ROOT / "build" / "extracted"
-    liberty = ROOT / "build" / "lib" / "axstil_typ_1p20V_25C.lib"
+    liberty = ROOT / liberty_reader.path(corner_names(ROOT / LIMITS)[0])
     for needed in (extracted / "axs_fa_scmos_1.spice", extracted / "sg13g2_nand2_1.spice", liberty):
         if not needed.is_file():
             pytest.fail(f"{needed} is missing: run make extract lib first")

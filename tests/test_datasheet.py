@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from axstil import cli, datasheet, liberty
+from axstil.characterise import settings as cfg
 from axstil.datasheet import DatasheetError
 from axstil.liberty import LibertyError
 
@@ -87,10 +88,17 @@ def test_unreadable_condition_fails(sources):
         page(libraries, schematic, lef)
 
 
+def test_points_lie_on_both_grids():
+    for slew, load in cfg.POINTS:
+        assert slew in cfg.SLEWS_7 and slew in cfg.SLEWS_5
+        assert load in cfg.LOADS_7 and load in cfg.LOADS_5
+
+
 def test_grid_without_the_second_point_fails(sources):
     libraries, schematic, lef = sources
-    libraries[1].write_text(libraries[1].read_text().replace("0.6408", "0.6409"))
-    with pytest.raises(LibertyError, match="input slew 0.6408 is not a grid point"):
+    slew = f"{cfg.POINTS[1][0]:g}"
+    libraries[1].write_text(libraries[1].read_text().replace(slew, slew + "1"))
+    with pytest.raises(LibertyError, match=f"input slew {slew} is not a grid point"):
         page(libraries, schematic, lef)
 
 

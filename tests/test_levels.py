@@ -2,12 +2,17 @@
 # test_levels.py    Level bench reader and 10% judgement
 # ----------------------------------------------------------------------
 
+import os
+import subprocess
+import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from axstil import levels, logic, spice
+from axstil import cli, levels, logic, spice
 
+ROOT = Path(__file__).resolve().parents[1]
 CELL = "axs_and2_dcvsl_1"
 GOOD = (Path(__file__).parent / "cases" / "levels_dcvsl_typ.out").read_text()
 
@@ -64,6 +69,43 @@ def test_worst_level_is_named_in_either_order(first, second):
 def test_missing_limits_file_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="not found"):
         spice.corners(tmp_path / "none.toml")
+
+
+# ----------------------------------------------------------------------
+# Sign-off corners
+# ----------------------------------------------------------------------
+
+CORNER = 'process = "tt"\nvdd = 1.2\ntemp = 25\n'
+
+BAD_LIMITS = {
+    "missing":     None,
+    "unreadable":  '[[corner]\nname = "typ_1p20V_25C"\n' + CORNER,
+    "no corner":   'kind = "cells"\n',
+    "nameless":    "[[corner]]\n" + CORNER,
+    "two words":   '[[corner]]\nname = "typ 1p20V"\n' + CORNER,
+    "given twice": ('[[corner]]\nname = "typ_1p20V_25C"\n' + CORNER) * 2,
+}
+
+
+def test_corners_command_prints_the_corners_of_the_limits_file(monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    expected = [entry["name"] for entry in tomllib.loads(spice.LIMITS.read_text())["corner"]]
+    assert cli.main(["corners"]) == 0
+    assert capsys.readouterr().out.splitlines() == expected
+
+
+@pytest.mark.parametrize("text", BAD_LIMITS.values(), ids=BAD_LIMITS.keys())
+def test_corners_command_fails_on_a_bad_limits_file(tmp_path, text):
+    # Make reads the corners from the command's output, so a bad file must
+    # leave it empty and end with an error status.
+    if text is not None:
+        (tmp_path / spice.LIMITS).parent.mkdir(parents=True)
+        (tmp_path / spice.LIMITS).write_text(text)
+    result = subprocess.run([sys.executable, "-m", "axstil.cli", "corners"], cwd=tmp_path,
+                            env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert str(spice.LIMITS) in result.stderr
 
 
 def test_function_evaluation():

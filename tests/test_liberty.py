@@ -6,11 +6,12 @@ from pathlib import Path
 
 import pytest
 
-from axstil import liberty, tech
+from axstil import liberty, spice, tech
 from axstil.liberty import LibertyError
 
+ROOT = Path(__file__).resolve().parents[1]
 CASE = Path(__file__).parent / "cases" / "axstil_typ_nand2.lib"
-KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+CORNERS = spice.corner_names(ROOT / spice.LIMITS)
 
 
 def write(tmp_path, text):
@@ -180,8 +181,13 @@ def test_table_without_values_fails():
 # Kit library
 # ----------------------------------------------------------------------
 
+def test_kit_has_a_library_at_every_corner():
+    for corner in CORNERS:
+        assert (tech.kit_root() / liberty.kit_path(corner)).is_file()
+
+
 def test_kit_library():
-    found = liberty.read(tech.kit_root() / KIT_LIBERTY)
+    found = liberty.read(tech.kit_root() / liberty.kit_path(CORNERS[0]))
     found.check_units()
     cell = found.cell("sg13g2_nand2_1")
     assert cell.area == 7.2576

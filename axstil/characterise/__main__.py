@@ -8,6 +8,7 @@ import time
 from pathlib import Path
 
 from axstil import datasheet, library, spice
+from axstil import liberty as liberty_reader
 from axstil.characterise import imbalance, liberty, plan
 
 
@@ -32,7 +33,7 @@ def run(cells=None, out="build/lib", work="build/char", processes=None):
         started = time.time()
         results = [plan.characterise(name, corner, Path("build/extracted") / f"{name}.spice",
                                      Path("cells") / f"{name}.cdl", work, runner) for name in cells]
-        path = Path(out) / f"axstil_{corner.name}.lib"
+        path = Path(out) / liberty_reader.path(corner.name).name
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(liberty.write(results, areas))
         print(f"lib  {path}  ({runner.done} runs so far, {time.time() - started:.0f} s)")

@@ -8,6 +8,12 @@ LOADS_7 = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
 SLEWS_5 = [0.0186, 0.174, 0.6408, 1.263, 2.5074]
 LOADS_5 = [0.001, 0.039, 0.108, 0.18, 0.3]
 
+# datasheet points as (input slew, load), on both the 7 x 7 and the 5 x 5 grid
+POINTS = [(0.174, 0.039), (0.6408, 0.108)]
+
+# Verilog specify entry
+SPECIFY_SLEW, SPECIFY_LOAD = POINTS[0]
+
 DELAY_PCT = 50
 SLEW_LOW_PCT = 20
 SLEW_HIGH_PCT = 80
@@ -35,10 +41,6 @@ START_NS = 0.05
 # Gear, with the step held to a thousandth of the run
 STEPS_PER_RUN = 1000
 OPTIONS = "method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7"
-
-# Verilog specify entry, on both the 7 x 7 and the 5 x 5 grid
-SPECIFY_SLEW = 0.174
-SPECIFY_LOAD = 0.039
 
 
 def grid(height):
