@@ -13,12 +13,12 @@ module axs_fa_scmos_1 (A, B, CI, S, CO);
 
   specify
     // cell_rise and cell_fall of axstil_typ_1p20V_25C at 0.174 ns and 0.039 pF
-    (A => S) = (1.214, 1.124);
-    (B => S) = (1.211, 1.131);
-    (CI => S) = (1.039, 0.995);
-    (A => CO) = (0.469, 0.768);
-    (B => CO) = (0.477, 0.765);
-    (CI => CO) = (0.340, 0.594);
+    (A => S) = (1.219, 1.142);
+    (B => S) = (1.215, 1.143);
+    (CI => S) = (1.042, 1.010);
+    (A => CO) = (0.486, 0.774);
+    (B => CO) = (0.488, 0.769);
+    (CI => CO) = (0.355, 0.596);
   endspecify
 endmodule
 `endcelldefine

@@ -10,8 +10,8 @@ module axs_nand2_scmos_1 (A, B, Y);
 
   specify
     // cell_rise and cell_fall of axstil_typ_1p20V_25C at 0.174 ns and 0.039 pF
-    (A => Y) = (0.222, 0.510);
-    (B => Y) = (0.223, 0.510);
+    (A => Y) = (0.256, 0.552);
+    (B => Y) = (0.257, 0.540);
   endspecify
 endmodule
 `endcelldefine

@@ -2,6 +2,7 @@
 # plan.py    Arcs, side states and grid sweeps of one cell
 # ----------------------------------------------------------------------
 
+import collections
 import multiprocessing
 import os
 import sys
@@ -57,101 +58,205 @@ def sense_of(cell, pin, output):
     return "non_unate"
 
 
+def probe_points(slews, loads):
+    """Fastest and slowest slew at the smallest and largest load: the slowest side state can change with both."""
+    return [(slew, load) for slew in (slews[0], slews[-1]) for load in (loads[0], loads[-1])]
+
+
+def interpolate(needs, slew, load):
+    """Settling time at one point from those at the four probe points, linear in slew and in load."""
+    (fast, light), (_, heavy), (slow, _), _ = sorted(needs)
+    across = (load - light) / (heavy - light) if heavy > light else 0.0
+    along = (slew - fast) / (slow - fast) if slow > fast else 0.0
+    low = needs[(fast, light)] + across * (needs[(fast, heavy)] - needs[(fast, light)])
+    high = needs[(slow, light)] + across * (needs[(slow, heavy)] - needs[(slow, light)])
+    return max(0.0, low + along * (high - low))
+
+
+def capacitance(rising, falling, name, vdd):
+    """(rise, fall) capacitance of an input from the charge of its own rising and falling edge, in F."""
+    return rising.charge[name] / vdd, -falling.charge[name] / vdd
+
+
+# ----------------------------------------------------------------------
+# Pool
+# ----------------------------------------------------------------------
+
 def worker(job):
-    cell, corner, runs, folder, standby, settling = job
-    if settling is None:
-        return bench.calibrate(cell, corner, runs, folder, standby)
-    return bench.sweep(cell, corner, runs, folder, standby, settling), {}
+    """Runs one job in a pool process; returns its key, its output and the ngspice runs it took."""
+    key, function, arguments, _ = job
+    before = collections.Counter(bench.COUNTS)
+    output = function(*arguments)
+    return key, output, collections.Counter(bench.COUNTS) - before
+
+
+def standby_job(cell, corner, folder):
+    return bench.standby(cell, corner, folder)
+
+
+def probe_job(cell, corner, runs, folder, power):
+    """Probes, then measured runs, at the four probe points of one pin and side state."""
+    needs = bench.probe(cell, corner, runs, Path(folder) / "probe", power)
+    return bench.measured(cell, corner, runs, Path(folder) / "corners", power,
+                          [bench.window(needs[run]) for run in runs])
+
+
+def sweep_job(cell, corner, runs, folder, power, settles):
+    return bench.measured(cell, corner, runs, folder, power, settles)
 
 
 class Runner:
-    """A process pool as wide as the machine, with progress on a terminal."""
+    """A process pool as wide as the machine, with progress on a terminal.
+
+    Jobs go out largest first so that the last ones are short; results are
+    returned by key, so their order does not depend on the pool.
+    """
 
     def __init__(self, processes=None):
         self.processes = processes or os.cpu_count() or 1
+        self.counts = collections.Counter()
         self.done = 0
         self.planned = 0
 
     def map(self, jobs):
-        self.planned += sum(len(job[2]) for job in jobs)
-        results, settling = {}, {}
+        jobs = sorted(jobs, key=lambda job: (-job[3], str(job[0])))
+        self.planned += len(jobs)
+        found = {}
         if self.processes == 1:
             outcomes = map(worker, jobs)
         else:
-            pool = multiprocessing.Pool(self.processes)
-            outcomes = pool.imap(worker, jobs)
-        for done, needed in outcomes:
-            results.update(done)
-            settling.update(needed)
-            self.tick(len(done))
+            pool = multiprocessing.Pool(min(self.processes, max(1, len(jobs))))
+            outcomes = pool.imap_unordered(worker, jobs)
+        for key, output, counts in outcomes:
+            found[key] = output
+            self.counts.update(counts)
+            self.tick()
         if self.processes != 1:
             pool.close()
             pool.join()
-        return results, settling
+        return found
 
-    def tick(self, count):
-        self.done += count
+    def tick(self):
+        self.done += 1
         if sys.stderr.isatty():
-            print(f"\r  runs {self.done} of {self.planned}", end="", file=sys.stderr, flush=True)
+            print(f"\r  jobs {self.done} of {self.planned}, {self.counts['runs']} runs", end="",
+                  file=sys.stderr, flush=True)
+
+
+# ----------------------------------------------------------------------
+# One cell at one corner
+# ----------------------------------------------------------------------
+
+class Plan:
+    """The runs of one cell at one corner, and the tables they give.
+
+    Every sensitising side state runs first at the four probe points. The
+    arcs keep the slowest side state at each of them, and only the kept
+    states are swept over the rest of the grid, with a settling time
+    interpolated from their own probe points.
+    """
+
+    def __init__(self, name, corner, netlist, schematic, out):
+        self.name = name
+        self.corner = corner
+        self.info = library.get(name)
+        self.cell = bench.Cell(self.info, schematic, netlist)
+        self.slews, self.loads = cfg.grid(self.info.height)
+        self.folder = Path(out) / name / corner.name
+        self.combinations = sorted({(pin, side) for pin in self.cell.free for side in self.cell.sides(pin)
+                                    if self.cell.responses(pin, side)})
+        self.weight = self.cell.devices
+        self.currents = self.power = None
+        self.runs = {}
+        self.needs = {}
+        self.arcs = []
+
+    def folder_of(self, pin, side):
+        return self.folder / ("_".join([pin] + [f"{name}{value}" for name, value in side]))
+
+    def standby_jobs(self):
+        return [((self.name, self.corner.name), standby_job, (self.cell, self.corner, self.folder / "standby"),
+                 self.weight)]
+
+    def take_standby(self, found):
+        self.currents, self.power = found[(self.name, self.corner.name)]
+
+    def probe_jobs(self):
+        points = probe_points(self.slews, self.loads)
+        return [((self.name, self.corner.name, pin, side), probe_job,
+                 (self.cell, self.corner, [bench.Run(pin, side, slew, load) for slew, load in points],
+                  self.folder_of(pin, side), self.power), len(points) * self.weight)
+                for pin, side in self.combinations]
+
+    def take_probes(self, found):
+        for pin, side in self.combinations:
+            done, needs = found[(self.name, self.corner.name, pin, side)]
+            self.runs.update(done)
+            self.needs[(pin, side)] = {(run.slew, run.load): needs[run] for run in done}
+        self.arcs = self.choose()
+
+    def choose(self):
+        """Arcs with the side states kept per output edge: the slowest at each probe point."""
+        arcs = []
+        for (pin, output), edges in sorted(candidates(self.cell).items()):
+            arc = Arc(pin, output, sense_of(self.cell, pin, output))
+            for direction, sides in sorted(edges.items()):
+                kept = set()
+                for slew, load in probe_points(self.slews, self.loads):
+                    delays = {}
+                    for side in sides:
+                        for half in self.runs[bench.Run(pin, side, slew, load)]:
+                            found = half.edges.get(output)
+                            if found and found[0] == direction:
+                                delays[side] = found[1]
+                    kept.add(measure.slowest(delays))
+                arc.sides[direction] = sorted(kept)
+            arcs.append(arc)
+        return arcs
+
+    def kept(self):
+        return sorted({(arc.pin, side) for arc in self.arcs for sides in arc.sides.values() for side in sides})
+
+    def settle(self, pin, side, slew, load):
+        return bench.window(interpolate(self.needs[(pin, side)], slew, load))
+
+    def sweep_jobs(self):
+        points = set(probe_points(self.slews, self.loads))
+        jobs = []
+        for pin, side in self.kept():
+            runs = [bench.Run(pin, side, slew, load) for slew in self.slews for load in self.loads
+                    if (slew, load) not in points]
+            settles = [self.settle(pin, side, run.slew, run.load) for run in runs]
+            jobs.append(((self.name, self.corner.name, pin, side), sweep_job,
+                         (self.cell, self.corner, runs, self.folder_of(pin, side) / "sweep", self.power, settles),
+                         len(runs) * self.weight))
+        return jobs
+
+    def take_sweeps(self, found):
+        for pin, side in self.kept():
+            done, _ = found[(self.name, self.corner.name, pin, side)]
+            self.runs.update(done)
+
+    def result(self):
+        """Pin capacitance at the middle grid point of the first kept side state of each pin."""
+        slew, load = self.slews[len(self.slews) // 2], self.loads[len(self.loads) // 2]
+        found = {}
+        for pin, side in self.kept():
+            if pin in found:
+                continue
+            # the pin rises in the first half, its complement in the second
+            first, second = self.runs[bench.Run(pin, side, slew, load)]
+            found[pin] = capacitance(first, second, pin, self.corner.vdd)
+            if f"{pin}_N" in first.charge:
+                found[f"{pin}_N"] = capacitance(second, first, f"{pin}_N", self.corner.vdd)
+        return Result(self.name, self.corner, self.slews, self.loads, self.arcs, self.runs, self.currents,
+                      self.power, found)
 
 
 def characterise(name, corner, netlist, schematic, out, runner):
-    info = library.get(name)
-    cell = bench.Cell(info, schematic, netlist)
-    slews, loads = cfg.grid(info.height)
-    folder = Path(out) / name / corner.name
-    standby, power = bench.standby(cell, corner, folder / "standby")
-
-    # every side state at the fastest slew and both end loads: this finds the
-    # slowest side state and sizes the runs of the sweeps
-    combinations = sorted({(pin, side) for pin in cell.free for side in cell.sides(pin)
-                           if cell.responses(pin, side)})
-    calibration = [(cell, corner, [bench.Run(pin, side, slews[0], load) for load in (loads[0], loads[-1])],
-                    folder, standby, None) for pin, side in combinations]
-    probed, measured = runner.map(calibration)
-    settling = {}
-    for (pin, side, load), needed in measured.items():
-        settling.setdefault((pin, side), {})[load] = needed
-
-    def jobs(runs):
-        """One process per pin, side state and slew, with every load of it."""
-        groups = {}
-        for run in runs:
-            groups.setdefault((run.pin, run.side, run.slew), []).append(run)
-        return [(cell, corner, sorted(group, key=lambda run: run.load), folder, standby, settling[key[:2]])
-                for key, group in sorted(groups.items())]
-
-    arcs = []
-    for (pin, output), edges in sorted(candidates(cell).items()):
-        arc = Arc(pin, output, sense_of(cell, pin, output))
-        for direction, sides in sorted(edges.items()):
-            kept = set()
-            for load in (loads[0], loads[-1]):
-                delays = {}
-                for side in sides:
-                    for half in probed[bench.Run(pin, side, slews[0], load)]:
-                        edge = half.edges.get(output)
-                        if edge and edge[0] == direction:
-                            delays[side] = edge[1]
-                kept.add(measure.slowest(delays))
-            arc.sides[direction] = sorted(kept)
-        arcs.append(arc)
-
-    # full grid for the kept side states
-    needed = sorted({(arc.pin, side) for arc in arcs for sides in arc.sides.values() for side in sides})
-    sweeps = [bench.Run(pin, side, slew, load) for pin, side in needed for slew in slews for load in loads]
-    runs, _ = runner.map(jobs(sweeps))
-
-    # pin capacitance, charge over swing at the middle point of the first kept side state
-    middle_slew, middle_load = slews[len(slews) // 2], loads[len(loads) // 2]
-    capacitance = {}
-    for pin, side in needed:
-        if pin in capacitance:
-            continue
-        first, second = runs[bench.Run(pin, side, middle_slew, middle_load)]
-        capacitance[pin] = (first.charge[pin] / corner.vdd, -second.charge[pin] / corner.vdd)
-        complement = f"{pin}_N"
-        if complement in first.charge:
-            capacitance[complement] = (second.charge[complement] / corner.vdd,
-                                       -first.charge[complement] / corner.vdd)
-    return Result(name, corner, slews, loads, arcs, runs, standby, power, capacitance)
+    """Every run of one cell at one corner, in three rounds of the pool."""
+    plan = Plan(name, corner, netlist, schematic, out)
+    plan.take_standby(runner.map(plan.standby_jobs()))
+    plan.take_probes(runner.map(plan.probe_jobs()))
+    plan.take_sweeps(runner.map(plan.sweep_jobs()))
+    return plan.result()
