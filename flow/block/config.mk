@@ -39,22 +39,19 @@ export ADDITIONAL_TYP_LIBS = $(ADDITIONAL_LIBS)
 # Floorplan
 # ----------------------------------------------------------------------
 
-# The kit's power ring and TopMetal straps need a core of about 100 um,
-# which leaves the utilisation low for a block this small.
-export CORE_UTILIZATION   = 10
+# The platform PDN fits this core of about 85 um, because its ring lies in
+# the 17.5 um margin and one TopMetal1 strap of each net still falls
+# inside. The nominal 63% comes to about 65% once the core is snapped to
+# whole sites and rows.
+export CORE_UTILIZATION   = 63
 export ADDITIONAL_SITES   = DoubleHeightSite
 export POST_FLOORPLAN_TCL = $(BLOCK_HOME)/check_rows.tcl
-
-# The adders run Metal2 and Metal3 across their rails, where the via
-# stacks under the TopMetal1 straps would short them, so no cell is
-# placed under a strap.
-export POST_PDN_TCL = $(BLOCK_HOME)/strap_blockages.tcl
 
 # ----------------------------------------------------------------------
 # Place and route
 # ----------------------------------------------------------------------
 
-export PLACE_DENSITY = 0.60
+export PLACE_DENSITY = 0.70
 
 # Decap cells are left out because they break the kit's DRC rule M1.b.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

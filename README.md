@@ -54,8 +54,8 @@ The cells built so far are listed in the table below.
 |---|---|---|---|---|---|
 | axs_nand2_scmos_1 | SCMOS | 1 row | A B | Y = !(A&B) | 7.2576 |
 | axs_and2_dcvsl_1 | DCVSL | 1 row | A A_N B B_N | X = A&B, Y = !(A&B) | 12.701 |
-| axs_fa_scmos_1 | SCMOS | 2 rows | A B CI | S, CO | 79.834 |
-| axs_fa_dcvsl_1 | DCVSL | 2 rows | A A_N B B_N CI CI_N | S S_N, CO CO_N | 101.61 |
+| axs_fa_scmos_1 | SCMOS | 2 rows | A B CI | S, CO | 83.462 |
+| axs_fa_dcvsl_1 | DCVSL | 2 rows | A A_N B B_N CI CI_N | S S_N, CO CO_N | 119.75 |
 
 The area is the `lvs` figure of `signoff run signoff/axstil.toml`. The kit's
 reference for an adder, eight NAND2 or NOR2 and three inverters of
@@ -63,26 +63,63 @@ sg13g2_stdcell, takes 74.39 um2.
 
 The single-height template is the kit's CoreSite row (0.48 x 3.78 um). Metal1
 rails of 0.44 um carry VSS at y = 0 and VDD at y = 3.78 um. A p+ tap under VSS
-and an n+ tap under VDD run along the whole cell width, and the NWell, the pSD
-bands and the rails lie at the heights of the kit's own cells, so the cells
-abut sg13g2_stdcell cells. Every NMOS is 0.30 um wide (the least contacted
-Activ) and no PMOS is wider than 0.90 um. The cross-coupled loads of the DCVSL
-gate are 0.30 um wide with L = 0.30 um.
+and an n+ tap under VDD run along the cell width, and the NWell, the pSD bands
+and the rails lie at the heights of the kit's own cells, so the cells abut
+sg13g2_stdcell cells. The NMOS stand on a band 0.50 um above the VSS rail and
+the PMOS hang from a band 3.30 um above it, and the gate contacts, pins and
+wiring are placed in the channel between them from the device geometry. A
+gate that needs more room takes whole sites more, and its LEF states the new
+size.
+
+Sizes live only in the CDL files. At the default sizes every NMOS is 0.30 um
+wide (the least contacted Activ) and no PMOS is wider than 0.90 um. The
+cross-coupled loads of the DCVSL gate are 0.30 um wide with L = 0.30 um. The
+sizes that each generator draws are given in the table below, every device in
+one finger. A size outside them stops `make gds` with the cell, the device and
+the limit named, and the cell's GDS is deleted.
+
+| generator | NMOS W (um) | PMOS W (um) | L (um) |
+|---|---|---|---|
+| axs_nand2_scmos_1, and the NOR2 and inverter of the SCMOS adder | 0.30 to 0.74 | 0.30 to 1.12 | 0.13 |
+| axs_and2_dcvsl_1 | 0.30 to 0.74 | loads 0.30 to 1.12 | NMOS 0.13, loads 0.13 to 1.00 |
+| axs_fa_scmos_1, axs_fa_dcvsl_1 | as their gates | as their gates | as their gates |
+
+The DCVSL gate stacks its input contacts, the GatPoly of one cross-coupled
+load and the contact of the other between the NMOS and the loads, so a wide
+NMOS leaves room for narrower loads. Its loads may be up to 1.12 um wide at
+NMOS 0.40 um, 1.02 um at 0.50 um, 0.97 um at 0.60 um and 0.81 um at 0.74 um.
+Loads longer than 0.30 um widen the gate (10 sites at 1.00 um).
 
 The full adders use the double-height template: two rows of 3.78 um, the upper
 one mirrored, so VSS runs on both outer Metal1 rails and VDD on the shared rail
 in the middle, with one NWell around it and taps under all three rails. Their
 site is DoubleHeightSite (0.48 x 7.56 um) in `lef/axstil_sites.lef`. Each adder
-is built from its style's own gates, drawn in place, and implements
+includes its gates' own CDL files (`cells/gates/` holds the NOR2 and inverter
+of the SCMOS adder), so a resized gate resizes its adder, and it implements
 Cout = AB + BCi + ACi and Sum = ABCi + not(Co)(A+B+Ci) through the eight
 functions P = AB, Q = A+B, R = Q Ci, CO = P+R, T = P Ci, U = Q+Ci,
 V = not(CO) U and S = T+V. The SCMOS adder makes them from NAND2, NOR2 and
 inverters, and the DCVSL adder from eight AND/NAND gates, OR being the same
-gate on swapped rails. The carry path from CI to CO is two gates in both. The
-nets between the gates are routed in Metal2 columns on the 0.48 um site grid
-and Metal3 rows on the 0.42 um track grid, because Metal1 is taken by the gates
-and a single layer cannot cross. The ports of an adder are its gates' Metal1
-pin bars together with the Metal2 and Metal3 that join them.
+gate on swapped rails. The carry path from CI to CO is two gates in both.
+
+An adder may be placed under the block's TopMetal1 straps, whose via stacks
+drop onto every Metal1 rail. No Metal2 lies within 0.355 um and no Metal3
+within 0.31 um of a rail centre. Each row routes its own nets in Metal3 tracks
+at 0.41 um pitch against the rail bands, with one Metal2 column down to each
+pin. A net that spans both rows crosses the middle rail in GatPoly, between
+two contacted heads, through a gap in the n+ tap. The SCMOS adder has four
+such crossings and the DCVSL adder eight, and the generator adds spare sites
+between the gates until the crossings fit. The ports of an adder are its
+gates' Metal1 pins together with the Metal2 and Metal3 that join them.
+
+`axstil tracks` gives, for each cell, its Metal2 columns and Metal3 rows and
+the platform tracks they touch (Metal2 at 0.42 um pitch, Metal3 at 0.48 um
+pitch, fewest and most over every placement of the cell on the track grid).
+The table below was printed by `axstil tracks --lef lef`.
+
+| cell | Metal2 columns | Metal2 tracks touched | Metal3 rows | Metal3 tracks touched |
+|---|---|---|---|---|
+TRACKS_TABLE
 
 `axstil count` prints the transistors of every cell. The adders are printed
 beside the totals of Table 1 of the paper, for comparison only.
@@ -97,6 +134,12 @@ the extracted netlists at both sign-off corners and writes the tables to
 `build/levels/`. Every output of every legal input state must settle within 10%
 of its rail, starting from the opposite output state. The same benches are
 `[[spec]]` rows of the sign-off.
+
+`make sizing-signoff` draws the sized variants under `tests/cases/sizing/`
+(each an existing cell at other sizes, under its own name) with the same
+generators and runs the drawn checks of `signoff/sizing.toml` on them. The
+variants are no library cells, so they have no Liberty, Verilog or place in
+the block, and the run ends SIGNOFF PARTIAL.
 
 ## 4. Views and characterisation
 
@@ -152,32 +195,89 @@ it to a copy.
 
 `make block` places and routes `flow/block/` with OpenROAD-flow-scripts on the
 ihp-sg13g2 platform and copies `6_final.odb` and `6_final.gds` to
-`build/block/`, where `signoff` checks them under `[routed]`. The structural
-netlist `flow/block/block.v` contains the four-adder carry chain of
-axs_fa_scmos_1, the same chain of axs_fa_dcvsl_1, the kit SCMOS reference chain
-built from sg13g2_nand2_1, sg13g2_nor2_1 and sg13g2_inv_1, one instance of each
-gate, and kit inverters that make the complement rails of block inputs. The
-netlist is taken as synthesised (SYNTH_NETLIST_FILES) and every instance is
-kept as written. The cells' LEF, Liberty and GDS come from `build/`.
+`build/block/`, where `signoff` checks them under `[routed]`. The cells' LEF,
+Liberty and GDS come from `build/`.
 
-The floorplan adds DoubleHeightSite rows (ADDITIONAL_SITES). Such a row has
-VSS on its outer rails only when it starts on an R0 CoreSite row, so
-`flow/block/check_rows.tcl` stops the flow after the floorplan when a
-DoubleHeightSite row starts anywhere else, or when there is none. FILL_CELLS
-holds fill cells only, because the kit's decap cells break rule M1.b.
+### 6.1 Netlist
+
+The structural netlist `flow/block/block.v` is written by
+`python3 -m axstil.block` (or `make flow/block/block.v`) and is not edited by
+hand. It is taken as synthesised (SYNTH_NETLIST_FILES), and every instance is
+kept as written. Its parts are listed in the table below.
+
+| part | instances | cells |
+|---|---|---|
+| paper carry chain, SCMOS | scmos_fa0 to scmos_fa3 | axs_fa_scmos_1 |
+| paper carry chain, DCVSL | dcvsl_fa0 to dcvsl_fa3, dcvsl_inv_* | axs_fa_dcvsl_1, sg13g2_inv_1 |
+| kit SCMOS reference chain | ref0_* to ref3_* | sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_inv_1 |
+| 16-bit ripple-carry adder, SCMOS | scmos16_fa0 to scmos16_fa15 | axs_fa_scmos_1 |
+| 16-bit ripple-carry adder, DCVSL | dcvsl16_fa0 to dcvsl16_fa15, dcvsl16_inv_* | axs_fa_dcvsl_1, sg13g2_inv_1 |
+| single gates | scmos_nand, dcvsl_and, dcvsl_inv_and_* | axs_nand2_scmos_1, axs_and2_dcvsl_1, sg13g2_inv_1 |
+
+Every chain carries from CO to CI, and a differential chain also from CO_N to
+CI_N. Kit inverters drive the complement inputs A_N and B_N of every
+differential cell and CI_N of the first adder in a chain. Each logic style is
+one row of `STYLES` in `axstil/block.py`, which names its gate and its full
+adder, and the row adds both chains and the gate of that style. The block
+holds 130 instances, of which 42 are Axstil cells (20 axs_fa_scmos_1,
+20 axs_fa_dcvsl_1 and one of each gate).
+
+### 6.2 Floorplan and power grid
+
+The core is sized for 63% utilisation, which comes to 65% once the core is
+snapped to whole sites and rows, and PLACE_DENSITY is 0.70. The floorplan adds
+DoubleHeightSite rows (ADDITIONAL_SITES). Such a row has VSS on its outer
+rails only when it starts on an R0 CoreSite row, so `flow/block/check_rows.tcl`
+stops the flow after the floorplan when a DoubleHeightSite row starts anywhere
+else, or when there is none. Detailed placement improvement (ENABLE_DPO) moves
+the double-height adders without error and stays on. FILL_CELLS holds fill
+cells only, because the kit's decap cells break rule M1.b.
+
+The platform's PDN is used unchanged. Its ring lies in the 17.5 um core
+margin, and its TopMetal1 straps (2.2 um wide at a 75.6 um pitch) drop via
+stacks to the Metal1 rails. A core of 85 um holds one strap of each net. No
+placement blockage is set, so cells are placed under the straps. The full
+adders keep every Metal2 at least 0.355 um and every Metal3 at least 0.31 um
+from each rail centre, and cross their middle VDD rail in GatPoly, so the via
+stacks do not meet their wiring. The adders' LEF lists their Via1 and Via2
+cuts as obstructions, so the router keeps its own vias clear of them.
+
+### 6.3 Results
+
+The figures in the table below come from a run of `make block NUM_CORES=4`
+(OpenROAD 26Q2) on the netlist of section 6.1 and the committed typical
+Liberty.
+
+| figure | value |
+|---|---|
+| die | 120.645 x 120.645 um |
+| core | 84.96 x 83.16 um (22 CoreSite rows, 11 DoubleHeightSite rows) |
+| cell area | 4621 um2 |
+| core utilisation | 65% |
+| Axstil cells under a TopMetal1 strap | 16 of 42 |
+| of which axs_fa_scmos_1 | 7 |
+| of which axs_fa_dcvsl_1 | 8 |
+| of which axs_and2_dcvsl_1 | 1 |
+| routed wirelength | 7515 um |
+| detailed-route iterations | 7 (0 violations after the last) |
+| flow wall time | 5 min 57 s |
+
+A cell counts as under a strap when its bounding box overlaps the x span of a
+TopMetal1 special wire. The count is made by
+`openroad -no_splash -exit flow/block/under_straps.tcl`, which reads
+`build/block/6_final.odb` (or the database named in AXSTIL_ODB) and lists each
+such instance with its strap. `signoff run signoff/axstil.toml --only routed`
+passes on this run, with no violation in the kit's KLayout DRC and 1970
+devices matched by LVS. ORFS itself reports no short through the power grid,
+so only this check shows one.
+
+### 6.4 Complementary loads
 
 The DCVSL cells' tables were measured with equal loads on both outputs of a
 complementary pair, and their datasheets give the load ratio for which the
 tables hold within 5%. `make balance` extracts the routed block with OpenROAD
-and checks the load ratio of every complementary pair against that range.
-Pairs outside it fail unless `signoff/pending` lists them.
-
-The full adders route their inner nets in Metal2 and Metal3, and the kit's
-power grid drops via stacks from the TopMetal1 straps to the Metal1 rails
-through those layers. `flow/block/strap_blockages.tcl` therefore keeps cells
-out from under each strap, 0.48 um to either side. The adders' LEF lists their
-Via1 and Via2 cuts as obstructions, so the router keeps its own vias clear of
-them.
+and checks the load ratio of every complementary pair of every DCVSL instance
+against that range. Pairs outside it fail unless `signoff/pending` lists them.
 
 ## 7. Kit files
 
