@@ -16,7 +16,7 @@ project's own ngspice runs.
 The two commands are:
 
     make         # cells, views, level benches, carry chains and the routed block
-    make test    # the build, unit tests, and signoff run
+    make test    # the build, the sized variants, unit tests, and signoff run
 
 `make views` copies the built LEF, Liberty, Verilog and datasheets from
 `build/` into the committed folders. The committed views must equal the built
@@ -119,7 +119,10 @@ The table below was printed by `axstil tracks --lef lef`.
 
 | cell | Metal2 columns | Metal2 tracks touched | Metal3 rows | Metal3 tracks touched |
 |---|---|---|---|---|
-TRACKS_TABLE
+| axs_nand2_scmos_1 | 0 | 0 of 5 | 0 | 0 of 8 |
+| axs_and2_dcvsl_1 | 0 | 0 of 9 | 0 | 0 of 8 |
+| axs_fa_scmos_1 | 20 | 26 to 27 of 27 | 11 | 11 to 15 of 16 |
+| axs_fa_dcvsl_1 | 29 | 37 to 38 of 38 | 15 | 14 to 16 of 16 |
 
 `axstil count` prints the transistors of every cell. The adders are printed
 beside the totals of Table 1 of the paper, for comparison only.
@@ -294,12 +297,12 @@ The folders are listed in the table below.
 | path | contents |
 |---|---|
 | `axstil/` | the package: `tech.py`, `pcells/`, `cells/`, `lef.py`, `characterise/`, `liberty.py`, `verilog.py`, `datasheet.py`, `cli.py` |
-| `cells/` | hand-written CDL, one file per cell |
+| `cells/` | hand-written CDL, one file per cell, and `cells/gates/` for the gates that only the adders use |
 | `lef/`, `lib/`, `verilog/` | committed views |
 | `benches/` | SPICE benches of the sign-off `[[bench]]` rows |
-| `flow/block/` | ORFS design of the routed block |
-| `signoff/` | `axstil.toml`, the locked `axstil.limits.toml`, `pending` |
-| `tests/` | pytest tests, `tests/cases/` own inputs, `tests/fixtures/` files from elsewhere, `tests/faults/` planted faults |
+| `flow/block/` | ORFS design of the routed block, its netlist written by `axstil/block.py` |
+| `signoff/` | `axstil.toml`, the locked `axstil.limits.toml`, `sizing.toml` for the sized variants, `pending` |
+| `tests/` | pytest tests, `tests/cases/` own inputs (`tests/cases/sizing/` the sized variants), `tests/fixtures/` files from elsewhere, `tests/faults/` planted faults |
 | `doc/` | design review table, datasheets and the study report |
 
 The PCells appear in KLayout's library browser as AXSTIL when KLayout starts
