@@ -35,6 +35,7 @@ class Style:
 STYLES = [
     Style("scmos", gate="axs_nand2_scmos_1", adder="axs_fa_scmos_1"),
     Style("dcvsl", gate="axs_and2_dcvsl_1",  adder="axs_fa_dcvsl_1"),
+    Style("dcvspg", gate="axs_and2_dcvspg_1", adder="axs_fa_dcvspg_1"),
 ]
 
 # kit cells as inputs and outputs

@@ -7,11 +7,13 @@ from pathlib import Path
 
 from axstil import cdl, library, logic, spice
 
-BENCHES = {"axs_and2_dcvsl_1": Path("benches/levels_dcvsl.sp"),
-           "axs_fa_dcvsl_1": Path("benches/levels_fa_dcvsl.sp")}
+BENCHES = {"axs_and2_dcvsl_1":  Path("benches/levels_dcvsl.sp"),
+           "axs_fa_dcvsl_1":    Path("benches/levels_fa_dcvsl.sp"),
+           "axs_and2_dcvspg_1": Path("benches/levels_dcvspg.sp"),
+           "axs_fa_dcvspg_1":   Path("benches/levels_fa_dcvspg.sp")}
 
 # benches written by bench() rather than by hand
-GENERATED = {"axs_fa_dcvsl_1"}
+GENERATED = {"axs_fa_dcvsl_1", "axs_and2_dcvspg_1", "axs_fa_dcvspg_1"}
 
 LIMIT_PCT = 10.0
 
@@ -131,7 +133,7 @@ def measure(cell, out="build/levels"):
         raise LevelError(f"{bench}: file not found")
     netlist = Path("build/extracted") / f"{cell}.spice"
     results = {}
-    for corner in spice.corners():
+    for corner in spice.corners() + spice.SKEWED:
         text = spice.deck(f"{bench.name} at {corner.name}", corner, [netlist], bench.read_text())
         printed = spice.run(text, Path(out) / cell / corner.name)
         results[corner.name] = read(printed, cell)

@@ -44,6 +44,12 @@ CELLS = [
              {"S": "A ^ B ^ CI", "S_N": "!(A ^ B ^ CI)",
               "CO": "(A & B) | (B & CI) | (A & CI)", "CO_N": "!((A & B) | (B & CI) | (A & CI))"},
              legal="(A ^ A_N) & (B ^ B_N) & (CI ^ CI_N)", inner=INNER_FA),
+    CellInfo("axs_and2_dcvspg_1", "DCVSPG", 1, ["A", "A_N", "B", "B_N"],
+             {"X": "A & B", "Y": "!(A & B)"}, legal="(A ^ A_N) & (B ^ B_N)"),
+    CellInfo("axs_fa_dcvspg_1", "DCVSPG", 2, ["A", "A_N", "B", "B_N", "CI", "CI_N"],
+             {"S": "A ^ B ^ CI", "S_N": "!(A ^ B ^ CI)",
+              "CO": "(A & B) | (B & CI) | (A & CI)", "CO_N": "!((A & B) | (B & CI) | (A & CI))"},
+             legal="(A ^ A_N) & (B ^ B_N) & (CI ^ CI_N)", inner=INNER_FA),
 ]
 
 BY_NAME = {cell.name: cell for cell in CELLS}

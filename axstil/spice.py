@@ -59,6 +59,13 @@ def corners(path=LIMITS):
     return found
 
 
+# Level benches of ratioed cells also run at the skewed corners, because a
+# ratioed gate switches only while its pull-down beats its load, and sf at
+# 1.08 V and 125 C was worse than every Liberty corner for the DCVSL gate.
+SKEWED = [Corner("sf_1p08V_125C", "sf", 1.08, 125.0),
+          Corner("fs_1p32V_m40C", "fs", 1.32, -40.0)]
+
+
 def corner_names(path=LIMITS):
     """The sign-off corners by name, the typical corner first."""
     return [corner.name for corner in corners(path)]

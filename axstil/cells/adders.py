@@ -16,6 +16,7 @@ SCMOS = (["XPN", "XQN", "XQ", "XP", "XRN", "XCO"],
          ["XTN", "XUN", "XVN", "XV", "XS"])
 DCVSL = (["XP", "XQ", "XR", "XCO"],
          ["XT", "XU", "XV", "XS"])
+DCVSPG = DCVSL
 
 # A net that spans both rows crosses the middle rail in GatPoly, through a
 # gap in the n+ tap, between two contacted heads as close to the rail as
@@ -213,4 +214,9 @@ def full_adder_dcvsl(name, schematic):
     return build(name, schematic, DCVSL)
 
 
-GENERATORS = {"axs_fa_scmos_1": full_adder_scmos, "axs_fa_dcvsl_1": full_adder_dcvsl}
+def full_adder_dcvspg(name, schematic):
+    return build(name, schematic, DCVSPG)
+
+
+GENERATORS = {"axs_fa_scmos_1": full_adder_scmos, "axs_fa_dcvsl_1": full_adder_dcvsl,
+              "axs_fa_dcvspg_1": full_adder_dcvspg}

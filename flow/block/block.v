@@ -16,6 +16,13 @@ module axstil_block (
   s_n_dcvsl,
   co_dcvsl,
   co_n_dcvsl,
+  a_dcvspg,
+  b_dcvspg,
+  ci_dcvspg,
+  s_dcvspg,
+  s_n_dcvspg,
+  co_dcvspg,
+  co_n_dcvspg,
   a_ref,
   b_ref,
   ci_ref,
@@ -33,13 +40,24 @@ module axstil_block (
   s_n_dcvsl16,
   co_dcvsl16,
   co_n_dcvsl16,
+  a_dcvspg16,
+  b_dcvspg16,
+  ci_dcvspg16,
+  s_dcvspg16,
+  s_n_dcvspg16,
+  co_dcvspg16,
+  co_n_dcvspg16,
   nand_a_scmos,
   nand_b_scmos,
   nand_y_scmos,
   and_a_dcvsl,
   and_b_dcvsl,
   and_x_dcvsl,
-  and_y_dcvsl
+  and_y_dcvsl,
+  and_a_dcvspg,
+  and_b_dcvspg,
+  and_x_dcvspg,
+  and_y_dcvspg
 );
 
   input  [3:0]  a_scmos;
@@ -55,6 +73,14 @@ module axstil_block (
   output [3:0]  s_n_dcvsl;
   output        co_dcvsl;
   output        co_n_dcvsl;
+
+  input  [3:0]  a_dcvspg;
+  input  [3:0]  b_dcvspg;
+  input         ci_dcvspg;
+  output [3:0]  s_dcvspg;
+  output [3:0]  s_n_dcvspg;
+  output        co_dcvspg;
+  output        co_n_dcvspg;
 
   input  [3:0]  a_ref;
   input  [3:0]  b_ref;
@@ -76,6 +102,14 @@ module axstil_block (
   output        co_dcvsl16;
   output        co_n_dcvsl16;
 
+  input  [15:0] a_dcvspg16;
+  input  [15:0] b_dcvspg16;
+  input         ci_dcvspg16;
+  output [15:0] s_dcvspg16;
+  output [15:0] s_n_dcvspg16;
+  output        co_dcvspg16;
+  output        co_n_dcvspg16;
+
   input         nand_a_scmos;
   input         nand_b_scmos;
   output        nand_y_scmos;
@@ -83,6 +117,10 @@ module axstil_block (
   input         and_b_dcvsl;
   output        and_x_dcvsl;
   output        and_y_dcvsl;
+  input         and_a_dcvspg;
+  input         and_b_dcvspg;
+  output        and_x_dcvspg;
+  output        and_y_dcvspg;
 
   // ------------------------------------------------------------------
   // SCMOS adder chain
@@ -194,6 +232,80 @@ module axstil_block (
     .S_N  (s_n_dcvsl[3]),
     .CO   (co_dcvsl),
     .CO_N (co_n_dcvsl)
+  );
+
+  // ------------------------------------------------------------------
+  // DCVSPG adder chain
+  // ------------------------------------------------------------------
+
+  wire [3:0] a_n_dcvspg;
+  wire [3:0] b_n_dcvspg;
+  wire dcvspg_carry1, dcvspg_carry2, dcvspg_carry3;
+  wire dcvspg_carry1_n, dcvspg_carry2_n, dcvspg_carry3_n;
+  wire ci_n_dcvspg;
+
+  // complement rails
+  sg13g2_inv_1 dcvspg_inv_a0 (.A(a_dcvspg[0]), .Y(a_n_dcvspg[0]));
+  sg13g2_inv_1 dcvspg_inv_b0 (.A(b_dcvspg[0]), .Y(b_n_dcvspg[0]));
+  sg13g2_inv_1 dcvspg_inv_a1 (.A(a_dcvspg[1]), .Y(a_n_dcvspg[1]));
+  sg13g2_inv_1 dcvspg_inv_b1 (.A(b_dcvspg[1]), .Y(b_n_dcvspg[1]));
+  sg13g2_inv_1 dcvspg_inv_a2 (.A(a_dcvspg[2]), .Y(a_n_dcvspg[2]));
+  sg13g2_inv_1 dcvspg_inv_b2 (.A(b_dcvspg[2]), .Y(b_n_dcvspg[2]));
+  sg13g2_inv_1 dcvspg_inv_a3 (.A(a_dcvspg[3]), .Y(a_n_dcvspg[3]));
+  sg13g2_inv_1 dcvspg_inv_b3 (.A(b_dcvspg[3]), .Y(b_n_dcvspg[3]));
+  sg13g2_inv_1 dcvspg_inv_ci (.A(ci_dcvspg),   .Y(ci_n_dcvspg));
+
+  // adders
+  axs_fa_dcvspg_1 dcvspg_fa0 (
+    .A    (a_dcvspg[0]),
+    .A_N  (a_n_dcvspg[0]),
+    .B    (b_dcvspg[0]),
+    .B_N  (b_n_dcvspg[0]),
+    .CI   (ci_dcvspg),
+    .CI_N (ci_n_dcvspg),
+    .S    (s_dcvspg[0]),
+    .S_N  (s_n_dcvspg[0]),
+    .CO   (dcvspg_carry1),
+    .CO_N (dcvspg_carry1_n)
+  );
+
+  axs_fa_dcvspg_1 dcvspg_fa1 (
+    .A    (a_dcvspg[1]),
+    .A_N  (a_n_dcvspg[1]),
+    .B    (b_dcvspg[1]),
+    .B_N  (b_n_dcvspg[1]),
+    .CI   (dcvspg_carry1),
+    .CI_N (dcvspg_carry1_n),
+    .S    (s_dcvspg[1]),
+    .S_N  (s_n_dcvspg[1]),
+    .CO   (dcvspg_carry2),
+    .CO_N (dcvspg_carry2_n)
+  );
+
+  axs_fa_dcvspg_1 dcvspg_fa2 (
+    .A    (a_dcvspg[2]),
+    .A_N  (a_n_dcvspg[2]),
+    .B    (b_dcvspg[2]),
+    .B_N  (b_n_dcvspg[2]),
+    .CI   (dcvspg_carry2),
+    .CI_N (dcvspg_carry2_n),
+    .S    (s_dcvspg[2]),
+    .S_N  (s_n_dcvspg[2]),
+    .CO   (dcvspg_carry3),
+    .CO_N (dcvspg_carry3_n)
+  );
+
+  axs_fa_dcvspg_1 dcvspg_fa3 (
+    .A    (a_dcvspg[3]),
+    .A_N  (a_n_dcvspg[3]),
+    .B    (b_dcvspg[3]),
+    .B_N  (b_n_dcvspg[3]),
+    .CI   (dcvspg_carry3),
+    .CI_N (dcvspg_carry3_n),
+    .S    (s_dcvspg[3]),
+    .S_N  (s_n_dcvspg[3]),
+    .CO   (co_dcvspg),
+    .CO_N (co_n_dcvspg)
   );
 
   // ------------------------------------------------------------------
@@ -654,10 +766,270 @@ module axstil_block (
   );
 
   // ------------------------------------------------------------------
+  // DCVSPG 16-bit ripple-carry adder
+  // ------------------------------------------------------------------
+
+  wire [15:0] a_n_dcvspg16;
+  wire [15:0] b_n_dcvspg16;
+  wire ci_n_dcvspg16;
+  wire dcvspg16_carry1, dcvspg16_carry2, dcvspg16_carry3, dcvspg16_carry4, dcvspg16_carry5;
+  wire dcvspg16_carry6, dcvspg16_carry7, dcvspg16_carry8, dcvspg16_carry9;
+  wire dcvspg16_carry10, dcvspg16_carry11, dcvspg16_carry12, dcvspg16_carry13;
+  wire dcvspg16_carry14, dcvspg16_carry15;
+  wire dcvspg16_carry1_n, dcvspg16_carry2_n, dcvspg16_carry3_n, dcvspg16_carry4_n;
+  wire dcvspg16_carry5_n, dcvspg16_carry6_n, dcvspg16_carry7_n, dcvspg16_carry8_n;
+  wire dcvspg16_carry9_n, dcvspg16_carry10_n, dcvspg16_carry11_n, dcvspg16_carry12_n;
+  wire dcvspg16_carry13_n, dcvspg16_carry14_n, dcvspg16_carry15_n;
+
+  // complement rails
+  sg13g2_inv_1 dcvspg16_inv_a0  (.A(a_dcvspg16[0]),  .Y(a_n_dcvspg16[0]));
+  sg13g2_inv_1 dcvspg16_inv_b0  (.A(b_dcvspg16[0]),  .Y(b_n_dcvspg16[0]));
+  sg13g2_inv_1 dcvspg16_inv_a1  (.A(a_dcvspg16[1]),  .Y(a_n_dcvspg16[1]));
+  sg13g2_inv_1 dcvspg16_inv_b1  (.A(b_dcvspg16[1]),  .Y(b_n_dcvspg16[1]));
+  sg13g2_inv_1 dcvspg16_inv_a2  (.A(a_dcvspg16[2]),  .Y(a_n_dcvspg16[2]));
+  sg13g2_inv_1 dcvspg16_inv_b2  (.A(b_dcvspg16[2]),  .Y(b_n_dcvspg16[2]));
+  sg13g2_inv_1 dcvspg16_inv_a3  (.A(a_dcvspg16[3]),  .Y(a_n_dcvspg16[3]));
+  sg13g2_inv_1 dcvspg16_inv_b3  (.A(b_dcvspg16[3]),  .Y(b_n_dcvspg16[3]));
+  sg13g2_inv_1 dcvspg16_inv_a4  (.A(a_dcvspg16[4]),  .Y(a_n_dcvspg16[4]));
+  sg13g2_inv_1 dcvspg16_inv_b4  (.A(b_dcvspg16[4]),  .Y(b_n_dcvspg16[4]));
+  sg13g2_inv_1 dcvspg16_inv_a5  (.A(a_dcvspg16[5]),  .Y(a_n_dcvspg16[5]));
+  sg13g2_inv_1 dcvspg16_inv_b5  (.A(b_dcvspg16[5]),  .Y(b_n_dcvspg16[5]));
+  sg13g2_inv_1 dcvspg16_inv_a6  (.A(a_dcvspg16[6]),  .Y(a_n_dcvspg16[6]));
+  sg13g2_inv_1 dcvspg16_inv_b6  (.A(b_dcvspg16[6]),  .Y(b_n_dcvspg16[6]));
+  sg13g2_inv_1 dcvspg16_inv_a7  (.A(a_dcvspg16[7]),  .Y(a_n_dcvspg16[7]));
+  sg13g2_inv_1 dcvspg16_inv_b7  (.A(b_dcvspg16[7]),  .Y(b_n_dcvspg16[7]));
+  sg13g2_inv_1 dcvspg16_inv_a8  (.A(a_dcvspg16[8]),  .Y(a_n_dcvspg16[8]));
+  sg13g2_inv_1 dcvspg16_inv_b8  (.A(b_dcvspg16[8]),  .Y(b_n_dcvspg16[8]));
+  sg13g2_inv_1 dcvspg16_inv_a9  (.A(a_dcvspg16[9]),  .Y(a_n_dcvspg16[9]));
+  sg13g2_inv_1 dcvspg16_inv_b9  (.A(b_dcvspg16[9]),  .Y(b_n_dcvspg16[9]));
+  sg13g2_inv_1 dcvspg16_inv_a10 (.A(a_dcvspg16[10]), .Y(a_n_dcvspg16[10]));
+  sg13g2_inv_1 dcvspg16_inv_b10 (.A(b_dcvspg16[10]), .Y(b_n_dcvspg16[10]));
+  sg13g2_inv_1 dcvspg16_inv_a11 (.A(a_dcvspg16[11]), .Y(a_n_dcvspg16[11]));
+  sg13g2_inv_1 dcvspg16_inv_b11 (.A(b_dcvspg16[11]), .Y(b_n_dcvspg16[11]));
+  sg13g2_inv_1 dcvspg16_inv_a12 (.A(a_dcvspg16[12]), .Y(a_n_dcvspg16[12]));
+  sg13g2_inv_1 dcvspg16_inv_b12 (.A(b_dcvspg16[12]), .Y(b_n_dcvspg16[12]));
+  sg13g2_inv_1 dcvspg16_inv_a13 (.A(a_dcvspg16[13]), .Y(a_n_dcvspg16[13]));
+  sg13g2_inv_1 dcvspg16_inv_b13 (.A(b_dcvspg16[13]), .Y(b_n_dcvspg16[13]));
+  sg13g2_inv_1 dcvspg16_inv_a14 (.A(a_dcvspg16[14]), .Y(a_n_dcvspg16[14]));
+  sg13g2_inv_1 dcvspg16_inv_b14 (.A(b_dcvspg16[14]), .Y(b_n_dcvspg16[14]));
+  sg13g2_inv_1 dcvspg16_inv_a15 (.A(a_dcvspg16[15]), .Y(a_n_dcvspg16[15]));
+  sg13g2_inv_1 dcvspg16_inv_b15 (.A(b_dcvspg16[15]), .Y(b_n_dcvspg16[15]));
+  sg13g2_inv_1 dcvspg16_inv_ci  (.A(ci_dcvspg16),    .Y(ci_n_dcvspg16));
+
+  // adders
+  axs_fa_dcvspg_1 dcvspg16_fa0 (
+    .A    (a_dcvspg16[0]),
+    .A_N  (a_n_dcvspg16[0]),
+    .B    (b_dcvspg16[0]),
+    .B_N  (b_n_dcvspg16[0]),
+    .CI   (ci_dcvspg16),
+    .CI_N (ci_n_dcvspg16),
+    .S    (s_dcvspg16[0]),
+    .S_N  (s_n_dcvspg16[0]),
+    .CO   (dcvspg16_carry1),
+    .CO_N (dcvspg16_carry1_n)
+  );
+
+  axs_fa_dcvspg_1 dcvspg16_fa1 (
+    .A    (a_dcvspg16[1]),
+    .A_N  (a_n_dcvspg16[1]),
+    .B    (b_dcvspg16[1]),
+    .B_N  (b_n_dcvspg16[1]),
+    .CI   (dcvspg16_carry1),
+    .CI_N (dcvspg16_carry1_n),
+    .S    (s_dcvspg16[1]),
+    .S_N  (s_n_dcvspg16[1]),
+    .CO   (dcvspg16_carry2),
+    .CO_N (dcvspg16_carry2_n)
+  );
+
+  axs_fa_dcvspg_1 dcvspg16_fa2 (
+    .A    (a_dcvspg16[2]),
+    .A_N  (a_n_dcvspg16[2]),
+    .B    (b_dcvspg16[2]),
+    .B_N  (b_n_dcvspg16[2]),
+    .CI   (dcvspg16_carry2),
+    .CI_N (dcvspg16_carry2_n),
+    .S    (s_dcvspg16[2]),
+    .S_N  (s_n_dcvspg16[2]),
+    .CO   (dcvspg16_carry3),
+    .CO_N (dcvspg16_carry3_n)
+  );
+
+  axs_fa_dcvspg_1 dcvspg16_fa3 (
+    .A    (a_dcvspg16[3]),
+    .A_N  (a_n_dcvspg16[3]),
+    .B    (b_dcvspg16[3]),
+    .B_N  (b_n_dcvspg16[3]),
+    .CI   (dcvspg16_carry3),
+    .CI_N (dcvspg16_carry3_n),
+    .S    (s_dcvspg16[3]),
+    .S_N  (s_n_dcvspg16[3]),
+    .CO   (dcvspg16_carry4),
+    .CO_N (dcvspg16_carry4_n)
+  );
+
+  axs_fa_dcvspg_1 dcvspg16_fa4 (
+    .A    (a_dcvspg16[4]),
+    .A_N  (a_n_dcvspg16[4]),
+    .B    (b_dcvspg16[4]),
+    .B_N  (b_n_dcvspg16[4]),
+    .CI   (dcvspg16_carry4),
+    .CI_N (dcvspg16_carry4_n),
+    .S    (s_dcvspg16[4]),
+    .S_N  (s_n_dcvspg16[4]),
+    .CO   (dcvspg16_carry5),
+    .CO_N (dcvspg16_carry5_n)
+  );
+
+  axs_fa_dcvspg_1 dcvspg16_fa5 (
+    .A    (a_dcvspg16[5]),
+    .A_N  (a_n_dcvspg16[5]),
+    .B    (b_dcvspg16[5]),
+    .B_N  (b_n_dcvspg16[5]),
+    .CI   (dcvspg16_carry5),
+    .CI_N (dcvspg16_carry5_n),
+    .S    (s_dcvspg16[5]),
+    .S_N  (s_n_dcvspg16[5]),
+    .CO   (dcvspg16_carry6),
+    .CO_N (dcvspg16_carry6_n)
+  );
+
+  axs_fa_dcvspg_1 dcvspg16_fa6 (
+    .A    (a_dcvspg16[6]),
+    .A_N  (a_n_dcvspg16[6]),
+    .B    (b_dcvspg16[6]),
+    .B_N  (b_n_dcvspg16[6]),
+    .CI   (dcvspg16_carry6),
+    .CI_N (dcvspg16_carry6_n),
+    .S    (s_dcvspg16[6]),
+    .S_N  (s_n_dcvspg16[6]),
+    .CO   (dcvspg16_carry7),
+    .CO_N (dcvspg16_carry7_n)
+  );
+
+  axs_fa_dcvspg_1 dcvspg16_fa7 (
+    .A    (a_dcvspg16[7]),
+    .A_N  (a_n_dcvspg16[7]),
+    .B    (b_dcvspg16[7]),
+    .B_N  (b_n_dcvspg16[7]),
+    .CI   (dcvspg16_carry7),
+    .CI_N (dcvspg16_carry7_n),
+    .S    (s_dcvspg16[7]),
+    .S_N  (s_n_dcvspg16[7]),
+    .CO   (dcvspg16_carry8),
+    .CO_N (dcvspg16_carry8_n)
+  );
+
+  axs_fa_dcvspg_1 dcvspg16_fa8 (
+    .A    (a_dcvspg16[8]),
+    .A_N  (a_n_dcvspg16[8]),
+    .B    (b_dcvspg16[8]),
+    .B_N  (b_n_dcvspg16[8]),
+    .CI   (dcvspg16_carry8),
+    .CI_N (dcvspg16_carry8_n),
+    .S    (s_dcvspg16[8]),
+    .S_N  (s_n_dcvspg16[8]),
+    .CO   (dcvspg16_carry9),
+    .CO_N (dcvspg16_carry9_n)
+  );
+
+  axs_fa_dcvspg_1 dcvspg16_fa9 (
+    .A    (a_dcvspg16[9]),
+    .A_N  (a_n_dcvspg16[9]),
+    .B    (b_dcvspg16[9]),
+    .B_N  (b_n_dcvspg16[9]),
+    .CI   (dcvspg16_carry9),
+    .CI_N (dcvspg16_carry9_n),
+    .S    (s_dcvspg16[9]),
+    .S_N  (s_n_dcvspg16[9]),
+    .CO   (dcvspg16_carry10),
+    .CO_N (dcvspg16_carry10_n)
+  );
+
+  axs_fa_dcvspg_1 dcvspg16_fa10 (
+    .A    (a_dcvspg16[10]),
+    .A_N  (a_n_dcvspg16[10]),
+    .B    (b_dcvspg16[10]),
+    .B_N  (b_n_dcvspg16[10]),
+    .CI   (dcvspg16_carry10),
+    .CI_N (dcvspg16_carry10_n),
+    .S    (s_dcvspg16[10]),
+    .S_N  (s_n_dcvspg16[10]),
+    .CO   (dcvspg16_carry11),
+    .CO_N (dcvspg16_carry11_n)
+  );
+
+  axs_fa_dcvspg_1 dcvspg16_fa11 (
+    .A    (a_dcvspg16[11]),
+    .A_N  (a_n_dcvspg16[11]),
+    .B    (b_dcvspg16[11]),
+    .B_N  (b_n_dcvspg16[11]),
+    .CI   (dcvspg16_carry11),
+    .CI_N (dcvspg16_carry11_n),
+    .S    (s_dcvspg16[11]),
+    .S_N  (s_n_dcvspg16[11]),
+    .CO   (dcvspg16_carry12),
+    .CO_N (dcvspg16_carry12_n)
+  );
+
+  axs_fa_dcvspg_1 dcvspg16_fa12 (
+    .A    (a_dcvspg16[12]),
+    .A_N  (a_n_dcvspg16[12]),
+    .B    (b_dcvspg16[12]),
+    .B_N  (b_n_dcvspg16[12]),
+    .CI   (dcvspg16_carry12),
+    .CI_N (dcvspg16_carry12_n),
+    .S    (s_dcvspg16[12]),
+    .S_N  (s_n_dcvspg16[12]),
+    .CO   (dcvspg16_carry13),
+    .CO_N (dcvspg16_carry13_n)
+  );
+
+  axs_fa_dcvspg_1 dcvspg16_fa13 (
+    .A    (a_dcvspg16[13]),
+    .A_N  (a_n_dcvspg16[13]),
+    .B    (b_dcvspg16[13]),
+    .B_N  (b_n_dcvspg16[13]),
+    .CI   (dcvspg16_carry13),
+    .CI_N (dcvspg16_carry13_n),
+    .S    (s_dcvspg16[13]),
+    .S_N  (s_n_dcvspg16[13]),
+    .CO   (dcvspg16_carry14),
+    .CO_N (dcvspg16_carry14_n)
+  );
+
+  axs_fa_dcvspg_1 dcvspg16_fa14 (
+    .A    (a_dcvspg16[14]),
+    .A_N  (a_n_dcvspg16[14]),
+    .B    (b_dcvspg16[14]),
+    .B_N  (b_n_dcvspg16[14]),
+    .CI   (dcvspg16_carry14),
+    .CI_N (dcvspg16_carry14_n),
+    .S    (s_dcvspg16[14]),
+    .S_N  (s_n_dcvspg16[14]),
+    .CO   (dcvspg16_carry15),
+    .CO_N (dcvspg16_carry15_n)
+  );
+
+  axs_fa_dcvspg_1 dcvspg16_fa15 (
+    .A    (a_dcvspg16[15]),
+    .A_N  (a_n_dcvspg16[15]),
+    .B    (b_dcvspg16[15]),
+    .B_N  (b_n_dcvspg16[15]),
+    .CI   (dcvspg16_carry15),
+    .CI_N (dcvspg16_carry15_n),
+    .S    (s_dcvspg16[15]),
+    .S_N  (s_n_dcvspg16[15]),
+    .CO   (co_dcvspg16),
+    .CO_N (co_n_dcvspg16)
+  );
+
+  // ------------------------------------------------------------------
   // Single gates
   // ------------------------------------------------------------------
 
-  wire and_a_n_dcvsl, and_b_n_dcvsl;
+  wire and_a_n_dcvsl, and_b_n_dcvsl, and_a_n_dcvspg, and_b_n_dcvspg;
 
   // SCMOS
   axs_nand2_scmos_1 scmos_nand (
@@ -677,6 +1049,19 @@ module axstil_block (
     .B_N (and_b_n_dcvsl),
     .X   (and_x_dcvsl),
     .Y   (and_y_dcvsl)
+  );
+
+  // DCVSPG
+  sg13g2_inv_1 dcvspg_inv_and_a (.A(and_a_dcvspg), .Y(and_a_n_dcvspg));
+  sg13g2_inv_1 dcvspg_inv_and_b (.A(and_b_dcvspg), .Y(and_b_n_dcvspg));
+
+  axs_and2_dcvspg_1 dcvspg_and (
+    .A   (and_a_dcvspg),
+    .A_N (and_a_n_dcvspg),
+    .B   (and_b_dcvspg),
+    .B_N (and_b_n_dcvspg),
+    .X   (and_x_dcvspg),
+    .Y   (and_y_dcvspg)
   );
 
 endmodule

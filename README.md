@@ -56,6 +56,8 @@ The cells built so far are listed in the table below.
 | axs_and2_dcvsl_1 | DCVSL | 1 row | A A_N B B_N | X = A&B, Y = !(A&B) | 12.701 |
 | axs_fa_scmos_1 | SCMOS | 2 rows | A B CI | S, CO | 83.462 |
 | axs_fa_dcvsl_1 | DCVSL | 2 rows | A A_N B B_N CI CI_N | S S_N, CO CO_N | 119.75 |
+| axs_and2_dcvspg_1 | DCVSPG | 1 row | A A_N B B_N | X = A&B, Y = !(A&B) | 14.515 |
+| axs_fa_dcvspg_1 | DCVSPG | 2 rows | A A_N B B_N CI CI_N | S S_N, CO CO_N | 130.64 |
 
 The area is the `lvs` figure of `signoff run signoff/axstil.toml`. The kit's
 reference for an adder, eight NAND2 or NOR2 and three inverters of
@@ -82,13 +84,23 @@ the limit named, and the cell's GDS is deleted.
 |---|---|---|---|
 | axs_nand2_scmos_1, and the NOR2 and inverter of the SCMOS adder | 0.30 to 0.74 | 0.30 to 1.12 | 0.13 |
 | axs_and2_dcvsl_1 | 0.30 to 0.74 | loads 0.30 to 1.12 | NMOS 0.13, loads 0.13 to 1.00 |
-| axs_fa_scmos_1, axs_fa_dcvsl_1 | as their gates | as their gates | as their gates |
+| axs_and2_dcvspg_1 | 0.30 to 0.74 | loads 0.30 to 0.80 | NMOS 0.13, loads 0.13 to 1.00 |
+| axs_fa_scmos_1, axs_fa_dcvsl_1, axs_fa_dcvspg_1 | as their gates | as their gates | as their gates |
 
 The DCVSL gate stacks its input contacts, the GatPoly of one cross-coupled
 load and the contact of the other between the NMOS and the loads, so a wide
 NMOS leaves room for narrower loads. Its loads may be up to 1.12 um wide at
 NMOS 0.40 um, 1.02 um at 0.50 um, 0.97 um at 0.60 um and 0.81 um at 0.74 um.
 Loads longer than 0.30 um widen the gate (10 sites at 1.00 um).
+
+The DCVSPG gate passes A and B to X, and A_N and B_N to Y, through NMOS
+gated by B and B_N, and restores the high level with the same cross-coupled
+loads as the DCVSL gate. Its two pass pairs lie side by side, the gates of B
+and of B_N are joined in GatPoly, one join over the other, and every input
+reaches a diffusion column, so each input pin stands on its own column 0.51 um
+from the next. Five poly rows lie between the NMOS and the loads, so its loads
+may be up to 0.80 um wide at NMOS 0.30 um, 0.63 um at 0.50 um, 0.57 um at
+0.60 um and 0.39 um at 0.74 um.
 
 The full adders use the double-height template: two rows of 3.78 um, the upper
 one mirrored, so VSS runs on both outer Metal1 rails and VDD on the shared rail
