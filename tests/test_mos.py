@@ -59,3 +59,14 @@ def test_two_fingers():
 @pytest.mark.parametrize("kind, count", [("p", 1), ("n", 0)])
 def test_psd_only_for_p(kind, count):
     assert len(draw(type=kind)["pSD"]) == count
+
+
+@pytest.mark.parametrize("width", [0.645, 0.665, 0.685, 0.755, 0.785, 0.805, 0.855, 0.875, 0.925, 1.095, 1.115])
+def test_contact_rows_keep_their_spacing_at_odd_widths(width):
+    from axstil import tech as kit
+    rule = kit.load().rule
+    rows = shapes.Mos(w=width).contact_rows(kit.load())
+    for lower, upper in zip(rows, rows[1:]):
+        assert upper - lower - rule("Cnt_a") >= rule("Cnt_b") - 1e-9
+    assert rows[0] >= rule("Cnt_c") - 1e-9
+    assert rows[-1] + rule("Cnt_a") <= width - rule("Cnt_c") + 1e-9

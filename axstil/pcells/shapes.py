@@ -135,8 +135,10 @@ class Mos:
         size, space, inset = rule("Cnt_a"), rule("Cnt_b"), rule("Cnt_c")
         count = max(1, math.floor((self.w - 2 * inset + space) / (size + space) + 1e-9))
         height = count * size + (count - 1) * space
-        bottom = (self.w - height) / 2
-        return [snap(bottom + k * (size + space)) for k in range(count)]
+        # the first row is snapped once and the others stepped from it, so
+        # that rounding never brings two rows closer than Cnt.b
+        bottom = snap((self.w - height) / 2)
+        return [round(bottom + k * (size + space), 4) for k in range(count)]
 
     def draw(self, canvas, x0=0.0, y0=0.0):
         tech = canvas.tech
