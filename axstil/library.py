@@ -33,6 +33,16 @@ INNER_FA = {
     "V": f"!({CARRY}) & (A | B | CI)", "V_N": f"!(!({CARRY}) & (A | B | CI))",
 }
 
+# gate outputs inside the single-ended full adders, for the level benches
+INNER_SINGLE_FA = {
+    "P_N": "!(A & B)", "P": "A & B",
+    "Q_N": "!(A | B)", "Q": "A | B",
+    "R_N": "!((A | B) & CI)",
+    "T_N": "!(A & B & CI)",
+    "U_N": "!(A | B | CI)",
+    "V": f"!({CARRY}) & (A | B | CI)", "V_N": f"!(!({CARRY}) & (A | B | CI))",
+}
+
 # functions are Verilog expressions of the inputs
 CELLS = [
     CellInfo("axs_nand2_scmos_1", "SCMOS", 1, ["A", "B"], {"Y": "!(A & B)"}),
@@ -50,6 +60,9 @@ CELLS = [
              {"S": "A ^ B ^ CI", "S_N": "!(A ^ B ^ CI)",
               "CO": "(A & B) | (B & CI) | (A & CI)", "CO_N": "!((A & B) | (B & CI) | (A & CI))"},
              legal="(A ^ A_N) & (B ^ B_N) & (CI ^ CI_N)", inner=INNER_FA),
+    CellInfo("axs_nand2_pseudo_1", "pseudo-NMOS", 1, ["A", "B"], {"Y": "!(A & B)"}),
+    CellInfo("axs_fa_pseudo_1", "pseudo-NMOS", 2, ["A", "B", "CI"],
+             {"S": "A ^ B ^ CI", "CO": "(A & B) | (B & CI) | (A & CI)"}, inner=INNER_SINGLE_FA),
 ]
 
 BY_NAME = {cell.name: cell for cell in CELLS}

@@ -2,13 +2,18 @@
 # bench.py    Transient and standby decks of one cell
 # ----------------------------------------------------------------------
 
+import collections
 import itertools
 from dataclasses import dataclass
 from pathlib import Path
 
 from axstil import cdl, logic, spice
-from axstil.characterise import measure
+from axstil.characterise import edge, measure
 from axstil.characterise import settings as cfg
+
+
+# ngspice processes, measured runs and probe runs of this process
+COUNTS = collections.Counter()
 
 
 @dataclass(frozen=True)
@@ -35,7 +40,7 @@ class Run:
 
 @dataclass
 class Half:
-    """What one input edge did: per output its edge, delay and slew."""
+    """What one input edge did: per output its edge, delay and slew; the energy; the input charge."""
     edges: dict
     energy: float
     charge: dict
@@ -51,6 +56,11 @@ class Cell:
         self.netlist = Path(netlist)
         self.free = logic.independent(info.inputs)
         self.outputs = info.outputs
+
+    @property
+    def devices(self):
+        """Transistors in the netlist, a measure of the cost of a run."""
+        return sum(1 for line in self.netlist.read_text().splitlines() if line[:1] in "XxMm")
 
     def values(self, pin, level, side):
         values = dict(side)
@@ -83,43 +93,47 @@ class Cell:
 
 
 # ----------------------------------------------------------------------
-# Transient run
+# Transient runs
 # ----------------------------------------------------------------------
 
 def timing(run, settle):
-    ramp = run.slew * cfg.RAMP_PER_SLEW
-    half = ramp + settle
+    """Start of the first edge, length of an edge, start of the second edge and end of the run, in ns."""
+    length = run.slew * edge.shape().span
+    half = length + settle
     start = cfg.START_NS
-    return start, ramp, start + half, start + 2 * half
+    return start, length, start + half, start + 2 * half
 
 
-def ramps(run, settle, vdd):
-    """PWL points of the toggled pin and of its complement."""
-    start, ramp, second, stop = timing(run, settle)
-    rising = f"0 0 {start:.6g}n 0 {start + ramp:.6g}n {vdd} {second:.6g}n {vdd} {second + ramp:.6g}n 0"
-    falling = f"0 {vdd} {start:.6g}n {vdd} {start + ramp:.6g}n 0 {second:.6g}n 0 {second + ramp:.6g}n {vdd}"
+def waveforms(run, settle, vdd):
+    """PWL points of the toggled pin and of its complement, and the end of the run."""
+    shape = edge.shape()
+    start, _, second, stop = timing(run, settle)
+    points = shape.points(start, run.slew) + shape.points(second, run.slew, rising=False)
+    rising = " ".join(["0 0"] + [f"{time:.9g}n {share * vdd:.9g}" for time, share in points])
+    falling = " ".join([f"0 {vdd:g}"] + [f"{time:.9g}n {(1 - share) * vdd:.9g}" for time, share in points])
     return rising, falling, stop
 
 
-def transient_deck(cell, corner, runs, settles):
-    """A deck that toggles one pin once for each load of runs.
+def transient_deck(cell, corner, runs, settles, steps=cfg.STEPS_PER_RUN):
+    """A deck that toggles one pin up and down once for each run.
 
-    The runs share pin, side state and slew. Each load gets its own time
-    base through alter, so the netlist and models are read only once.
+    The runs share pin and side state. Each gets its own loads, edges and
+    time base through alter, so the netlist and models are read only once.
     """
     first = runs[0]
     vdd = corner.vdd
-    rising, falling, _ = ramps(first, settles[0], vdd)
+    rising, falling, _ = waveforms(first, settles[0], vdd)
     values = cell.values(first.pin, 0, first.side)
     complement = f"{first.pin}_N"
+    switching = [name for name in (first.pin, complement) if name in cell.info.inputs]
 
-    lines = [f"VVDD vdd 0 {vdd}"]
+    lines = [f"VVDD vdd 0 {vdd}", "VVSS vss 0 0"]
     nodes = []
     for port in cell.circuit.ports:
         if port == "VDD":
             nodes.append("vdd")
         elif port == "VSS":
-            nodes.append("0")
+            nodes.append("vss")
         elif port in cell.info.inputs:
             node = f"in_{port.lower()}"
             if port == first.pin:
@@ -135,16 +149,16 @@ def transient_deck(cell, corner, runs, settles):
             nodes.append(node)
     lines.append(f"X1 {' '.join(nodes)} {cell.name}")
 
-    vectors = [f"v(in_{first.pin.lower()})"] + [f"v(out_{name.lower()})" for name in cell.outputs]
-    vectors += ["i(vvdd)"] + [f"i(v_{name.lower()})" for name in (first.pin, complement)
-                              if name in cell.info.inputs]
+    vectors = [f"v(in_{name.lower()})" for name in switching]
+    vectors += [f"v(out_{name.lower()})" for name in cell.outputs]
+    vectors += ["i(vvdd)", "i(vvss)"] + [f"i(v_{name.lower()})" for name in cell.info.inputs]
     lines += [f".options {cfg.OPTIONS}", ".control"]
     for index, (run, settle) in enumerate(zip(runs, settles)):
-        rising, falling, stop = ramps(run, settle, vdd)
-        step = stop / cfg.STEPS_PER_RUN
+        rising, falling, stop = waveforms(run, settle, vdd)
+        step = stop / steps
         lines += [f"alter c_{name.lower()} = {run.load_of(name):.6g}p" for name in cell.outputs]
         lines.append(f"alter @v_{first.pin.lower()}[pwl] = [ {rising} ]")
-        if complement in cell.info.inputs:
+        if complement in switching:
             lines.append(f"alter @v_{complement.lower()}[pwl] = [ {falling} ]")
         lines += [f"tran {step:.6g}n {stop:.6g}n 0 {step:.6g}n",
                   f"wrdata wave_{index}.txt {' '.join(vectors)}",
@@ -153,34 +167,40 @@ def transient_deck(cell, corner, runs, settles):
     return "\n".join(lines), vectors
 
 
-def session(cell, corner, runs, folder, standby, settles):
-    """Simulates runs of one pin, side state and slew in one ngspice process.
+def session(cell, corner, runs, folder, power, settles, steps=cfg.STEPS_PER_RUN):
+    """Simulates runs of one pin and side state in one ngspice process.
 
     Returns {run: halves} for the runs that settled in time, {run: settling
     time in ns} for the same runs, and the errors of the others.
     """
-    body, vectors = transient_deck(cell, corner, runs, settles)
-    label = f"{runs[0].pin} {runs[0].side} {runs[0].slew:g} ns"
-    text = spice.deck(f"{cell.name} {label} at {corner.name}", corner, [cell.netlist], body)
+    body, vectors = transient_deck(cell, corner, runs, settles, steps)
+    side = "".join(f"{name}{value}" for name, value in runs[0].side) or "no side input"
+    text = spice.deck(f"{cell.name} {runs[0].pin} with {side}, {len(runs)} runs at {corner.name}",
+                      corner, [cell.netlist], body)
     spice.run(text, folder)
+    COUNTS.update({"processes": 1, "runs" if steps == cfg.STEPS_PER_RUN else "probes": len(runs)})
     results, needs, errors = {}, {}, {}
     for index, (run, settle) in enumerate(zip(runs, settles)):
         wave = measure.read_wrdata((Path(folder) / f"wave_{index}.txt").read_text(), vectors)
         try:
-            results[run], needs[run] = halves(cell, corner, run, settle, wave, vectors, standby)
+            results[run], needs[run] = halves(cell, corner, run, settle, wave, power)
         except measure.MeasureError as error:
             errors[run] = str(error)
     return results, needs, errors
 
 
-def simulate(cell, corner, run, folder, standby, settle=None, growth=2):
-    """Runs one toggle of run.pin, lengthening the run until every output settles.
+def first_guess(run):
+    return cfg.SETTLE_NS + cfg.SETTLE_NS_PER_PF * run.load
+
+
+def simulate(cell, corner, run, folder, power, settle=None, growth=2):
+    """Runs one toggle of run.pin alone, lengthening the run until every output settles.
 
     Returns the two halves and the settling time, in ns, that the run needed.
     """
-    settle = settle or cfg.SETTLE_NS + cfg.SETTLE_NS_PER_PF * run.load
+    settle = settle or first_guess(run)
     for attempt in range(cfg.RETRIES + 1):
-        done, needs, errors = session(cell, corner, [run], folder, standby, [settle])
+        done, needs, errors = session(cell, corner, [run], Path(folder) / f"try_{attempt}", power, [settle])
         if run in done:
             return done[run], needs[run]
         settle *= growth
@@ -188,66 +208,81 @@ def simulate(cell, corner, run, folder, standby, settle=None, growth=2):
                                f"after {cfg.RETRIES} longer runs")
 
 
-def calibrate(cell, corner, runs, folder, standby):
-    """Runs of one pin and side state in rising load, each lengthened until it settles.
+def probe(cell, corner, runs, folder, power):
+    """Coarse runs of one pin and side state: their halves, and their settling times in ns.
 
-    A run starts from the last one's settling time scaled by the load, so
-    that a slow cell does not retry every run. Returns {run: halves} and
-    {(pin, side, load): settling time in ns}.
+    A probe holds its step to a hundredth of the run, which puts delays
+    within about 1% of a measured run, enough to rank side states and to
+    size the measured runs. One that has not settled is run again
+    PROBE_GROWTH times longer.
     """
-    results, settling = {}, {}
-    previous = None
-    for run in sorted(runs, key=lambda run: run.load):
-        settle = cfg.SETTLE_NS + cfg.SETTLE_NS_PER_PF * run.load
-        if previous is not None:
-            load, needed = previous
-            scale = (run.load + cfg.INTERNAL_PF) / (load + cfg.INTERNAL_PF)
-            settle = max(settle, cfg.SETTLE_MARGIN * needed * scale)
-        results[run], needed = simulate(cell, corner, run, Path(folder) / run.label, standby, settle,
-                                        cfg.CALIBRATION_GROWTH)
-        settling[(run.pin, run.side, run.load)] = needed
-        previous = (run.load, needed)
-    return results, settling
+    done, found, errors = {}, {}, {}
+    settles = {run: first_guess(run) for run in runs}
+    for attempt in range(cfg.RETRIES + 1):
+        left = [run for run in runs if run not in found]
+        if not left:
+            break
+        halves, needs, errors = session(cell, corner, left, Path(folder) / f"probe_{attempt}", power,
+                                        [settles[run] for run in left], cfg.STEPS_PER_PROBE)
+        done.update(halves)
+        found.update(needs)
+        settles = {run: settle * cfg.PROBE_GROWTH for run, settle in settles.items()}
+    missing = [run for run in runs if run not in found]
+    if missing:
+        raise measure.MeasureError(f"{cell.name} {missing[0].label} at {corner.name}: {errors[missing[0]]} "
+                                   f"after {cfg.RETRIES} longer probes")
+    return done, found
 
 
-def sweep(cell, corner, runs, folder, standby, needed):
-    """Runs of one pin, side state and slew in one process, with a lone retry for any that did not settle.
+def window(needed):
+    """Settling time of a measured run from the settling time that its probe found."""
+    return max(cfg.SETTLE_NS, cfg.SETTLE_MARGIN * needed)
 
-    needed maps the smallest and the largest load to the settling time that
-    each took; other loads get a settling time interpolated between them.
+
+def measured(cell, corner, runs, folder, power, settles):
+    """Runs of one pin and side state in one process, with a lone retry for any that did not settle.
+
+    Returns {run: halves} and {run: settling time in ns}.
     """
     folder = Path(folder)
-    (low, low_time), (high, high_time) = sorted(needed.items())
-    settles = []
-    for run in runs:
-        share = (run.load - low) / (high - low) if high > low else 1.0
-        settles.append(max(cfg.SETTLE_NS, cfg.SETTLE_MARGIN * (low_time + share * (high_time - low_time))))
-    first = runs[0]
-    side = "".join(f"{name}{value}" for name, value in first.side) or "none"
-    done, _, _ = session(cell, corner, runs, folder / f"{first.pin}_{side}_{first.slew:g}", standby, settles)
+    done, needs, _ = session(cell, corner, runs, folder / "runs", power, settles)
     for run, settle in zip(runs, settles):
         if run not in done:
-            done[run], _ = simulate(cell, corner, run, folder / run.label, standby, 2 * settle)
-    return done
+            done[run], needs[run] = simulate(cell, corner, run, folder / run.label, power, 2 * settle)
+    return done, needs
 
 
-def halves(cell, corner, run, settle, wave, vectors, standby):
+def halves(cell, corner, run, settle, wave, power):
+    """Edges, energy and input charge of the rising and the falling half of one run."""
     vdd = corner.vdd
-    start, ramp, second, stop = [value * 1e-9 for value in timing(run, settle)]
+    start, length, second, stop = [value * 1e-9 for value in timing(run, settle)]
+    lead = edge.shape().lead * run.slew * 1e-9
     times = wave["time"]
     # ngspice may stop a rounding step short of the requested end
     if stop - times[-1] > 1e-3 * (stop - start):
         raise measure.MeasureError(f"the run ended at {times[-1]:.4g} s, before {stop:.4g} s")
     stop = times[-1]
     responding = cell.responses(run.pin, run.side)
-    before = cell.state(cell.values(run.pin, 0, run.side))
+    levels = cell.values(run.pin, 0, run.side)
+    before = cell.state(levels)
     after = cell.state(cell.values(run.pin, 1, run.side))
+
+    # Energy is counted from VSS up through VDD and the inputs, and from VDD
+    # down through VSS and the inputs; the mean of the two splits the load
+    # energy evenly between a rising and a falling output.
     supply = [-value for value in wave["i(vvdd)"]]
+    ground = wave["i(vvss)"]
+    sources = {}
+    for name in cell.info.inputs:
+        current = [-value for value in wave[f"i(v_{name.lower()})"]]
+        volts = wave.get(f"v(in_{name.lower()})") or [vdd * levels[name]] * len(times)
+        sources[name] = (current, measure.product(volts, current),
+                         measure.product([vdd - value for value in volts], current))
 
     result, needed = [], 0.0
     for begin, end, old, new, flip in ((start, second, before, after, False),
                                        (second, stop, after, before, True)):
-        moment = begin + ramp / 2
+        moment = begin + lead
         edges = {}
         for name, direction in responding.items():
             if flip:
@@ -258,23 +293,24 @@ def halves(cell, corner, run, settle, wave, vectors, standby):
             if not measure.settled(times, values, vdd, expected, end, cfg.SETTLED):
                 raise measure.MeasureError(f"{name} has not settled by {end:.4g} s")
             middle, transition = measure.edge(times, values, vdd, direction, begin, end)
-            taken = measure.settling(times, values, vdd, expected, begin, end, cfg.SETTLED) - ramp
+            taken = measure.settling(times, values, vdd, expected, begin, end, cfg.SETTLED) - length
             needed = max(needed, taken * 1e9)
             edges[name] = (direction, middle - moment, transition,
                            measure.value_at(times, values, begin), measure.value_at(times, values, end))
 
-        # internal energy: supply energy less static current and the loads it charged
-        energy = vdd * measure.integral(times, supply, begin, end)
-        energy -= vdd * (standby[old] * (moment - begin) + standby[new] * (end - moment))
-        for name, (direction, _, _, first, last) in edges.items():
-            if direction == "rise":
-                energy -= run.load_of(name) * 1e-12 * vdd * (last - first)
+        delivered = vdd * measure.integral(times, supply, begin, end)
+        received = vdd * measure.integral(times, ground, begin, end)
+        for _, upward, downward in sources.values():
+            delivered += measure.integral(times, upward, begin, end)
+            received -= measure.integral(times, downward, begin, end)
+        energy = (delivered + received) / 2
+        energy -= power[old] * (moment - begin) + power[new] * (end - moment)
+        for name, (_, _, _, first, last) in edges.items():
+            energy -= 0.5 * run.load_of(name) * 1e-12 * vdd * abs(last - first)
 
-        charge = {}
-        for name in (run.pin, f"{run.pin}_N"):
-            key = f"i(v_{name.lower()})"
-            if key in wave:
-                charge[name] = -measure.integral(times, wave[key], begin, end)
+        # input charge over the input edge alone
+        charge = {name: measure.integral(times, sources[name][0], begin, begin + length)
+                  for name in (run.pin, f"{run.pin}_N") if name in sources}
         result.append(Half(edges, energy, charge))
     return result, needed
 
@@ -313,6 +349,7 @@ def standby(cell, corner, folder):
     """VDD current and the power of all sources, per legal state, from one .op."""
     text = spice.deck(f"{cell.name} standby at {corner.name}", corner, [cell.netlist], standby_deck(cell, corner))
     printed = spice.run(text, folder)
+    COUNTS.update({"processes": 1})
     if "source stepping failed" in printed:
         raise measure.MeasureError(f"{cell.name} at {corner.name}: the standby .op did not converge")
     supply = spice.figures(printed, "supply_")

@@ -63,34 +63,55 @@ def allowed(found, limit=LIMIT_PCT):
     return low, high
 
 
-def measure_cell(name, corner, netlist, schematic, folder):
-    """Delays of every output with its complement loaded at each ratio, at the middle grid point."""
-    info = library.get(name)
-    wanted = pairs(info)
-    if not wanted:
-        return None
-    cell = bench.Cell(info, schematic, netlist)
+def middle(info):
     slews, loads = cfg.grid(info.height)
-    slew, load = slews[len(slews) // 2], loads[len(loads) // 2]
-    folder = Path(folder)
-    standby, _ = bench.standby(cell, corner, folder / "standby")
-    delays = {}
+    return slews[len(slews) // 2], loads[len(loads) // 2]
+
+
+def runs(cell):
+    """Per free pin, its runs at the middle grid point with the complements loaded at each ratio."""
+    wanted = tuple(pairs(cell.info))
+    slew, load = middle(cell.info)
+    found = {}
     for pin in cell.free:
         side = next(side for side in cell.sides(pin) if cell.responses(pin, side))
-        for ratio in RATIOS:
-            run = bench.Run(pin, side, slew, load, ratio, tuple(wanted))
-            halves, _ = bench.simulate(cell, corner, run, folder / run.label, standby)
-            for half in halves:
-                for output, _ in wanted:
-                    if output in half.edges:
-                        edge, delay = half.edges[output][:2]
-                        key = (ratio, output, f"{pin} {edge}")
-                        delays[key] = max(delays.get(key, 0.0), delay)
+        found[pin] = [bench.Run(pin, side, slew, load, ratio, wanted) for ratio in RATIOS]
+    return found
+
+
+def summary(name, corner, done):
+    """Changes and allowed range of one cell from {run: halves} of its runs."""
+    info = library.get(name)
+    wanted = pairs(info)
+    slew, load = middle(info)
+    delays = {}
+    for run, halves in done.items():
+        for half in halves:
+            for output, _ in wanted:
+                if output in half.edges:
+                    edge, delay = half.edges[output][:2]
+                    key = (run.ratio, output, f"{run.pin} {edge}")
+                    delays[key] = max(delays.get(key, 0.0), delay)
     found = changes(delays)
     low, high = allowed(found)
     return {"cell": name, "corner": corner.name, "slew_ns": slew, "load_pf": load,
             "limit_pct": LIMIT_PCT, "changes_pct": {f"{ratio:g}": round(value, 3) for ratio, value in found.items()},
             "allowed": [low, high]}
+
+
+def measure_cell(name, corner, netlist, schematic, folder):
+    """Delays of every output with its complement loaded at each ratio, at the middle grid point, alone."""
+    info = library.get(name)
+    if not pairs(info):
+        return None
+    cell = bench.Cell(info, schematic, netlist)
+    folder = Path(folder)
+    _, power = bench.standby(cell, corner, folder / "standby")
+    done = {}
+    for pin, pin_runs in runs(cell).items():
+        for run in pin_runs:
+            done[run], _ = bench.simulate(cell, corner, run, folder / run.label, power)
+    return summary(name, corner, done)
 
 
 def write(result, path):

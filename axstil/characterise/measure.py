@@ -2,6 +2,8 @@
 # measure.py    Crossings, delays, slews and energies from waveforms
 # ----------------------------------------------------------------------
 
+import bisect
+import itertools
 import math
 
 
@@ -58,27 +60,28 @@ def crossing(times, values, level, direction, start, end):
 def value_at(times, values, moment):
     if moment < times[0] or moment > times[-1]:
         raise MeasureError(f"{moment:.4g} s is outside the simulated time")
-    for index in range(1, len(times)):
-        if times[index] >= moment:
-            t0, t1 = times[index - 1], times[index]
-            share = 0.0 if t1 == t0 else (moment - t0) / (t1 - t0)
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    return values[-1]
+    index = min(max(bisect.bisect_left(times, moment), 1), len(times) - 1)
+    t0, t1 = times[index - 1], times[index]
+    share = 0.0 if t1 == t0 else (moment - t0) / (t1 - t0)
+    return values[index - 1] + share * (values[index] - values[index - 1])
 
 
 def integral(times, values, start, end):
-    """Trapezoidal integral of values over [start, end]."""
+    """Trapezoidal integral of values over [start, end], within the simulated time."""
     if end <= start:
         raise MeasureError("empty integration window")
-    total = 0.0
-    for index in range(1, len(times)):
-        t0, t1 = max(times[index - 1], start), min(times[index], end)
-        if t1 <= t0:
-            continue
-        v0 = value_at(times, values, t0)
-        v1 = value_at(times, values, t1)
-        total += 0.5 * (v0 + v1) * (t1 - t0)
-    return total
+    start, end = max(start, times[0]), min(end, times[-1])
+    if end <= start:
+        raise MeasureError("integration window outside the simulated time")
+    first, last = bisect.bisect_right(times, start), bisect.bisect_left(times, end)
+    points = [(start, value_at(times, values, start))]
+    points += [(times[index], values[index]) for index in range(first, last)]
+    points.append((end, value_at(times, values, end)))
+    return sum(0.5 * (v0 + v1) * (t1 - t0) for (t0, v0), (t1, v1) in zip(points, points[1:]))
+
+
+def product(first, second):
+    return [a * b for a, b in zip(first, second)]
 
 
 def edge(times, values, vdd, direction, start, end, low=0.2, high=0.8):
@@ -109,8 +112,20 @@ def settling(times, values, vdd, expected, start, end, tolerance):
     return last - start
 
 
-def slowest(candidates):
-    """The key whose delay is the largest, from {key: delay}."""
+def near_slowest(candidates, tied):
+    """Keys whose delay lies within the share tied of the largest, from {key: delay}, in sorted order."""
     if not candidates:
         raise MeasureError("no candidate to choose from")
-    return max(sorted(candidates), key=lambda key: candidates[key])
+    top = max(candidates.values())
+    return sorted(key for key, delay in candidates.items() if delay >= (1.0 - tied) * top)
+
+
+def fewest(groups):
+    """The smallest set of keys that holds one key of every group; the first in sorted order among equals."""
+    if not groups or any(not group for group in groups):
+        raise MeasureError("every group needs a key to choose")
+    keys = sorted(set().union(*groups))
+    for size in range(1, len(keys) + 1):
+        for chosen in itertools.combinations(keys, size):
+            if all(set(chosen) & set(group) for group in groups):
+                return list(chosen)

@@ -90,30 +90,16 @@ def worker(job):
     return key, output, collections.Counter(bench.COUNTS) - before
 
 
-def standby_job(cell, corner, folder):
-    return bench.standby(cell, corner, folder)
-
-
-def probe_job(cell, corner, runs, folder, power):
-    """Probes, then measured runs, at the four probe points of one pin and side state."""
-    needs = bench.probe(cell, corner, runs, Path(folder) / "probe", power)
-    return bench.measured(cell, corner, runs, Path(folder) / "corners", power,
-                          [bench.window(needs[run]) for run in runs])
-
-
-def sweep_job(cell, corner, runs, folder, power, settles):
-    return bench.measured(cell, corner, runs, folder, power, settles)
-
-
 class Runner:
-    """A process pool as wide as the machine, with progress on a terminal.
+    """A process pool as wide as the processors it may use, with progress on a terminal.
 
     Jobs go out largest first so that the last ones are short; results are
     returned by key, so their order does not depend on the pool.
     """
 
     def __init__(self, processes=None):
-        self.processes = processes or os.cpu_count() or 1
+        # as wide as nproc, which follows taskset
+        self.processes = processes or len(os.sched_getaffinity(0)) or 1
         self.counts = collections.Counter()
         self.done = 0
         self.planned = 0
@@ -150,10 +136,10 @@ class Runner:
 class Plan:
     """The runs of one cell at one corner, and the tables they give.
 
-    Every sensitising side state runs first at the four probe points. The
-    arcs keep the slowest side state at each of them, and only the kept
-    states are swept over the rest of the grid, with a settling time
-    interpolated from their own probe points.
+    Every sensitising side state is probed first at the four probe points.
+    The arcs keep the slowest side states at each of them, and only the
+    kept states are swept over the grid, with settling times interpolated
+    from their own probes.
     """
 
     def __init__(self, name, corner, netlist, schematic, out):
@@ -167,6 +153,7 @@ class Plan:
                                     if self.cell.responses(pin, side)})
         self.weight = self.cell.devices
         self.currents = self.power = None
+        self.probes = {}
         self.runs = {}
         self.needs = {}
         self.arcs = []
@@ -175,42 +162,54 @@ class Plan:
         return self.folder / ("_".join([pin] + [f"{name}{value}" for name, value in side]))
 
     def standby_jobs(self):
-        return [((self.name, self.corner.name), standby_job, (self.cell, self.corner, self.folder / "standby"),
+        return [((self.name, self.corner.name), bench.standby, (self.cell, self.corner, self.folder / "standby"),
                  self.weight)]
 
     def take_standby(self, found):
         self.currents, self.power = found[(self.name, self.corner.name)]
 
     def probe_jobs(self):
+        """Probes of every sensitising side state; they run beside the standby, so they take no static power out."""
         points = probe_points(self.slews, self.loads)
-        return [((self.name, self.corner.name, pin, side), probe_job,
+        return [((self.name, self.corner.name, pin, side), bench.probe,
                  (self.cell, self.corner, [bench.Run(pin, side, slew, load) for slew, load in points],
-                  self.folder_of(pin, side), self.power), len(points) * self.weight)
+                  self.folder_of(pin, side), collections.defaultdict(float)), len(points) * self.weight / 3)
                 for pin, side in self.combinations]
 
     def take_probes(self, found):
         for pin, side in self.combinations:
             done, needs = found[(self.name, self.corner.name, pin, side)]
-            self.runs.update(done)
+            self.probes.update(done)
             self.needs[(pin, side)] = {(run.slew, run.load): needs[run] for run in done}
         self.arcs = self.choose()
 
     def choose(self):
-        """Arcs with the side states kept per output edge: the slowest at each probe point."""
-        arcs = []
+        """Arcs with the side states kept per output edge.
+
+        At every probe point each output edge of a pin needs one side state
+        of those tied for the slowest. The fewest side states that meet all
+        of a pin's needs are kept, and an arc keeps those of them that are
+        tied for its slowest at some probe point.
+        """
+        ties = {}
         for (pin, output), edges in sorted(candidates(self.cell).items()):
-            arc = Arc(pin, output, sense_of(self.cell, pin, output))
             for direction, sides in sorted(edges.items()):
-                kept = set()
                 for slew, load in probe_points(self.slews, self.loads):
                     delays = {}
                     for side in sides:
-                        for half in self.runs[bench.Run(pin, side, slew, load)]:
+                        for half in self.probes[bench.Run(pin, side, slew, load)]:
                             found = half.edges.get(output)
                             if found and found[0] == direction:
                                 delays[side] = found[1]
-                    kept.add(measure.slowest(delays))
-                arc.sides[direction] = sorted(kept)
+                    ties.setdefault((pin, output, direction), []).append(measure.near_slowest(delays, cfg.TIED))
+        chosen = {pin: measure.fewest([tie for (name, _, _), groups in ties.items() if name == pin for tie in groups])
+                  for pin in self.cell.free}
+        arcs = []
+        for (pin, output), edges in sorted(candidates(self.cell).items()):
+            arc = Arc(pin, output, sense_of(self.cell, pin, output))
+            for direction in sorted(edges):
+                groups = ties[(pin, output, direction)]
+                arc.sides[direction] = [side for side in chosen[pin] if any(side in group for group in groups)]
             arcs.append(arc)
         return arcs
 
@@ -221,21 +220,22 @@ class Plan:
         return bench.window(interpolate(self.needs[(pin, side)], slew, load))
 
     def sweep_jobs(self):
-        points = set(probe_points(self.slews, self.loads))
         jobs = []
+        size = max(1, cfg.RUNS_PER_JOB // self.weight)
         for pin, side in self.kept():
-            runs = [bench.Run(pin, side, slew, load) for slew in self.slews for load in self.loads
-                    if (slew, load) not in points]
-            settles = [self.settle(pin, side, run.slew, run.load) for run in runs]
-            jobs.append(((self.name, self.corner.name, pin, side), sweep_job,
-                         (self.cell, self.corner, runs, self.folder_of(pin, side) / "sweep", self.power, settles),
-                         len(runs) * self.weight))
+            runs = [bench.Run(pin, side, slew, load) for slew in self.slews for load in self.loads]
+            for first in range(0, len(runs), size):
+                chunk = runs[first:first + size]
+                settles = [self.settle(pin, side, run.slew, run.load) for run in chunk]
+                jobs.append(((self.name, self.corner.name, pin, side, first), bench.measured,
+                             (self.cell, self.corner, chunk, self.folder_of(pin, side) / f"sweep_{first}", self.power,
+                              settles), len(chunk) * self.weight))
         return jobs
 
     def take_sweeps(self, found):
-        for pin, side in self.kept():
-            done, _ = found[(self.name, self.corner.name, pin, side)]
-            self.runs.update(done)
+        for key, (done, _) in found.items():
+            if key[:2] == (self.name, self.corner.name):
+                self.runs.update(done)
 
     def result(self):
         """Pin capacitance at the middle grid point of the first kept side state of each pin."""
@@ -254,9 +254,10 @@ class Plan:
 
 
 def characterise(name, corner, netlist, schematic, out, runner):
-    """Every run of one cell at one corner, in three rounds of the pool."""
+    """Every run of one cell at one corner, in two rounds of the pool."""
     plan = Plan(name, corner, netlist, schematic, out)
-    plan.take_standby(runner.map(plan.standby_jobs()))
-    plan.take_probes(runner.map(plan.probe_jobs()))
+    found = runner.map(plan.standby_jobs() + plan.probe_jobs())
+    plan.take_standby(found)
+    plan.take_probes(found)
     plan.take_sweeps(runner.map(plan.sweep_jobs()))
     return plan.result()

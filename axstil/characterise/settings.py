@@ -18,28 +18,32 @@ DELAY_PCT = 50
 SLEW_LOW_PCT = 20
 SLEW_HIGH_PCT = 80
 
-# a straight ramp spends 60% of its time between 20% and 80%
-RAMP_PER_SLEW = 1.0 / 0.6
-
-# half-period of a run: the ramp plus a settling time that grows with the
-# load, doubled up to RETRIES times when an output has not settled
+# The settling time of a run is taken from a coarse probe of its own pin
+# and side state. A probe starts from SETTLE_NS plus SETTLE_NS_PER_PF of
+# the load and is lengthened PROBE_GROWTH times over, up to RETRIES times,
+# until every output has settled within SETTLED of its rail. Measured runs
+# get SETTLE_MARGIN times the settling time that the probes found.
 SETTLE_NS = 0.5
 SETTLE_NS_PER_PF = 60.0
+PROBE_GROWTH = 4
 RETRIES = 4
 SETTLED = 0.01
-
-# the next load of a sweep starts from the last settling time, scaled by
-# the load plus a guess of the cell's own output capacitance
-INTERNAL_PF = 0.01
-SETTLE_MARGIN = 1.3
-
-# calibration runs only size the sweeps and pick the slowest side state, so
-# they may run long; the sweeps simulate every grid point again
-CALIBRATION_GROWTH = 4
+SETTLE_MARGIN = 1.5
 START_NS = 0.05
 
-# Gear, with the step held to a thousandth of the run
+# Side states whose probe delays lie within TIED of the slowest count as
+# tied, because a probe is no closer than that to a measured run. The fewest
+# side states that hold one of every tie are swept.
+TIED = 0.01
+
+# Runs of one side state share an ngspice process up to about this many
+# transistors times runs, so that the jobs of a pool come out even
+RUNS_PER_JOB = 200
+
+# Gear, with the step held to a thousandth of the run; a probe only looks
+# for the settling time, so a hundredth will do
 STEPS_PER_RUN = 1000
+STEPS_PER_PROBE = 100
 OPTIONS = "method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7"
 
 

@@ -52,6 +52,7 @@ STYLES = {
                    ("S", "S_N", "CO", "CO_N"), ("axs_fa_dcvsl_1",)),
     "DCVSPG": Style("DCVSPG", "axs_fa_dcvspg_1", ("A", "A_N", "B", "B_N", "CI", "CI_N"),
                     ("S", "S_N", "CO", "CO_N"), ("axs_fa_dcvspg_1",)),
+    "pseudo-NMOS": Style("pseudo-NMOS", "axs_fa_pseudo_1", ("A", "B", "CI"), ("S", "CO"), ("axs_fa_pseudo_1",)),
     "reference": Style("reference", "axs_reference_fa", ("A", "B", "CI"), ("S", "CO"), tuple(KIT_CELLS)),
 }
 

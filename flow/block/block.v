@@ -23,6 +23,11 @@ module axstil_block (
   s_n_dcvspg,
   co_dcvspg,
   co_n_dcvspg,
+  a_pseudo,
+  b_pseudo,
+  ci_pseudo,
+  s_pseudo,
+  co_pseudo,
   a_ref,
   b_ref,
   ci_ref,
@@ -47,6 +52,11 @@ module axstil_block (
   s_n_dcvspg16,
   co_dcvspg16,
   co_n_dcvspg16,
+  a_pseudo16,
+  b_pseudo16,
+  ci_pseudo16,
+  s_pseudo16,
+  co_pseudo16,
   nand_a_scmos,
   nand_b_scmos,
   nand_y_scmos,
@@ -57,7 +67,10 @@ module axstil_block (
   and_a_dcvspg,
   and_b_dcvspg,
   and_x_dcvspg,
-  and_y_dcvspg
+  and_y_dcvspg,
+  nand_a_pseudo,
+  nand_b_pseudo,
+  nand_y_pseudo
 );
 
   input  [3:0]  a_scmos;
@@ -81,6 +94,12 @@ module axstil_block (
   output [3:0]  s_n_dcvspg;
   output        co_dcvspg;
   output        co_n_dcvspg;
+
+  input  [3:0]  a_pseudo;
+  input  [3:0]  b_pseudo;
+  input         ci_pseudo;
+  output [3:0]  s_pseudo;
+  output        co_pseudo;
 
   input  [3:0]  a_ref;
   input  [3:0]  b_ref;
@@ -110,6 +129,12 @@ module axstil_block (
   output        co_dcvspg16;
   output        co_n_dcvspg16;
 
+  input  [15:0] a_pseudo16;
+  input  [15:0] b_pseudo16;
+  input         ci_pseudo16;
+  output [15:0] s_pseudo16;
+  output        co_pseudo16;
+
   input         nand_a_scmos;
   input         nand_b_scmos;
   output        nand_y_scmos;
@@ -121,6 +146,9 @@ module axstil_block (
   input         and_b_dcvspg;
   output        and_x_dcvspg;
   output        and_y_dcvspg;
+  input         nand_a_pseudo;
+  input         nand_b_pseudo;
+  output        nand_y_pseudo;
 
   // ------------------------------------------------------------------
   // SCMOS adder chain
@@ -306,6 +334,44 @@ module axstil_block (
     .S_N  (s_n_dcvspg[3]),
     .CO   (co_dcvspg),
     .CO_N (co_n_dcvspg)
+  );
+
+  // ------------------------------------------------------------------
+  // pseudo-NMOS adder chain
+  // ------------------------------------------------------------------
+
+  wire pseudo_carry1, pseudo_carry2, pseudo_carry3;
+
+  axs_fa_pseudo_1 pseudo_fa0 (
+    .A  (a_pseudo[0]),
+    .B  (b_pseudo[0]),
+    .CI (ci_pseudo),
+    .S  (s_pseudo[0]),
+    .CO (pseudo_carry1)
+  );
+
+  axs_fa_pseudo_1 pseudo_fa1 (
+    .A  (a_pseudo[1]),
+    .B  (b_pseudo[1]),
+    .CI (pseudo_carry1),
+    .S  (s_pseudo[1]),
+    .CO (pseudo_carry2)
+  );
+
+  axs_fa_pseudo_1 pseudo_fa2 (
+    .A  (a_pseudo[2]),
+    .B  (b_pseudo[2]),
+    .CI (pseudo_carry2),
+    .S  (s_pseudo[2]),
+    .CO (pseudo_carry3)
+  );
+
+  axs_fa_pseudo_1 pseudo_fa3 (
+    .A  (a_pseudo[3]),
+    .B  (b_pseudo[3]),
+    .CI (pseudo_carry3),
+    .S  (s_pseudo[3]),
+    .CO (co_pseudo)
   );
 
   // ------------------------------------------------------------------
@@ -1026,6 +1092,143 @@ module axstil_block (
   );
 
   // ------------------------------------------------------------------
+  // pseudo-NMOS 16-bit ripple-carry adder
+  // ------------------------------------------------------------------
+
+  wire pseudo16_carry1, pseudo16_carry2, pseudo16_carry3, pseudo16_carry4, pseudo16_carry5;
+  wire pseudo16_carry6, pseudo16_carry7, pseudo16_carry8, pseudo16_carry9;
+  wire pseudo16_carry10, pseudo16_carry11, pseudo16_carry12, pseudo16_carry13;
+  wire pseudo16_carry14, pseudo16_carry15;
+
+  axs_fa_pseudo_1 pseudo16_fa0 (
+    .A  (a_pseudo16[0]),
+    .B  (b_pseudo16[0]),
+    .CI (ci_pseudo16),
+    .S  (s_pseudo16[0]),
+    .CO (pseudo16_carry1)
+  );
+
+  axs_fa_pseudo_1 pseudo16_fa1 (
+    .A  (a_pseudo16[1]),
+    .B  (b_pseudo16[1]),
+    .CI (pseudo16_carry1),
+    .S  (s_pseudo16[1]),
+    .CO (pseudo16_carry2)
+  );
+
+  axs_fa_pseudo_1 pseudo16_fa2 (
+    .A  (a_pseudo16[2]),
+    .B  (b_pseudo16[2]),
+    .CI (pseudo16_carry2),
+    .S  (s_pseudo16[2]),
+    .CO (pseudo16_carry3)
+  );
+
+  axs_fa_pseudo_1 pseudo16_fa3 (
+    .A  (a_pseudo16[3]),
+    .B  (b_pseudo16[3]),
+    .CI (pseudo16_carry3),
+    .S  (s_pseudo16[3]),
+    .CO (pseudo16_carry4)
+  );
+
+  axs_fa_pseudo_1 pseudo16_fa4 (
+    .A  (a_pseudo16[4]),
+    .B  (b_pseudo16[4]),
+    .CI (pseudo16_carry4),
+    .S  (s_pseudo16[4]),
+    .CO (pseudo16_carry5)
+  );
+
+  axs_fa_pseudo_1 pseudo16_fa5 (
+    .A  (a_pseudo16[5]),
+    .B  (b_pseudo16[5]),
+    .CI (pseudo16_carry5),
+    .S  (s_pseudo16[5]),
+    .CO (pseudo16_carry6)
+  );
+
+  axs_fa_pseudo_1 pseudo16_fa6 (
+    .A  (a_pseudo16[6]),
+    .B  (b_pseudo16[6]),
+    .CI (pseudo16_carry6),
+    .S  (s_pseudo16[6]),
+    .CO (pseudo16_carry7)
+  );
+
+  axs_fa_pseudo_1 pseudo16_fa7 (
+    .A  (a_pseudo16[7]),
+    .B  (b_pseudo16[7]),
+    .CI (pseudo16_carry7),
+    .S  (s_pseudo16[7]),
+    .CO (pseudo16_carry8)
+  );
+
+  axs_fa_pseudo_1 pseudo16_fa8 (
+    .A  (a_pseudo16[8]),
+    .B  (b_pseudo16[8]),
+    .CI (pseudo16_carry8),
+    .S  (s_pseudo16[8]),
+    .CO (pseudo16_carry9)
+  );
+
+  axs_fa_pseudo_1 pseudo16_fa9 (
+    .A  (a_pseudo16[9]),
+    .B  (b_pseudo16[9]),
+    .CI (pseudo16_carry9),
+    .S  (s_pseudo16[9]),
+    .CO (pseudo16_carry10)
+  );
+
+  axs_fa_pseudo_1 pseudo16_fa10 (
+    .A  (a_pseudo16[10]),
+    .B  (b_pseudo16[10]),
+    .CI (pseudo16_carry10),
+    .S  (s_pseudo16[10]),
+    .CO (pseudo16_carry11)
+  );
+
+  axs_fa_pseudo_1 pseudo16_fa11 (
+    .A  (a_pseudo16[11]),
+    .B  (b_pseudo16[11]),
+    .CI (pseudo16_carry11),
+    .S  (s_pseudo16[11]),
+    .CO (pseudo16_carry12)
+  );
+
+  axs_fa_pseudo_1 pseudo16_fa12 (
+    .A  (a_pseudo16[12]),
+    .B  (b_pseudo16[12]),
+    .CI (pseudo16_carry12),
+    .S  (s_pseudo16[12]),
+    .CO (pseudo16_carry13)
+  );
+
+  axs_fa_pseudo_1 pseudo16_fa13 (
+    .A  (a_pseudo16[13]),
+    .B  (b_pseudo16[13]),
+    .CI (pseudo16_carry13),
+    .S  (s_pseudo16[13]),
+    .CO (pseudo16_carry14)
+  );
+
+  axs_fa_pseudo_1 pseudo16_fa14 (
+    .A  (a_pseudo16[14]),
+    .B  (b_pseudo16[14]),
+    .CI (pseudo16_carry14),
+    .S  (s_pseudo16[14]),
+    .CO (pseudo16_carry15)
+  );
+
+  axs_fa_pseudo_1 pseudo16_fa15 (
+    .A  (a_pseudo16[15]),
+    .B  (b_pseudo16[15]),
+    .CI (pseudo16_carry15),
+    .S  (s_pseudo16[15]),
+    .CO (co_pseudo16)
+  );
+
+  // ------------------------------------------------------------------
   // Single gates
   // ------------------------------------------------------------------
 
@@ -1062,6 +1265,13 @@ module axstil_block (
     .B_N (and_b_n_dcvspg),
     .X   (and_x_dcvspg),
     .Y   (and_y_dcvspg)
+  );
+
+  // pseudo-NMOS
+  axs_nand2_pseudo_1 pseudo_nand (
+    .A (nand_a_pseudo),
+    .B (nand_b_pseudo),
+    .Y (nand_y_pseudo)
   );
 
 endmodule

@@ -1,0 +1,10 @@
+* ----------------------------------------------------------------------
+* axs_inv_pseudo.cdl    Pseudo-NMOS inverter, a gate of the full adder
+* ----------------------------------------------------------------------
+
+* The load is sized as in axs_nand2_pseudo_1 for the same low level.
+.SUBCKT axs_inv_pseudo A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos W=0.30u L=0.13u
+MP0 Y VSS VDD VDD sg13_lv_pmos W=0.30u L=1.00u
+.ENDS

@@ -58,6 +58,8 @@ The cells built so far are listed in the table below.
 | axs_fa_dcvsl_1 | DCVSL | 2 rows | A A_N B B_N CI CI_N | S S_N, CO CO_N | 119.75 |
 | axs_and2_dcvspg_1 | DCVSPG | 1 row | A A_N B B_N | X = A&B, Y = !(A&B) | 14.515 |
 | axs_fa_dcvspg_1 | DCVSPG | 2 rows | A A_N B B_N CI CI_N | S S_N, CO CO_N | 130.64 |
+| axs_nand2_pseudo_1 | pseudo-NMOS | 1 row | A B | Y = !(A&B) | 9.072 |
+| axs_fa_pseudo_1 | pseudo-NMOS | 2 rows | A B CI | S, CO | 108.86 |
 
 The area is the `lvs` figure of `signoff run signoff/axstil.toml`. The kit's
 reference for an adder, eight NAND2 or NOR2 and three inverters of
@@ -85,7 +87,8 @@ the limit named, and the cell's GDS is deleted.
 | axs_nand2_scmos_1, and the NOR2 and inverter of the SCMOS adder | 0.30 to 0.74 | 0.30 to 1.12 | 0.13 |
 | axs_and2_dcvsl_1 | 0.30 to 0.74 | loads 0.30 to 1.12 | NMOS 0.13, loads 0.13 to 1.00 |
 | axs_and2_dcvspg_1 | 0.30 to 0.74 | loads 0.30 to 0.80 | NMOS 0.13, loads 0.13 to 1.00 |
-| axs_fa_scmos_1, axs_fa_dcvsl_1, axs_fa_dcvspg_1 | as their gates | as their gates | as their gates |
+| axs_nand2_pseudo_1, and the NOR2 and inverter of the pseudo-NMOS adder | 0.30 to 0.74 | load 0.30 to 1.12 | NMOS 0.13, load 0.13 to 1.00 |
+| every full adder | as its gates | as its gates | as its gates |
 
 The DCVSL gate stacks its input contacts, the GatPoly of one cross-coupled
 load and the contact of the other between the NMOS and the loads, so a wide
@@ -101,6 +104,14 @@ reaches a diffusion column, so each input pin stands on its own column 0.51 um
 from the next. Five poly rows lie between the NMOS and the loads, so its loads
 may be up to 0.80 um wide at NMOS 0.30 um, 0.63 um at 0.50 um, 0.57 um at
 0.60 um and 0.39 um at 0.74 um.
+
+A pseudo-NMOS gate has the NMOS of the SCMOS gate and one PMOS load whose
+gate is held at VSS. The load keeps W at 0.30 um and takes L = 1.00 um,
+because at L = 0.13 um no load gives a NAND2 a low level within 10% of VSS
+(27% of VDD at typ_1p20V_25C with W = 0.15 um) and 0.30/0.50 um gave 10.7% at
+sf_1p08V_125C. The load's gate reaches VSS through a contact above the input
+contacts and Metal1 to an NMOS VSS strap, and the long load takes the NAND2 to
+5 sites.
 
 The full adders use the double-height template: two rows of 3.78 um, the upper
 one mirrored, so VSS runs on both outer Metal1 rails and VDD on the shared rail
