@@ -68,6 +68,11 @@ REFUSED = [
     ("axs_and2_dcvsl_1", ["MP0", "MP1"], None, 0.125, "Gat.a"),
     ("axs_and2_dcvsl_1", ["MP0", "MP1"], None, 1.005, "outside 0.13 to 1 um"),
     ("axs_and2_dcvsl_1", ["MP0", "MP1"], 0.333, None, "layout grid"),
+    ("axs_and2_dcvspg_1", ["MN0", "MN1", "MN2", "MN3"], 0.745, None, "outside 0.3 to 0.74 um"),
+    ("axs_and2_dcvspg_1", ["MP0", "MP1"], None, 1.005, "outside 0.13 to 1 um"),
+    ("axs_nand2_pseudo_1", ["MP0"], None, 1.005, "outside 0.13 to 1 um"),
+    ("axs_nand2_pseudo_1", ["MP0"], 0.295, None, "Cnt.a \\+ 2 Cnt.c"),
+    ("axs_nand2_pseudo_1", ["MN0", "MN1"], 0.745, None, "outside 0.3 to 0.74 um"),
 ]
 
 
@@ -99,6 +104,14 @@ def test_dcvsl_channel_too_short_for_the_cross_coupling_is_refused(tmp_path, cap
     status, stale = draw(tmp_path, "axs_and2_dcvsl_1", folder)
     assert status == 1
     assert "cross-coupling need" in capsys.readouterr().err
+    assert not stale.exists()
+
+
+def test_dcvspg_channel_too_short_for_its_joins_is_refused(tmp_path, capsys):
+    folder = resized(tmp_path, "axs_and2_dcvspg_1", ["MP0", "MP1"], 0.81)
+    status, stale = draw(tmp_path, "axs_and2_dcvspg_1", folder)
+    assert status == 1
+    assert "B_N joins and the cross-coupling need" in capsys.readouterr().err
     assert not stale.exists()
 
 
