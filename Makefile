@@ -83,7 +83,8 @@ $(EXTRACTED): $(GDS) $(SCHEMATICS)
 
 lib: $(LIB)
 
-$(LIB) &: $(EXTRACTED) $(wildcard axstil/characterise/*.py) axstil/library.py signoff/axstil.limits.toml | $(LEF)
+$(LIB) &: $(EXTRACTED) $(wildcard axstil/characterise/*.py) axstil/characterise/edge.csv axstil/library.py \
+          signoff/axstil.limits.toml | $(LEF)
 	$(AXSTIL) characterise
 
 verilog: $(VERILOG)

@@ -14,7 +14,7 @@ from axstil.liberty import LibertyError
 
 ROOT = Path(__file__).resolve().parents[1]
 NAME = "axs_nand2_scmos_1"
-CASE = ROOT / "tests" / "cases" / "axstil_typ_nand2.lib"
+CASE = ROOT / "tests" / "fixtures" / "axstil_typ_nand2.lib"
 DIGEST = "0123456789ab"
 
 

@@ -10,7 +10,7 @@ from axstil import liberty, spice, tech
 from axstil.liberty import LibertyError
 
 ROOT = Path(__file__).resolve().parents[1]
-CASE = Path(__file__).parent / "cases" / "axstil_typ_nand2.lib"
+CASE = Path(__file__).parent / "fixtures" / "axstil_typ_nand2.lib"
 CORNERS = spice.corner_names(ROOT / spice.LIMITS)
 
 

@@ -11,7 +11,7 @@ from axstil.liberty import LibertyError
 
 ROOT = Path(__file__).resolve().parents[1]
 NAND2 = "axs_nand2_scmos_1"
-CASE = ROOT / "tests" / "cases" / "axstil_typ_nand2.lib"
+CASE = ROOT / "tests" / "fixtures" / "axstil_typ_nand2.lib"
 
 INVERTER = """.SUBCKT t_inv A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B

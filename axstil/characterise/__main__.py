@@ -23,7 +23,7 @@ def imbalance_jobs(each, work):
         settle = each.settle(pin, first.side, first.slew, first.load * max(imbalance.RATIOS))
         folder = Path(work) / each.name / f"imbalance_{each.corner.name}" / pin
         jobs.append((("imbalance", each.name, pin), bench.measured,
-                     (each.cell, each.corner, runs, folder, each.power, [settle] * len(runs)),
+                     (each.cell, each.corner, runs, folder, each.standby, [settle] * len(runs)),
                      len(runs) * each.weight))
     return jobs
 
@@ -37,10 +37,12 @@ def run(cells=None, out="build/lib", work="build/char", processes=None):
     plans = [plan.Plan(name, corner, Path("build/extracted") / f"{name}.spice", Path("cells") / f"{name}.cdl", work)
              for corner in corners for name in cells]
 
-    # standby and the probes of every side state
-    found = runner.map([job for each in plans for job in each.standby_jobs() + each.probe_jobs()])
+    # standby, then the probes of every side state
+    found = runner.map([job for each in plans for job in each.standby_jobs()])
     for each in plans:
         each.take_standby(found)
+    found = runner.map([job for each in plans for job in each.probe_jobs()])
+    for each in plans:
         each.take_probes(found)
 
     # sweeps of the kept side states, and complement loads at the typical corner only

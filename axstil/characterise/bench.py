@@ -46,6 +46,14 @@ class Half:
     charge: dict
 
 
+@dataclass
+class Standby:
+    """Per legal input state: the VDD current, the power of every source and the level of every output."""
+    currents: dict
+    power: dict
+    levels: dict
+
+
 class Cell:
     """A cell to characterise: its schematic ports, function and netlist."""
 
@@ -167,7 +175,7 @@ def transient_deck(cell, corner, runs, settles, steps=cfg.STEPS_PER_RUN):
     return "\n".join(lines), vectors
 
 
-def session(cell, corner, runs, folder, power, settles, steps=cfg.STEPS_PER_RUN):
+def session(cell, corner, runs, folder, standby, settles, steps=cfg.STEPS_PER_RUN):
     """Simulates runs of one pin and side state in one ngspice process.
 
     Returns {run: halves} for the runs that settled in time, {run: settling
@@ -183,7 +191,7 @@ def session(cell, corner, runs, folder, power, settles, steps=cfg.STEPS_PER_RUN)
     for index, (run, settle) in enumerate(zip(runs, settles)):
         wave = measure.read_wrdata((Path(folder) / f"wave_{index}.txt").read_text(), vectors)
         try:
-            results[run], needs[run] = halves(cell, corner, run, settle, wave, power)
+            results[run], needs[run] = halves(cell, corner, run, settle, wave, standby)
         except measure.MeasureError as error:
             errors[run] = str(error)
     return results, needs, errors
@@ -193,14 +201,14 @@ def first_guess(run):
     return cfg.SETTLE_NS + cfg.SETTLE_NS_PER_PF * run.load
 
 
-def simulate(cell, corner, run, folder, power, settle=None, growth=2):
+def simulate(cell, corner, run, folder, standby, settle=None, growth=2):
     """Runs one toggle of run.pin alone, lengthening the run until every output settles.
 
     Returns the two halves and the settling time, in ns, that the run needed.
     """
     settle = settle or first_guess(run)
     for attempt in range(cfg.RETRIES + 1):
-        done, needs, errors = session(cell, corner, [run], Path(folder) / f"try_{attempt}", power, [settle])
+        done, needs, errors = session(cell, corner, [run], Path(folder) / f"try_{attempt}", standby, [settle])
         if run in done:
             return done[run], needs[run]
         settle *= growth
@@ -208,7 +216,7 @@ def simulate(cell, corner, run, folder, power, settle=None, growth=2):
                                f"after {cfg.RETRIES} longer runs")
 
 
-def probe(cell, corner, runs, folder, power):
+def probe(cell, corner, runs, folder, standby):
     """Coarse runs of one pin and side state: their halves, and their settling times in ns.
 
     A probe holds its step to a hundredth of the run, which puts delays
@@ -222,7 +230,7 @@ def probe(cell, corner, runs, folder, power):
         left = [run for run in runs if run not in found]
         if not left:
             break
-        halves, needs, errors = session(cell, corner, left, Path(folder) / f"probe_{attempt}", power,
+        halves, needs, errors = session(cell, corner, left, Path(folder) / f"probe_{attempt}", standby,
                                         [settles[run] for run in left], cfg.STEPS_PER_PROBE)
         done.update(halves)
         found.update(needs)
@@ -239,20 +247,20 @@ def window(needed):
     return max(cfg.SETTLE_NS, cfg.SETTLE_MARGIN * needed)
 
 
-def measured(cell, corner, runs, folder, power, settles):
+def measured(cell, corner, runs, folder, standby, settles):
     """Runs of one pin and side state in one process, with a lone retry for any that did not settle.
 
     Returns {run: halves} and {run: settling time in ns}.
     """
     folder = Path(folder)
-    done, needs, _ = session(cell, corner, runs, folder / "runs", power, settles)
+    done, needs, _ = session(cell, corner, runs, folder / "runs", standby, settles)
     for run, settle in zip(runs, settles):
         if run not in done:
-            done[run], needs[run] = simulate(cell, corner, run, folder / run.label, power, 2 * settle)
+            done[run], needs[run] = simulate(cell, corner, run, folder / run.label, standby, 2 * settle)
     return done, needs
 
 
-def halves(cell, corner, run, settle, wave, power):
+def halves(cell, corner, run, settle, wave, standby):
     """Edges, energy and input charge of the rising and the falling half of one run."""
     vdd = corner.vdd
     start, length, second, stop = [value * 1e-9 for value in timing(run, settle)]
@@ -289,11 +297,13 @@ def halves(cell, corner, run, settle, wave, power):
                 direction = "fall" if direction == "rise" else "rise"
             values = wave[f"v(out_{name.lower()})"]
             expected = 1 if direction == "rise" else 0
-            # the next edge must start from a settled output, or it reads fast
-            if not measure.settled(times, values, vdd, expected, end, cfg.SETTLED):
+            # The next edge must start from a settled output, or it reads
+            # fast. A ratioed output settles at its .op level, not a rail.
+            level = standby.levels[new][name]
+            if not measure.settled(times, values, vdd, expected, end, cfg.SETTLED, level):
                 raise measure.MeasureError(f"{name} has not settled by {end:.4g} s")
             middle, transition = measure.edge(times, values, vdd, direction, begin, end)
-            taken = measure.settling(times, values, vdd, expected, begin, end, cfg.SETTLED) - length
+            taken = measure.settling(times, values, vdd, expected, begin, end, cfg.SETTLED, level) - length
             needed = max(needed, taken * 1e9)
             edges[name] = (direction, middle - moment, transition,
                            measure.value_at(times, values, begin), measure.value_at(times, values, end))
@@ -304,7 +314,13 @@ def halves(cell, corner, run, settle, wave, power):
             delivered += measure.integral(times, upward, begin, end)
             received -= measure.integral(times, downward, begin, end)
         energy = (delivered + received) / 2
-        energy -= power[old] * (moment - begin) + power[new] * (end - moment)
+        # The static current of a ratioed cell stops as soon as an input
+        # turns its pull-down off, but builds up only as its outputs fall,
+        # so a state of higher static power starts where they cross 50%.
+        change = moment
+        if standby.power[new] > standby.power[old] and edges:
+            change += sum(found[1] for found in edges.values()) / len(edges)
+        energy -= standby.power[old] * (change - begin) + standby.power[new] * (end - change)
         for name, (_, _, _, first, last) in edges.items():
             energy -= 0.5 * run.load_of(name) * 1e-12 * vdd * abs(last - first)
 
@@ -341,23 +357,32 @@ def standby_deck(cell, corner):
         power = " + ".join([f"{vdd} * i(vvdd_{label})"] + [f"{level} * i({name})" for name, level in sources])
         prints += [f"let supply_{label} = -i(vvdd_{label})", f"let power_{label} = -({power})",
                    f"print supply_{label} power_{label}"]
+        for output in cell.outputs:
+            prints += [f"let level_{label}_{output.lower()} = v(out_{output.lower()}_{label})",
+                       f"print level_{label}_{output.lower()}"]
     lines += [".options reltol=1e-6 abstol=1e-15 gmin=1e-15 gminsteps=0", ".control", "op"] + prints + [".endc", ".end"]
     return "\n".join(lines)
 
 
 def standby(cell, corner, folder):
-    """VDD current and the power of all sources, per legal state, from one .op."""
+    """VDD current, the power of all sources and the output levels, per legal state, from one .op."""
     text = spice.deck(f"{cell.name} standby at {corner.name}", corner, [cell.netlist], standby_deck(cell, corner))
     printed = spice.run(text, folder)
     COUNTS.update({"processes": 1})
     if "source stepping failed" in printed:
         raise measure.MeasureError(f"{cell.name} at {corner.name}: the standby .op did not converge")
-    supply = spice.figures(printed, "supply_")
-    power = spice.figures(printed, "power_")
-    currents, powers = {}, {}
+    found = {}
+    for prefix in ("supply_", "power_", "level_"):
+        found.update(spice.figures(printed, prefix))
+
+    def single(key):
+        if key not in found or len(found[key]) != 1:
+            raise measure.MeasureError(f"{cell.name} at {corner.name}: no single {key} in the standby run")
+        return found[key][0]
+
+    result = Standby({}, {}, {})
     for label, _ in logic.states(cell.info.inputs):
-        for table, found, key in ((currents, supply, f"supply_{label}"), (powers, power, f"power_{label}")):
-            if key not in found or len(found[key]) != 1:
-                raise measure.MeasureError(f"{cell.name} at {corner.name}: no single {key} in the standby run")
-            table[label] = found[key][0]
-    return currents, powers
+        result.currents[label] = single(f"supply_{label}")
+        result.power[label] = single(f"power_{label}")
+        result.levels[label] = {output: single(f"level_{label}_{output.lower()}") for output in cell.outputs}
+    return result

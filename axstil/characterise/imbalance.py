@@ -106,11 +106,11 @@ def measure_cell(name, corner, netlist, schematic, folder):
         return None
     cell = bench.Cell(info, schematic, netlist)
     folder = Path(folder)
-    _, power = bench.standby(cell, corner, folder / "standby")
+    standby = bench.standby(cell, corner, folder / "standby")
     done = {}
     for pin, pin_runs in runs(cell).items():
         for run in pin_runs:
-            done[run], _ = bench.simulate(cell, corner, run, folder / run.label, power)
+            done[run], _ = bench.simulate(cell, corner, run, folder / run.label, standby)
     return summary(name, corner, done)
 
 

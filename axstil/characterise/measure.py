@@ -95,16 +95,15 @@ def edge(times, values, vdd, direction, start, end, low=0.2, high=0.8):
     return middle, transition
 
 
-def settled(times, values, vdd, expected, moment, tolerance=0.1):
-    """True when the output sits within tolerance of its rail at moment."""
-    level = value_at(times, values, moment)
-    target = vdd if expected else 0.0
-    return abs(level - target) <= tolerance * vdd
+def settled(times, values, vdd, expected, moment, tolerance=0.1, level=None):
+    """True when the output sits within tolerance times vdd of its rail, or of level if given, at moment."""
+    target = level if level is not None else vdd if expected else 0.0
+    return abs(value_at(times, values, moment) - target) <= tolerance * vdd
 
 
-def settling(times, values, vdd, expected, start, end, tolerance):
-    """Time after start at which the output last enters its band around the rail."""
-    target = vdd if expected else 0.0
+def settling(times, values, vdd, expected, start, end, tolerance, level=None):
+    """Time after start at which the output last enters its band around the rail, or around level if given."""
+    target = level if level is not None else vdd if expected else 0.0
     last = start
     for moment, level in zip(times, values):
         if start <= moment <= end and abs(level - target) > tolerance * vdd:
@@ -116,8 +115,9 @@ def near_slowest(candidates, tied):
     """Keys whose delay lies within the share tied of the largest, from {key: delay}, in sorted order."""
     if not candidates:
         raise MeasureError("no candidate to choose from")
+    # a slow input can make a delay negative, so the band is taken on its size
     top = max(candidates.values())
-    return sorted(key for key, delay in candidates.items() if delay >= (1.0 - tied) * top)
+    return sorted(key for key, delay in candidates.items() if delay >= top - tied * abs(top))
 
 
 def fewest(groups):

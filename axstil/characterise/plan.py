@@ -152,7 +152,7 @@ class Plan:
         self.combinations = sorted({(pin, side) for pin in self.cell.free for side in self.cell.sides(pin)
                                     if self.cell.responses(pin, side)})
         self.weight = self.cell.devices
-        self.currents = self.power = None
+        self.standby = None
         self.probes = {}
         self.runs = {}
         self.needs = {}
@@ -166,14 +166,13 @@ class Plan:
                  self.weight)]
 
     def take_standby(self, found):
-        self.currents, self.power = found[(self.name, self.corner.name)]
+        self.standby = found[(self.name, self.corner.name)]
 
     def probe_jobs(self):
-        """Probes of every sensitising side state; they run beside the standby, so they take no static power out."""
         points = probe_points(self.slews, self.loads)
         return [((self.name, self.corner.name, pin, side), bench.probe,
                  (self.cell, self.corner, [bench.Run(pin, side, slew, load) for slew, load in points],
-                  self.folder_of(pin, side), collections.defaultdict(float)), len(points) * self.weight / 3)
+                  self.folder_of(pin, side), self.standby), len(points) * self.weight / 3)
                 for pin, side in self.combinations]
 
     def take_probes(self, found):
@@ -228,8 +227,8 @@ class Plan:
                 chunk = runs[first:first + size]
                 settles = [self.settle(pin, side, run.slew, run.load) for run in chunk]
                 jobs.append(((self.name, self.corner.name, pin, side, first), bench.measured,
-                             (self.cell, self.corner, chunk, self.folder_of(pin, side) / f"sweep_{first}", self.power,
-                              settles), len(chunk) * self.weight))
+                             (self.cell, self.corner, chunk, self.folder_of(pin, side) / f"sweep_{first}",
+                              self.standby, settles), len(chunk) * self.weight))
         return jobs
 
     def take_sweeps(self, found):
@@ -238,8 +237,14 @@ class Plan:
                 self.runs.update(done)
 
     def result(self):
-        """Pin capacitance at the middle grid point of the first kept side state of each pin."""
-        slew, load = self.slews[len(self.slews) // 2], self.loads[len(self.loads) // 2]
+        """The tables, with pin capacitance from the first kept side state of each pin.
+
+        Capacitance is taken at the middle slew and the smallest load, where
+        the outputs move within the input edge, so that the pin carries its
+        whole Miller charge and a pass-gate input the least of the load it
+        passes on.
+        """
+        slew, load = self.slews[len(self.slews) // 2], self.loads[0]
         found = {}
         for pin, side in self.kept():
             if pin in found:
@@ -249,15 +254,14 @@ class Plan:
             found[pin] = capacitance(first, second, pin, self.corner.vdd)
             if f"{pin}_N" in first.charge:
                 found[f"{pin}_N"] = capacitance(second, first, f"{pin}_N", self.corner.vdd)
-        return Result(self.name, self.corner, self.slews, self.loads, self.arcs, self.runs, self.currents,
-                      self.power, found)
+        return Result(self.name, self.corner, self.slews, self.loads, self.arcs, self.runs, self.standby.currents,
+                      self.standby.power, found)
 
 
 def characterise(name, corner, netlist, schematic, out, runner):
-    """Every run of one cell at one corner, in two rounds of the pool."""
+    """Every run of one cell at one corner, in three rounds of the pool."""
     plan = Plan(name, corner, netlist, schematic, out)
-    found = runner.map(plan.standby_jobs() + plan.probe_jobs())
-    plan.take_standby(found)
-    plan.take_probes(found)
+    plan.take_standby(runner.map(plan.standby_jobs()))
+    plan.take_probes(runner.map(plan.probe_jobs()))
     plan.take_sweeps(runner.map(plan.sweep_jobs()))
     return plan.result()

@@ -57,6 +57,11 @@ STYLES = {
 }
 
 
+# A carry counts as settled within the valid-level band of the study, because
+# a pseudo-NMOS low level sits about 4% of VDD above VSS and never nears it.
+VALID = 0.10
+
+
 class ChainError(Exception):
     pass
 
@@ -135,8 +140,8 @@ def simulate(name, corner, folder, extracted="build/extracted"):
         spice.run(text, folder)
         wave = measure.read_wrdata((Path(folder) / "wave.txt").read_text(), ["v(ci_0)", f"v(ci_{STAGES})"])
         times, carry_out = wave["time"], wave[f"v(ci_{STAGES})"]
-        if (measure.settled(times, carry_out, corner.vdd, 1, second, 0.01)
-                and measure.settled(times, carry_out, corner.vdd, 0, times[-1], 0.01)):
+        if (measure.settled(times, carry_out, corner.vdd, 1, second, VALID)
+                and measure.settled(times, carry_out, corner.vdd, 0, times[-1], VALID)):
             rising, falling = ripple(times, wave["v(ci_0)"], carry_out, corner.vdd, first, second, times[-1])
             return Ripple(name, rising, falling)
         half *= 2

@@ -1,0 +1,251 @@
+# ----------------------------------------------------------------------
+# test_energy.py    Edge energy and pin capacitance against lone decks
+# ----------------------------------------------------------------------
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from axstil import spice
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULTS = ROOT / "tests" / "faults"
+CORNER = spice.corners(ROOT / spice.LIMITS)[0]
+WAVEFORM = tomllib.loads((ROOT / "signoff" / "axstil.toml").read_text())["models"]["waveform"]
+LIMIT = 0.10
+
+# One grid point of each cell, chosen where the rising and the falling
+# edge differ by far more than the limit, so that an exchange must show.
+# Per output, the edge it makes while the pin rises.
+ENERGY_CASES = {
+    "axs_nand2_scmos_1": ("A", {"B": 1}, 0.0186, 0.001, {"Y": "fall"}),
+    "axs_and2_dcvsl_1": ("A", {"B": 1}, 0.0186, 0.0648, {"X": "rise", "Y": "fall"}),
+}
+
+# The middle slew at the smallest load, where Liberty takes pin
+# capacitance. The pass-gate control B_N of the DCVSPG gate is a pin whose
+# rise and fall capacitance differ by more than 20%.
+CAPACITANCE_CASES = {
+    "axs_and2_dcvsl_1": ("A", {"B": 1}, 0.3294, 0.001, None),
+    "axs_and2_dcvspg_1": ("B", {"A": 1}, 0.3294, 0.001, "B_N"),
+}
+
+# The characteriser at one grid point, run in the copy of the code that
+# PYTHONPATH names; prints per output and edge the Liberty energy in J,
+# and per input its (rise, fall) capacitance in F.
+POINT = """
+import json, sys
+from pathlib import Path
+from axstil import spice
+from axstil.characterise import bench, liberty, plan
+
+name, pin, side, slew, load, root, folder = json.loads(sys.argv[1])
+side = tuple(sorted(side.items()))
+corner = spice.corners()[0]
+folder = Path(folder)
+each = plan.Plan(name, corner, Path(root) / "build/extracted" / f"{name}.spice", Path(root) / "cells" / f"{name}.cdl", folder)
+each.standby = bench.standby(each.cell, corner, folder / "standby")
+run = bench.Run(pin, side, slew, load)
+_, needs = bench.probe(each.cell, corner, [run], folder / "probe", each.standby)
+each.runs, _ = bench.measured(each.cell, corner, [run], folder / "run", each.standby, [bench.window(needs[run])])
+each.slews, each.loads = [slew], [load]
+each.arcs = [plan.Arc(pin, output, "", {"rise": [side], "fall": [side]}) for output in each.cell.responses(pin, side)]
+result = each.result()
+energy = {arc.output: {edge: tables[2][0][0] * 1e-12 for edge, tables in liberty.arc_tables(result, arc).items()}
+          for arc in each.arcs}
+print(json.dumps({"energy": energy, "capacitance": result.capacitance}))
+"""
+
+
+def characterised(code, name, pin, side, slew, load, folder):
+    """Liberty energy and capacitance at one grid point, from the characteriser in code."""
+    arguments = json.dumps([name, pin, side, slew, load, str(ROOT), str(folder)])
+    done = subprocess.run([sys.executable, "-c", POINT, arguments], cwd=code, capture_output=True, text=True,
+                          env=dict(os.environ, PYTHONPATH=str(code)))
+    assert done.returncode == 0, done.stderr[-2000:]
+    return json.loads(done.stdout.strip().splitlines()[-1])
+
+
+def patched(tmp_path, patch):
+    """A copy of the package and its configuration with one deliberate test bug applied."""
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "axstil", copy / "axstil", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "signoff", copy / "signoff")
+    subprocess.run(["patch", "-p1", "-i", str(FAULTS / patch)], cwd=copy, check=True, capture_output=True)
+    return copy
+
+
+def netlist(name):
+    path = ROOT / "build" / "extracted" / f"{name}.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run make extract first")
+    return path
+
+
+# ----------------------------------------------------------------------
+# Lone deck
+# ----------------------------------------------------------------------
+
+def edge_times(slew):
+    """Times in ns from the start of the stated edge, scaled to a 20-80% slew, and its shares."""
+    times, shares = [point[0] for point in WAVEFORM], [point[1] for point in WAVEFORM]
+
+    def at(level):
+        for (t0, s0), (t1, s1) in zip(zip(times, shares), zip(times[1:], shares[1:])):
+            if s0 <= level <= s1:
+                return t0 + (level - s0) * (t1 - t0) / (s1 - s0)
+
+    scale = slew / (at(0.8) - at(0.2))
+    return [(time - times[0]) * scale for time in times], shares
+
+
+def lone(name, pin, side, slew, load, folder):
+    """One rising and one falling edge on pin, each in its own long window.
+
+    Returns the energy of each half, as the mean of what VDD and the inputs
+    deliver from VSS up and what VSS and the inputs take from VDD down, and
+    the charge that each input's source delivers over each input edge.
+    Static power is a few hundred pW here, five orders below these
+    energies, so no .op is taken out.
+    """
+    vdd = CORNER.vdd
+    path = netlist(name)
+    ports = re.search(rf"^\.subckt\s+{name}\s+(.*)$", path.read_text(), re.M | re.I).group(1).split()
+    offsets, shares = edge_times(slew)
+    half = 4 * slew * 4 + 0.6e3 * load + 5.0
+    first, second, stop = 0.2, 0.2 + half, 0.2 + 2 * half
+    length = offsets[-1]
+
+    def source(rising):
+        points = [(0.0, 0.0 if rising else 1.0)]
+        points += [(first + offset, share if rising else 1 - share) for offset, share in zip(offsets, shares)]
+        points += [(second + offset, 1 - share if rising else share) for offset, share in zip(offsets, shares)]
+        return " ".join(f"{time:.9g}n {level * vdd:.9g}" for time, level in points)
+
+    lines = [f"VVDD vdd 0 {vdd}", "VVSS vss 0 0"]
+    inputs = []
+    for port in ports:
+        if port in ("VDD", "VSS"):
+            continue
+        if port == pin or port == f"{pin}_N":
+            lines.append(f"V{port} n_{port} 0 pwl({source(port == pin)})")
+        elif port in side or port.removesuffix("_N") in side:
+            level = side[port] if port in side else 1 - side[port[:-2]]
+            lines.append(f"V{port} n_{port} 0 {level * vdd}")
+        else:
+            lines.append(f"C{port} n_{port} 0 {load}p")
+            continue
+        inputs.append(port)
+    lines.append(f"X1 {' '.join(port.lower() if port in ('VDD', 'VSS') else f'n_{port}' for port in ports)} {name}")
+    lines += [".options method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7", ".control",
+              f"tran {stop / 4000:.6g}n {stop:.6g}n 0 {stop / 4000:.6g}n",
+              f"let up = {vdd} * (-i(vvdd))", f"let down = {vdd} * i(vvss)"]
+    for port in inputs:
+        lines += [f"let up = up - v(n_{port}) * i(v{port})", f"let down = down + ({vdd} - v(n_{port})) * i(v{port})",
+                  f"let q_{port} = -i(v{port})"]
+    names = []
+    for index, (begin, end) in enumerate(((first, second), (second, stop))):
+        lines += [f"meas tran up_{index} integ up from={begin}n to={end}n",
+                  f"meas tran down_{index} integ down from={begin}n to={end}n"]
+        names += [f"up_{index}", f"down_{index}"]
+        for port in (pin, f"{pin}_N"):
+            if port in inputs:
+                lines.append(f"meas tran charge_{port.lower()}_{index} integ q_{port} from={begin}n to={begin + length}n")
+                names.append(f"charge_{port.lower()}_{index}")
+    # meas prints its window after the value, so each figure is printed again alone
+    lines += [f"let found_{key} = {key}" for key in names] + [f"print found_{key}" for key in names]
+    lines += [".endc", ".end"]
+    text = spice.deck(f"{name} {pin} alone at {slew} ns, {load} pF", CORNER, [path], "\n".join(lines))
+    printed = spice.run(text, folder)
+    found = {key.removeprefix("found_"): values[0] for key, values in spice.figures(printed, "found_").items()}
+    assert set(found) == set(names)
+    return found
+
+
+def lone_tables(name, pin, side, slew, load, edges, folder):
+    """Per output and edge, the energy that the lone deck gives it; per input, (rise, fall) capacitance."""
+    found = lone(name, pin, side, slew, load, folder)
+    vdd = CORNER.vdd
+    energy = {}
+    for index in (0, 1):
+        total = (found[f"up_{index}"] + found[f"down_{index}"]) / 2 - len(edges) * 0.5 * load * 1e-12 * vdd * vdd
+        for output, rising in edges.items():
+            edge = rising if index == 0 else ("fall" if rising == "rise" else "rise")
+            energy.setdefault(output, {})[edge] = total / len(edges)
+    capacitance = {pin: (found[f"charge_{pin.lower()}_0"] / vdd, -found[f"charge_{pin.lower()}_1"] / vdd)}
+    if f"charge_{pin.lower()}_n_0" in found:
+        capacitance[f"{pin}_N"] = (found[f"charge_{pin.lower()}_n_1"] / vdd, -found[f"charge_{pin.lower()}_n_0"] / vdd)
+    return energy, capacitance
+
+
+def misses(table, reference):
+    return [(key, edge, value, reference[key][edge]) for key, edges in table.items() for edge, value in edges.items()
+            if abs(value - reference[key][edge]) > LIMIT * abs(reference[key][edge])]
+
+
+@pytest.fixture(scope="module")
+def references(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lone")
+    found = {name: lone_tables(name, *case, folder / name)[0] for name, case in ENERGY_CASES.items()}
+    for name, (pin, side, slew, load, _) in CAPACITANCE_CASES.items():
+        found[("capacitance", name)] = lone_tables(name, pin, side, slew, load, {}, folder / f"{name}_pin")[1]
+    return found
+
+
+# ----------------------------------------------------------------------
+# Energy of each edge
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", sorted(ENERGY_CASES))
+def test_edge_energy_agrees_with_a_lone_deck(tmp_path, references, name):
+    pin, side, slew, load, _ = ENERGY_CASES[name]
+    table = characterised(ROOT, name, pin, side, slew, load, tmp_path)["energy"]
+    assert not misses(table, references[name])
+    # both edges positive, and far enough apart for an exchange to show
+    for edges in references[name].values():
+        assert min(edges.values()) > 0
+        assert max(edges.values()) > 1.25 * min(edges.values())
+
+
+@pytest.mark.parametrize("patch", ["energy_edge_swap.patch", "energy_half_swap.patch"])
+@pytest.mark.parametrize("name", sorted(ENERGY_CASES))
+def test_exchanged_energy_fails(tmp_path, references, patch, name):
+    pin, side, slew, load, _ = ENERGY_CASES[name]
+    table = characterised(patched(tmp_path, patch), name, pin, side, slew, load, tmp_path / "run")["energy"]
+    assert misses(table, references[name])
+
+
+# ----------------------------------------------------------------------
+# Pin capacitance from its own edges
+# ----------------------------------------------------------------------
+
+def by_edge(capacitance):
+    return {pin: dict(zip(("rise", "fall"), values)) for pin, values in capacitance.items()}
+
+
+@pytest.mark.parametrize("name", sorted(CAPACITANCE_CASES))
+def test_pin_capacitance_agrees_with_a_lone_deck(tmp_path, references, name):
+    pin, side, slew, load, unequal = CAPACITANCE_CASES[name]
+    found = characterised(ROOT, name, pin, side, slew, load, tmp_path)["capacitance"]
+    reference = references[("capacitance", name)]
+    assert set(found) == set(reference)
+    assert not misses(by_edge(found), by_edge(reference))
+    if unequal:
+        rise, fall = reference[unequal]
+        assert abs(rise - fall) > 0.2 * min(rise, fall)
+
+
+def test_exchanged_capacitance_fails(tmp_path, references):
+    name = "axs_and2_dcvspg_1"
+    pin, side, slew, load, unequal = CAPACITANCE_CASES[name]
+    found = characterised(patched(tmp_path, "capacitance_swap.patch"), name, pin, side, slew, load,
+                          tmp_path / "run")["capacitance"]
+    wrong = misses(by_edge(found), by_edge(references[("capacitance", name)]))
+    assert unequal in {key for key, _, _, _ in wrong}
