@@ -154,6 +154,8 @@ beside the totals of Table 1 of the paper, for comparison only.
 |---|---|---|---|---|
 | axs_fa_scmos_1 | 19 | 19 | 38 | 40 |
 | axs_fa_dcvsl_1 | 32 | 16 | 48 | 54 |
+| axs_fa_dcvspg_1 | 32 | 16 | 48 | 60 |
+| axs_fa_pseudo_1 | 19 | 11 | 30 | 29 |
 
 `make levels` runs the ratioed cells' level benches (`benches/levels_*.sp`) on
 the extracted netlists at both sign-off corners and writes the tables to
@@ -179,23 +181,127 @@ that is committed. The views are listed in the table below.
 | Verilog with specify delays | `verilog/NAME.v` | `axstil verilog`, from the typical Liberty |
 | datasheet | `doc/datasheets/NAME.rst` | `axstil datasheet` |
 
-`axstil characterise` runs ngspice on the netlists that `signoff extract`
-writes, at typ_1p20V_25C and slow_1p08V_125C. Inputs are straight ramps, with
-the kit's thresholds (delay at 50%, slew from 20% to 80%) and index values.
-Single-height cells use the kit's 7 x 7 grid and double-height cells a 5 x 5
-subset. A differential pair (A with A_N) switches in one run with opposite
-ramps, and every output of the cell carries the same load in that run. Each
-run has its own folder under `build/char/`, one ngspice thread and Gear
-integration, and a process pool as wide as `nproc` runs them. A run is
-lengthened until every output has settled within 1% of its rail before the
-next edge.
+`axstil characterise` runs ngspice on the
+netlists" to "Pin capacitance is the charge of the input source over the
+swing." The table of views above them stays as it is. -->
 
-Switching energy is the supply energy of each half-cycle, less the standby
-current of each state over its time and less C VDD times the swing of every
-rising output. The rest is shared equally among the outputs that switched, so
-a power tool that adds the tables of every switching output counts it once.
-Leakage is the power of VDD and every input source from an `.op` of each legal
-input state. Pin capacitance is the charge of the input source over the swing.
+`axstil characterise` runs ngspice on the netlists that `signoff extract`
+writes, at typ_1p20V_25C and slow_1p08V_125C, with the kit's thresholds (delay
+at 50%, slew from 20% to 80%) and index values. Single-height cells use the
+kit's 7 x 7 grid and double-height cells a 5 x 5 subset. A differential pair
+(A with A_N) switches in one run with opposite edges, and every output of the
+cell carries the same load in that run.
+
+Every input edge has the same shape, scaled to each index slew. It was taken
+once from a chain of sg13g2_inv_1 at typ_1p20V_25C, at the output of the
+second inverter where the third loads it, as the mean of its rising edge and
+its mirrored falling edge. The edge lasts 3.98 slews from 0% to 100%, 0.80 of
+them before its 50% point, and a falling edge is the mirror of the rising
+one. `python3 -m axstil.characterise.edge` writes it to
+`axstil/characterise/edge.csv` and prints the same points as `[models]
+waveform` of `signoff/axstil.toml`, so the arcs check of `signoff run` drives
+the cells with the same edge. `tests/test_edge.py` holds the two files to each
+other and to a fresh run of the chain.
+
+One run toggles an input up and down at one grid point and measures every
+output that responds. An arc has no `when`, so its tables must be those of its
+slowest sensitising side state. Every sensitising side state is first probed
+at the fastest and the slowest slew with the smallest and the largest load. A
+probe holds its step to a hundredth of the run, which puts its delays within
+about 1% of a measured run, so side states within 1% of the slowest count as
+tied. The fewest side states that hold one of every tie at every probe point
+are kept for each input and swept over the whole grid, and where an arc keeps
+more than one, each point takes the one with the larger delay. Each swept run
+takes its settling time from the probes of its own side state, interpolated
+in slew and load and multiplied by 1.5. Every output must have settled within
+1% of VDD of its `.op` level (a rail, except in ratioed cells) before the next
+edge, or the run is repeated alone at twice the time.
+
+A measured run uses Gear with its step held to a thousandth of the run, one
+ngspice thread and its own folder under `build/char/`. Runs of one side state
+share an ngspice process, about 200 transistors times runs to a process, and
+a process pool as wide as `nproc` takes the jobs of every cell and corner in
+three rounds (standby, probes, sweeps), largest first. Results are written in
+a fixed order and are identical on a repeat.
+
+The energy of an edge is counted twice, from VSS up as what VDD and every
+input source deliver, and from VDD down as what VSS and every input source
+take. Their mean, less the `.op` power of each state over its time and less
+half of C VDD times the swing of every switching load, is the internal energy
+of the edge. It is shared equally among the outputs that switched, so a power
+tool that adds the tables of every switching output counts it once, and a
+rising and a falling output carry the same share of the load energy. A state
+of lower static power starts at the 50% point of the input, and one of higher
+static power at the mean 50% point of the outputs, because the static current
+of a ratioed cell stops when its pull-down opens but builds up only as its
+outputs fall. Leakage is the power of VDD and every input source from an `.op`
+of each legal input state. Rise and fall pin capacitance are the charge that
+the input source delivers over its own rising and its own falling edge, over
+the swing. They are taken at the middle slew and the smallest load, where the
+outputs move within the input edge, so a pin carries its whole Miller charge
+and a pass-gate input the least of the load that it passes on.
+
+The cost of characterising the four cells of the first release at both
+corners on two cores is given in the table below. Both runs were made with
+`taskset -c 0,1` and a pool of 2 on the project machine while other jobs ran.
+The first is the characteriser as it stood before this method (straight
+ramps, one process per probe point, probes at both loads of the fastest and
+the slowest slew), and the second is `axstil characterise` with the method
+above. A probe run costs about a third of a measured run.
+
+| characteriser | measured runs | probe runs | ngspice processes | time (s) |
+|---|---|---|---|---|
+| straight ramps, probes measured | 1497 | (in the measured runs) | 591 | 845 |
+| stated edge, coarse probes | 1042 | 349 | 277 | 644 |
+
+A measured run takes at least 1000 time points because of the step limit,
+about 1.1 s of one core for a full adder and 0.15 s for a gate. At that cost
+the four cells need 1269 s of core time, so the budget of 6 minutes on two
+cores is not met. The eight cells built so far took 2159 measured runs and
+781 probe runs in 606 ngspice processes, 387 s on 8 cores (`make lib`).
+
+`tests/test_energy.py` simulates one grid point of a cell alone in a deck of
+its own, with the stated edge, integrates there what VDD, VSS and every input
+source deliver, and requires each edge of the table within 10%. The results
+of a run of `tests/test_energy.py` are given in the table below. The same tests
+apply `tests/faults/energy_edge_swap.patch` (rise_power and fall_power
+exchanged), `tests/faults/energy_half_swap.patch` (the two halves of a run
+exchanged) and `tests/faults/capacitance_swap.patch` (rise and fall pin
+capacitance exchanged) to a copy of the package, and each copy must fail.
+
+| cell | point (ns, pF) | figure | lone deck | table |
+|---|---|---|---|---|
+| axs_nand2_scmos_1, A to Y | 0.0186, 0.001 | fall_power (fJ) | 2.989 | 2.988 |
+| axs_nand2_scmos_1, A to Y | 0.0186, 0.001 | rise_power (fJ) | 2.338 | 2.335 |
+| axs_and2_dcvsl_1, A to X and Y | 0.0186, 0.0648 | X rise, Y fall (fJ) | 41.25 | 41.25 |
+| axs_and2_dcvsl_1, A to X and Y | 0.0186, 0.0648 | X fall, Y rise (fJ) | 27.04 | 27.04 |
+| axs_and2_dcvsl_1, A | 0.3294, 0.001 | rise_capacitance (fF) | 1.166 | 1.167 |
+| axs_and2_dcvsl_1, A | 0.3294, 0.001 | fall_capacitance (fF) | 1.167 | 1.167 |
+| axs_and2_dcvspg_1, B_N | 0.3294, 0.001 | rise_capacitance (fF) | 3.209 | 3.210 |
+| axs_and2_dcvspg_1, B_N | 0.3294, 0.001 | fall_capacitance (fF) | 1.473 | 1.475 |
+
+No energy entry of the first-release cells is negative in `lib/` (none of
+2976, against 163 with the previous characteriser). Of the second-release
+cells, axs_and2_dcvspg_1 has 184 of its 784 entries negative, where its data
+inputs charge the loads slowly through the pass devices and dissipate less
+than half of C VDD squared, and axs_nand2_pseudo_1 has 50 of 392, at slow
+slews and heavy loads. So 234 of the 5952 entries of `lib/` are negative. The
+median change of the delay tables (cell_rise and cell_fall) against the
+Liberty of the previous characteriser is given per cell in the table below.
+
+| cell | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|
+| axs_nand2_scmos_1 | +4.7% | +5.0% |
+| axs_and2_dcvsl_1 | +5.1% | +4.4% |
+| axs_fa_scmos_1 | +0.1% | +0.3% |
+| axs_fa_dcvsl_1 | +0.9% | +1.2% |
+
+`signoff run signoff/axstil.toml --only arcs,liberty,logic` on these views
+passes liberty and logic, and arcs in 680 of 684 items.
+Every item of the first-release cells passes. The four that fail are energy
+items of second-release cells (axs_and2_dcvspg_1 Y, axs_nand2_pseudo_1 Y at
+both corners, axs_fa_pseudo_1 CO), where the tables count the energy of the
+input sources and the check counts the supplies alone.
 
 ## 5. Carry-chain testbench
 
