@@ -26,7 +26,8 @@ SIZING    := $(basename $(notdir $(wildcard tests/cases/sizing/*.cdl)))
 SIZING_GDS := $(SIZING:%=build/sizing/gds/%.gds)
 SIZING_LEF := $(SIZING:%=build/sizing/lef/%.lef)
 
-.PHONY: all gds lef extract lib verilog datasheet views levels crosscheck block balance unit signoff test \
+.PHONY: all gds lef extract lib verilog datasheet views levels standby standby-check crosscheck block balance \
+        unit signoff test \
         sizing sizing-signoff stage-layout stage-sizing stage-characterisation stage-study stage-block \
         stage-unit stage-signoff clean
 
@@ -94,11 +95,28 @@ build/verilog/%.v: $(SCHEMATICS) $(TYPICAL) axstil/verilog.py axstil/library.py 
 
 datasheet: $(DATASHEET)
 
-$(DATASHEET) &: $(LIB) $(LEF) axstil/datasheet.py
+$(DATASHEET) &: $(LIB) $(LEF) $(STANDBY) axstil/datasheet.py
 	$(AXSTIL) datasheet --lef build/lef
 
 levels: $(EXTRACTED)
 	$(AXSTIL) levels
+
+# ----------------------------------------------------------------------
+# Standby current
+# ----------------------------------------------------------------------
+
+STANDBY := build/standby/standby.json
+
+standby: $(STANDBY)
+
+# The results carry the input digest, which covers the characteriser too.
+# This also writes build/doc/report/standby.rst, standby_*.csv and standby_*.svg.
+$(STANDBY): $(EXTRACTED) axstil/standby.py axstil/library.py axstil/study/chain.py \
+            signoff/axstil.limits.toml $(wildcard axstil/characterise/*.py)
+	$(AXSTIL) standby
+
+standby-check: $(STANDBY)
+	$(AXSTIL) standby --check
 
 crosscheck: $(EXTRACTED) $(TYPICAL)
 	$(AXSTIL) chain --crosscheck --liberty $(TYPICAL)
@@ -162,7 +180,7 @@ stage-characterisation:
 	@$(STAGE) $(MAKE) --no-print-directory lib verilog datasheet
 
 stage-study:
-	@$(STAGE) $(MAKE) --no-print-directory crosscheck
+	@$(STAGE) $(MAKE) --no-print-directory crosscheck standby-check
 
 stage-block:
 	@$(STAGE) $(MAKE) --no-print-directory block balance

@@ -181,6 +181,30 @@ def command_levels(arguments):
         raise ValueError("; ".join(failed))
 
 
+def command_standby(arguments):
+    from axstil import digest, standby
+    try:
+        inputs = digest.digest(digest.inputs())
+        if arguments.check:
+            results = standby.load(standby.RESULTS, inputs)
+            failures = standby.check(results)
+            failures += [f"{path} is missing or stale (run axstil standby)" for path in standby.stale(results)]
+        else:
+            results = standby.simulate(inputs, arguments.processes)
+            standby.save(results)
+            failures = standby.check(results)
+            standby.write_report(results)
+            text = standby.listing(results)
+            (standby.OUT / "standby.txt").write_text(text)
+            print(text, end="")
+    except standby.StandbyError as error:
+        raise ValueError(str(error)) from None
+    if failures:
+        raise ValueError("; ".join(failures))
+    print(f"standby: {len(results.units)} cells at {len(results.corners)} corners, picks, "
+          f"{len(results.tails)} transient tails and the square law hold ({standby.RESULTS})")
+
+
 def command_corners(arguments):
     for name in spice.corner_names():
         print(name)
@@ -248,6 +272,11 @@ def main(argv=None):
 
     corners = commands.add_parser("corners", help="names of the sign-off corners, the typical corner first")
     corners.set_defaults(run=command_corners)
+
+    standby = commands.add_parser("standby", help="standby current of every cell and input state at both corners")
+    standby.add_argument("--check", action="store_true", help="judge the stored results again, without ngspice")
+    standby.add_argument("--processes", type=int, default=None, help="pool width (default: nproc)")
+    standby.set_defaults(run=command_standby)
 
     tracks = commands.add_parser("tracks", help="platform Metal2 and Metal3 tracks that each cell closes")
     tracks.add_argument("cells", nargs="*")

@@ -6,10 +6,12 @@ import re
 from pathlib import Path
 
 from axstil import cdl, count, library, logic
+from axstil import standby as standby_run
 from axstil.characterise import imbalance
 from axstil.characterise import settings as cfg
 
 OUT = Path("build/doc/datasheets")
+STANDBY = standby_run.RESULTS
 
 DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
 
@@ -116,6 +118,31 @@ def standby(info, found, cell):
     return rows
 
 
+def operating(info, results):
+    """Per legal input state the leakage and static current at every corner of the .op results."""
+    corners = [each["name"] for each in results.corners]
+    try:
+        found = [results.states(corner, info.name) for corner in corners]
+        loads = results.unit(info.name)["loads"]
+    except standby_run.StandbyError as error:
+        raise DatasheetError(f"{STANDBY}: {error}") from None
+    labels = [label for label, _ in logic.states(info.inputs)]
+    for corner, states in zip(corners, found):
+        if [state.label for state in states] != labels:
+            raise DatasheetError(f"{STANDBY}: the states of {info.name} at {corner} are not its legal states")
+    rows = []
+    for index, (_, values) in enumerate(logic.states(info.inputs)):
+        row = [" ".join(f"{pin}={values[pin]}" for pin in logic.independent(info.inputs))]
+        row += [f"{states[index].leakage * 1e12:.2f}" for states in found]
+        if loads:
+            row += [f"{states[index].static * 1e6:.3f}" for states in found]
+        rows.append(row)
+    headers = ["inputs"] + [f"{corner} (pA)" for corner in corners]
+    if loads:
+        headers += [f"static {corner} (uA)" for corner in corners]
+    return headers, rows, bool(loads)
+
+
 # ----------------------------------------------------------------------
 # reStructuredText
 # ----------------------------------------------------------------------
@@ -140,8 +167,15 @@ def literal(text):
     return f"``{text}``"
 
 
-def text(name, libraries, schematic, lef, inputs_digest):
+def text(name, libraries, schematic, lef, inputs_digest, results=None):
     info = library.get(name)
+    if results is None:
+        try:
+            results = standby_run.load(STANDBY, inputs_digest)
+        except standby_run.StandbyError as error:
+            raise DatasheetError(str(error)) from None
+    elif results.inputs != inputs_digest:
+        raise DatasheetError(f"standby figures of inputs {results.inputs}, not of {inputs_digest}")
     found = cells(libraries, name)
     labels = [corner(each) for each in libraries]
     for each in libraries:
@@ -236,6 +270,12 @@ def text(name, libraries, schematic, lef, inputs_digest):
             row.append(f"{corner_states[index][2] / voltage:.2f}")
         rows.append(row)
     lines += table(["inputs", "when"] + labels, rows)
+    headers, rows, loaded = operating(info, results)
+    lines += ["The current from VDD of every legal input state in an ``.op`` of the extracted cell, from "
+              "`axstil standby`, is given in pA in the table below."
+              + (" The static current of the loads whose gate output is low is given in uA in its own "
+                 "columns and is left out of the current in pA." if loaded else ""), ""]
+    lines += table(headers, rows)
 
     # complementary outputs
     pairs = imbalance.pairs(info)

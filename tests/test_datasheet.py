@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from axstil import cli, datasheet, liberty
+from axstil import cli, datasheet, digest, liberty, library, standby
 from axstil.characterise import settings as cfg
 from axstil.datasheet import DatasheetError
 from axstil.liberty import LibertyError
@@ -32,8 +32,28 @@ def sources(tmp_path):
     return [typical, slow], Path(schematic), Path(lef)
 
 
+def standby_results(inputs=DIGEST):
+    """Standby figures of the NAND2: 10 pA and 10 pA more per high input, 40 pA with both high, twice at slow."""
+    corners = [{"name": name, "process": "tt", "vdd": 1.2, "temp": 25.0}
+               for name in ("typ_1p20V_25C", "slow_1p08V_125C")]
+    # under the cell's present name, which a test may change
+    cell = library.get(NAME).name
+    found = {}
+    for scale, corner in enumerate(corners, 1):
+        states = []
+        for label, values in (("00", {"A": 0, "B": 0}), ("01", {"A": 0, "B": 1}),
+                              ("10", {"A": 1, "B": 0}), ("11", {"A": 1, "B": 1})):
+            current = scale * (40e-12 if label == "11" else 10e-12 * (1 + label.count("1")))
+            states.append(standby.State(label, values, current, {"A": 0.0, "B": 0.0}, 1.2 * current, 0.0, {}))
+        found[corner["name"]] = {cell: states}
+    units = [{"name": cell, "style": "SCMOS", "inputs": ["A", "B"], "loads": []}]
+    hand = standby.Hand("axs_nand2_pseudo_1", "X2", "typ_1p20V_25C", 0.3e-6, 1e-6, 0.36, 3.2e-5, 1.1e-5, 1e-5)
+    return standby.Results(inputs, corners, units, found, [], hand)
+
+
 def page(libraries, schematic, lef):
-    return datasheet.text(NAME, [liberty.read(path) for path in libraries], schematic, lef, DIGEST)
+    return datasheet.text(NAME, [liberty.read(path) for path in libraries], schematic, lef, DIGEST,
+                          standby_results())
 
 
 def test_page(sources):
@@ -52,6 +72,28 @@ def test_page(sources):
     assert ["A", "to", "Y", "rise", "typ_1p20V_25C", "213.4", "184.4", "644.3", "539.3"] in words
     assert ["B", "to", "Y", "fall", "slow_1p08V_125C", "264.0", "234.1", "750.7", "653.5"] in words
     assert ["A=1", "B=1", "``A*B``", "137.32", "152.58"] in words
+
+
+def test_page_has_the_standby_table(sources):
+    words = [line.split() for line in page(*sources).splitlines()]
+    assert ["inputs", "typ_1p20V_25C", "(pA)", "slow_1p08V_125C", "(pA)"] in words
+    assert ["A=0", "B=1", "20.00", "40.00"] in words
+    assert ["A=1", "B=1", "40.00", "80.00"] in words
+    assert not any("static" in line for line in words)
+
+
+def test_standby_figures_of_other_inputs_fail(sources):
+    libraries, schematic, lef = sources
+    with pytest.raises(DatasheetError, match="standby figures of inputs ba9876543210"):
+        datasheet.text(NAME, [liberty.read(path) for path in libraries], schematic, lef, DIGEST,
+                       standby_results("ba9876543210"))
+
+
+def test_missing_standby_file_fails(sources, tmp_path, monkeypatch):
+    libraries, schematic, lef = sources
+    monkeypatch.setattr(datasheet, "STANDBY", tmp_path / "none.json")
+    with pytest.raises(DatasheetError, match="none.json: file not found"):
+        datasheet.text(NAME, [liberty.read(path) for path in libraries], schematic, lef, DIGEST)
 
 
 def test_page_is_reproducible(sources):
@@ -112,6 +154,8 @@ def test_lef_without_size_fails(sources):
 def test_command_writes_pages_of_characterised_cells(sources, tmp_path, monkeypatch, capsys):
     libraries, _, _ = sources
     monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(datasheet, "STANDBY", standby.save(standby_results(digest.digest(digest.inputs())),
+                                                           tmp_path / "standby.json"))
     out = tmp_path / "pages"
     arguments = ["datasheet", "--liberty", str(libraries[0]), "--liberty", str(libraries[1]), "--out", str(out)]
     assert cli.main(arguments) == 0
