@@ -43,26 +43,31 @@ The findings are listed in the table below.
        needs 79 to 139 min of characterisation on 2 cores.
      - 5 x 5 grid for double-height cells, one run per input pair, slowest
        side state found at one point and only it swept.
-     - Not built yet (characterisation, timed CI run on 2 cores).
+     - The characterisation of the four Release 1 cells at both corners took
+       644 s with ``taskset -c 0,1`` (1042 measured and 349 probe runs),
+       against 845 s before (README, section 4). The plan's 6 minutes are not
+       met, open as ``axstil-spec:budget:characterisation``. The timed CI run
+       on 2 cores is given in the README.
    * - DR-3
      - high
      - A pseudo-NMOS NAND2 with L = 0.13 um loads has a low level of 27% to
        56% of VDD at both corners.
      - Ratioed loads take a longer L, and an ``.op`` level bench checks every
        ratioed size at both corners.
-     - ``benches/levels_dcvsl.sp`` and ``benches/levels_fa_dcvsl.sp``
-       through spec rows dcvsl_low_level, dcvsl_high_level,
-       dcvsl_fa_low_level and dcvsl_fa_high_level at both corners, and
-       ``axstil levels``. The pseudo-NMOS cells are not built yet.
+     - The level benches under ``benches/`` through the spec rows of every
+       ratioed cell at both Liberty corners, and ``axstil levels`` at those and
+       the two skewed corners. The pseudo-NMOS NAND2 with its 0.30/1.00 um
+       load gave a worst low level of 4.39% of VDD at typ_1p20V_25C, 4.28% at
+       slow_1p08V_125C, 5.22% at sf_1p08V_125C and 4.41% at fs_1p32V_m40C.
    * - DR-4
      - high
      - Pseudo-NMOS energy taken as supply charge less C V\ :sup:`2` is almost
        all static current and scales with the window.
      - Energy subtracts each state's ``.op`` current over its time and C VDD
        times the actual swing.
-     - ``tests/test_characterise.py``: the NAND2 cycle energy moves by less
-       than 5% with the settling window doubled. The pseudo-NMOS cells are not
-       built yet.
+     - ``tests/test_characterise.py``: the cycle energy of the SCMOS and of
+       the pseudo-NMOS NAND2 moves by less than 5% with the settling window
+       doubled (0.04% for the pseudo-NMOS NAND2).
    * - DR-5
      - medium
      - Average power at a period tied to each style's own delay distorts PDP
@@ -75,7 +80,11 @@ The findings are listed in the table below.
        construction or fails a correct cell.
      - Enter the state from a named neighbour, Gear, 1 ms, average the last
        100 us.
-     - Not built yet (study, standby current).
+     - ``axstil standby`` and ``tests/test_standby.py``: one state per style
+       entered from a named neighbour agreed with its ``.op`` within 0.0001%
+       at typ_1p20V_25C (the SCMOS adder's state 000 entered from 100 rose
+       from 391.67 pA to 458.34 pA over about 200 us), and a copy that doubles
+       the ``.op`` current fails.
    * - DR-7
      - medium
      - A ripple-delay cross-check at 25% on the larger edge passes a swapped
@@ -201,7 +210,11 @@ The findings are listed in the table below.
        near the table's diagonal against a gate-driven edge of the same slew.
      - One stated driven edge for every run, also given to the sign-off as
        ``[models] waveform``.
-     - Not built yet (issue "Characterisation for ten cells").
+     - ``python3 -m axstil.characterise.edge`` writes the edge of a kit
+       inverter chain to ``axstil/characterise/edge.csv`` and the same points
+       are ``[models] waveform`` of ``signoff/axstil.toml``;
+       ``tests/test_edge.py`` holds the two together. ``signoff run``, check
+       arcs, drives the cells with it.
    * - DR-14
      - medium
      - The whole C V swing was charged to the rising edge, so 140 of 2,976
@@ -209,7 +222,12 @@ The findings are listed in the table below.
        survived every test and the sign-off.
      - Internal energy is the mean of VDD and VSS energy less half C V swing
        per load, and pin capacitance is measured per edge.
-     - Not built yet (issue "Characterisation for ten cells").
+     - ``tests/test_energy.py``: one grid point of the NAND2 and of the DCVSL
+       gate in a deck of its own agrees with the tables within 10% per edge,
+       one pin driven by a single rising and a single falling edge agrees
+       with rise_capacitance and fall_capacitance, and copies with the edges,
+       the halves or rise and fall capacitance exchanged fail. No energy
+       entry of the Release 1 cells is negative.
    * - DR-15
      - high
      - OpenSTA's ``write_path_spice`` ties every pin off the path to a DC
@@ -234,10 +252,9 @@ The findings are listed in the table below.
        VDD at sf, 1.08 V and 125 C, so a load range ending at L = 0.50 um
        excluded the only full-swing load (0.30/1.0 um).
      - The ratioed L range runs to 1.00 um.
-     - The DCVSL variants with 1.00 um loads pass every drawn check, and the
-       DCVSL gate grows from 7 to 10 sites for them. The pseudo-NMOS level
-       bench at all four corners is not built yet (issue "Release 2
-       pseudo-NMOS").
+     - The DCVSL, DCVSPG and pseudo-NMOS variants with 1.00 um loads pass
+       every drawn check. The pseudo-NMOS level bench at all four corners keeps
+       every low level within 10% with the 0.30/1.00 um load (row DR-3).
    * - DR-18
      - medium
      - 7.56 um is not a multiple of the 0.48 um Metal3 pitch, so an in-cell
