@@ -202,8 +202,9 @@ The findings are listed in the table below.
      - No Metal2 within 0.355 um and no Metal3 within 0.31 um of a rail
        centre. The adders cross their middle rail in GatPoly through a gap in
        the n+ tap. The block has no blockage and runs at 60 to 70%.
-     - ``signoff run``, check routed, on the block with the 16-bit adders:
-       not run yet.
+     - ``signoff run``, check routed, passes on the block with a 16-bit
+       adder of every built style at 65.7% utilisation and no blockage, with
+       36 of its 84 Axstil cells under a TopMetal1 strap (README, section 6).
    * - DR-13
      - medium
      - Straight input ramps made an inverter's delay and slew 10 to 19% fast
@@ -263,8 +264,8 @@ The findings are listed in the table below.
      - In-cell Metal3 at minimum pitch in as few rows as possible against the
        rail bands, and the README gives the tracks each cell touches.
      - ``axstil tracks`` gives the rows, columns and platform tracks of every
-       cell (README, section 3). The congestion of the block at 60 to 70% is
-       not run yet.
+       cell (README, section 3). The block at 65.7% routed in 14
+       detailed-route iterations with no violation left.
 
 2. Changes to the plan
 ======================
@@ -318,6 +319,12 @@ review.
        seven sites.
      - ``tests/test_generators.py`` refuses NMOS 0.74 um with 0.82 um loads;
        the variant at NMOS 0.74 um and 0.81 um loads passes.
+   * - A port that an adder routes inside itself is a LEF pin on its Metal2
+       only; its Metal1 and Metal3 are obstructions.
+     - Offered on its in-cell Metal3 too, a port drew a router wire beside an
+       in-cell Metal3 row 0.41 um from the next, which broke M3.b after 64
+       iterations, and pin access took 387 s against 79 s.
+     - ``signoff run``, checks lef and routed.
    * - The LEF lists the cells' Via1 and Via2 cuts as obstructions.
      - Router vias beside the adders' own vias merged into cuts that are not
        0.19 um square (V1.a, V2.a) at four places in the first routed block.

@@ -90,8 +90,17 @@ def attempt(name, schematic, rows, extra):
     for row, router in enumerate(routers):
         draw_row(cell, router, row, ports)
     cell.close(count, gaps=[(x - TAP_GAP, x + TAP_GAP) for x in chosen.values()])
+    # A port that the cell routes is offered to the block's router on its
+    # Metal2 only. Its Metal1 and Metal3 stay obstructions, because a router
+    # wire beside an in-cell Metal3 row, 0.41 um from the next, left a notch
+    # (M3.b), and every extra pin shape costs pin-access time.
+    routed = {net for router in routers for net, _ in router.metal2}
     for port in ports:
-        cell.expose(port)
+        if port in routed:
+            cell.pins.setdefault(port, []).extend(box for router in routers
+                                                  for net, box in router.metal2 if net == port)
+        else:
+            cell.expose(port)
     cell.crossings = chosen
     cell.tracks = [sorted(router.tracks) for router in routers]
     return cell
@@ -194,7 +203,7 @@ def draw_row(cell, router, row, ports):
                     region.insert(db.Box(round(x1 / dbu), round(y1 / dbu), round(x2 / dbu), round(y2 / dbu)))
             region = region.merged().sized(close).merged().sized(-close)
             canvas.region(layer, region)
-            if net in ports:
+            if net in ports and layer == "Metal2":
                 canvas.region(f"{layer}.pin", region)
                 for polygon in region.each():
                     centre = polygon.bbox().center()

@@ -377,31 +377,39 @@ cuts as obstructions, so the router keeps its own vias clear of them.
 ### 6.3 Results
 
 The figures in the table below come from a run of `make block NUM_CORES=4`
-(OpenROAD 26Q2) on the netlist of section 6.1 and the committed typical
-Liberty.
+(OpenROAD 26Q2) on the netlist of section 6.1 with the four adder styles built
+so far, the committed LEF and the typical Liberty.
 
 | figure | value |
 |---|---|
-| die | 120.645 x 120.645 um |
-| core | 84.96 x 83.16 um (22 CoreSite rows, 11 DoubleHeightSite rows) |
-| cell area | 4621 um2 |
-| core utilisation | 65% |
-| Axstil cells under a TopMetal1 strap | 16 of 42 |
+| die | 158.9 x 158.9 um |
+| core | 14,922 um2 |
+| cell area | 9,800 um2, fill included in the core but not here |
+| core utilisation | 65.7% |
+| Axstil cells under a TopMetal1 strap | 36 of 84 |
 | of which axs_fa_scmos_1 | 7 |
 | of which axs_fa_dcvsl_1 | 8 |
+| of which axs_fa_dcvspg_1 | 11 |
+| of which axs_fa_pseudo_1 | 9 |
 | of which axs_and2_dcvsl_1 | 1 |
-| routed wirelength | 7515 um |
-| detailed-route iterations | 7 (0 violations after the last) |
-| flow wall time | 5 min 57 s |
+| routed wirelength | 17,355 um |
+| detailed-route iterations | 14 (0 violations after the last) |
+| flow wall time | 7 min 6 s on 4 cores |
 
 A cell counts as under a strap when its bounding box overlaps the x span of a
 TopMetal1 special wire. The count is made by
 `openroad -no_splash -exit flow/block/under_straps.tcl`, which reads
 `build/block/6_final.odb` (or the database named in AXSTIL_ODB) and lists each
 such instance with its strap. `signoff run signoff/axstil.toml --only routed`
-passes on this run, with no violation in the kit's KLayout DRC and 1970
-devices matched by LVS. ORFS itself reports no short through the power grid,
+passes on this run, with no violation in the kit's KLayout DRC and every
+device matched by LVS. ORFS itself reports no short through the power grid,
 so only this check shows one.
+
+A port that an adder routes inside itself is offered to the block's router on
+its Metal2 only, and its Metal1 and Metal3 are obstructions. In a run that
+offered the in-cell Metal3 too, the router left a wire beside an in-cell
+Metal3 row, 0.41 um from the next, that broke M3.b after 64 iterations, and
+pin access took 387 s against 79 s.
 
 ### 6.4 Complementary loads
 
