@@ -15,6 +15,7 @@ VERILOG   := $(CELLS:%=build/verilog/%.v)
 LIB       := $(CORNERS:%=build/lib/axstil_%.lib)
 DATASHEET := $(CELLS:%=build/doc/datasheets/%.rst)
 EXTRACTED := build/extracted/.done
+STANDBY   := build/standby/standby.json
 TYPICAL   := $(firstword $(LIB))
 KIT_CELLS := sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_inv_1
 
@@ -104,8 +105,6 @@ levels: $(EXTRACTED)
 # ----------------------------------------------------------------------
 # Standby current
 # ----------------------------------------------------------------------
-
-STANDBY := build/standby/standby.json
 
 standby: $(STANDBY)
 

@@ -139,8 +139,12 @@ The findings are listed in the table below.
        input source deliver, the sum of V times I over all sources.
      - ``axstil characterise`` writes Liberty leakage as the power of VDD and
        every input source from one ``.op`` per state, and ``signoff run``,
-       check arcs, agrees with it. Switching energy and the study are not built
-       yet, open as ``axstil-spec:review:input_source_power``.
+       check arcs, agrees with it. ``axstil standby`` reports the power of
+       VDD and every input source per state, and ``tests/test_standby.py``
+       holds the DCVSPG state with A = 1, B = 0, whose inputs deliver 41.9% of
+       its power at typ_1p20V_25C. Liberty switching energy counts VDD only,
+       a change to the plan in section 2, because an input source's energy
+       reaches its driver through this cell's pin capacitance.
    * - R2-3
      - high
      - The extracted DCVSL gate with 1 fF on X gave an X rise of 297 ps with
@@ -319,6 +323,26 @@ review.
        seven sites.
      - ``tests/test_generators.py`` refuses NMOS 0.74 um with 0.82 um loads;
        the variant at NMOS 0.74 um and 0.81 um loads passes.
+   * - Liberty switching energy counts what VDD delivers, and rising loads
+       are taken off only for the charge that VDD delivers to them. A rising
+       input's PMOS gate charge is credited back to its own half. The static
+       charge taken out is the power tool's split at the input's 50% point,
+       but never more than went from VDD through to VSS. Leakage stays the
+       power of VDD and every input source.
+     - The energy of an input source is charged to its driver through pin
+       capacitance, so counting it in internal power counted it twice. With
+       it, four energy items of Release 2 cells failed the arcs check (the
+       pseudo-NMOS NAND2 gave 3.90 fJ against 2.28 fJ), and 234 of 5952
+       energy entries were negative where a pass input charged the load or
+       a ratioed cell's static current did not follow the assumed step.
+     - ``tests/test_characterise.py`` covers each half's supply energy, a
+       static charge just below and just above the through charge, load
+       charge handed on by an input, a load taken off no faster than VDD
+       delivers and the window case of DR-4. In ``tests/test_energy.py`` a
+       separate deck with the same definition agrees within 10% per edge and
+       the planted swaps fail. ``signoff run --only arcs,liberty,logic``
+       passes 684, 96 and 73 items, and ``lib/`` holds no negative energy
+       entry.
    * - A port that an adder routes inside itself is a LEF pin on its Metal2
        only; its Metal1 and Metal3 are obstructions.
      - Offered on its in-cell Metal3 too, a port drew a router wire beside an

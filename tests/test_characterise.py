@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from axstil import library, spice
+from axstil import cdl, library, spice
 from axstil.characterise import bench, edge, measure, plan
 from axstil.characterise import liberty as writer
 from axstil.characterise import settings as cfg
@@ -173,60 +173,80 @@ def pulse(times, begin, end, charge):
     return [charge / (end - begin) if begin <= time <= end else 0.0 for time in times]
 
 
-def synthetic(first_charge, second_charge, input_charge, load=0.039e-12, vdd=1.2, low=0.0):
+def ramp(times, begin, end, first, last):
+    """A level that moves from first to last in a straight line over [begin, end]."""
+    return [first if time < begin else last if time > end else first + (last - first) * (time - begin) / (end - begin)
+            for time in times]
+
+
+def grid(run):
+    """Sample times of a synthetic run, with its input edges and half windows."""
+    start, length, second, stop = [value * 1e-9 for value in bench.timing(run, 1.0)]
+    times = [index * stop / 4000 for index in range(4001)]
+    return times, start, length, second, stop
+
+
+def synthetic(first_charge, second_charge, input_charge, load=0.039e-12, vdd=1.2, low=0.0, coupled=0.0):
     """A NAND2 run whose currents obey KCL: Y falls in the first half and rises in the second.
 
     VDD delivers first_charge while Y falls and the load charge plus
     second_charge while it rises; A delivers input_charge on its rising
-    edge and takes it back on its falling one; VSS takes the rest.
+    edge and takes it back on its falling one; VSS takes the rest. A share
+    coupled of the rising load charge comes from A instead of VDD.
     """
     run = bench.Run("A", (("B", 1),), 0.174, load * 1e12)
-    start, length, second, stop = [value * 1e-9 for value in bench.timing(run, 1.0)]
-    rising, _, _ = bench.waveforms(run, 1.0, vdd)
-    fields = rising.split()
-    edge_times = [float(value.rstrip("n")) * 1e-9 for value in fields[0::2]] + [stop]
-    edge_volts = [float(value) for value in fields[1::2]] + [0.0]
-    times = sorted(set([index * stop / 4000 for index in range(4001)] + edge_times))
-    volts = [measure.value_at(edge_times, edge_volts, time) for time in times]
+    times, start, length, second, stop = grid(run)
     fall = (start + length / 2, start + length / 2 + 0.2e-9)
     rise = (second + length / 2, second + length / 2 + 0.2e-9)
-    output = [vdd if time < fall[0] else low if time < rise[0] else vdd for time in times]
-    swing = load * vdd
-    supply = [a + b for a, b in zip(pulse(times, *fall, first_charge), pulse(times, *rise, swing + second_charge))]
+    output = [a if time < rise[0] else b for time, a, b in zip(times, ramp(times, *fall, vdd, low),
+                                                              ramp(times, *rise, low, vdd))]
+    swing = load * (vdd - low)
+    supply = [a + b for a, b in zip(pulse(times, *fall, first_charge),
+                                    pulse(times, *rise, (1 - coupled) * swing + second_charge))]
     source = [a + b for a, b in zip(pulse(times, start, start + length, input_charge),
                                     pulse(times, second, second + length, -input_charge))]
     ground = [a + b + c for a, b, c in zip(pulse(times, *fall, first_charge + swing), source,
                                            pulse(times, *rise, second_charge))]
-    wave = {"time": times, "v(in_a)": volts, "v(out_y)": output, "i(vvdd)": [-value for value in supply],
+    source = [a + b for a, b in zip(source, pulse(times, *rise, coupled * swing))]
+    wave = {"time": times, "v(out_y)": output, "i(vvdd)": [-value for value in supply],
             "i(vvss)": ground, "i(v_a)": [-value for value in source], "i(v_b)": [0.0] * len(times)}
-    # energy the input source delivers on each of its edges, by hand
-    delivered = [sum(0.5 * (v0 * i0 + v1 * i1) * (t1 - t0) for t0, t1, v0, v1, i0, i1
-                     in zip(times, times[1:], volts, volts[1:], source, source[1:]) if low <= t0 and t1 <= high)
-                 for low, high in ((start, second), (second, stop))]
-    return run, wave, delivered
+    return run, wave
 
 
 def standby(high, low, levels=(1.2, 0.0)):
-    """A NAND2 standby with Y high at A=0, B=1 and low at A=1, B=1."""
-    return bench.Standby({}, {"01": high, "11": low}, {"01": {"Y": levels[0]}, "11": {"Y": levels[1]}})
+    """A NAND2 standby with Y high at A=0, B=1 and low at A=1, B=1; high and low are VDD currents in A."""
+    return bench.Standby({"01": high, "11": low}, {}, {"01": {"Y": levels[0]}, "11": {"Y": levels[1]}})
+
+
+def nand2():
+    return bench.Cell(library.get("axs_nand2_scmos_1"), "cells/axs_nand2_scmos_1.cdl", NETLIST)
 
 
 @pytest.mark.parametrize("first, second", [(2e-15, 5e-15), (5e-15, 2e-15)])
-def test_each_half_keeps_its_own_energy_with_the_load_split_evenly(first, second):
-    cell = bench.Cell(library.get("axs_nand2_scmos_1"), "cells/axs_nand2_scmos_1.cdl", NETLIST)
-    corner = spice.corners()[0]
-    run, wave, delivered = synthetic(first, second, 1.5e-15)
+def test_each_half_keeps_its_own_supply_energy(first, second):
+    cell, corner = nand2(), spice.corners()[0]
+    run, wave = synthetic(first, second, 1.5e-15)
     halves, _ = bench.halves(cell, corner, run, 1.0, wave, standby(0.0, 0.0))
-    assert halves[0].energy == pytest.approx(corner.vdd * first + delivered[0], rel=1e-3)
-    assert halves[1].energy == pytest.approx(corner.vdd * second + delivered[1], rel=1e-3)
+    # the PMOS share of the input charge is handed back to each half
+    returned = corner.vdd * cell.shares["A"] * 1.5e-15
+    assert halves[0].energy == pytest.approx(corner.vdd * first + returned, rel=1e-3)
+    assert halves[1].energy == pytest.approx(corner.vdd * second - returned, rel=1e-3)
     assert halves[0].edges["Y"][0] == "fall" and halves[1].edges["Y"][0] == "rise"
+
+
+def test_rising_load_is_taken_off_no_faster_than_vdd_delivers():
+    # VDD delivers 60% of the rising load charge and nothing else, A the rest
+    cell, corner = nand2(), spice.corners()[0]
+    run, wave = synthetic(2e-15, 0.0, 0.0, coupled=0.4)
+    halves, _ = bench.halves(cell, corner, run, 1.0, wave, standby(0.0, 0.0))
+    returned = corner.vdd * cell.shares["A"] * 0.4 * 0.039e-12 * 1.2
+    assert halves[1].energy == pytest.approx(returned, rel=1e-3)
 
 
 @pytest.mark.parametrize("level, settles", [(0.1, True), (0.1 + 0.013, False), (0.0, False)])
 def test_ratioed_output_settles_at_its_op_level(level, settles):
-    cell = bench.Cell(library.get("axs_nand2_scmos_1"), "cells/axs_nand2_scmos_1.cdl", NETLIST)
-    corner = spice.corners()[0]
-    run, wave, _ = synthetic(2e-15, 2e-15, 0.0, low=0.1)
+    cell, corner = nand2(), spice.corners()[0]
+    run, wave = synthetic(2e-15, 2e-15, 0.0, low=0.1)
     if settles:
         halves, _ = bench.halves(cell, corner, run, 1.0, wave, standby(0.0, 0.0, (1.2, level)))
         assert halves[0].edges["Y"][4] == pytest.approx(0.1)
@@ -236,7 +256,7 @@ def test_ratioed_output_settles_at_its_op_level(level, settles):
 
 
 def test_standby_without_an_output_level_fails(tmp_path, monkeypatch):
-    cell = bench.Cell(library.get("axs_nand2_scmos_1"), "cells/axs_nand2_scmos_1.cdl", NETLIST)
+    cell = nand2()
     printed = "".join(f"supply_{label} = 1e-12\npower_{label} = 1e-12\nlevel_{label}_y = 1.2\n"
                       for label in ("00", "01", "10", "11"))
     monkeypatch.setattr(spice, "run", lambda text, folder: printed)
@@ -246,15 +266,157 @@ def test_standby_without_an_output_level_fails(tmp_path, monkeypatch):
         bench.standby(cell, spice.corners()[0], tmp_path)
 
 
-def test_static_power_is_taken_out_per_state():
-    cell = bench.Cell(library.get("axs_nand2_scmos_1"), "cells/axs_nand2_scmos_1.cdl", NETLIST)
-    corner = spice.corners()[0]
-    run, wave, _ = synthetic(2e-15, 2e-15, 0.0)
-    quiet, _ = bench.halves(cell, corner, run, 1.0, wave, standby(0.0, 0.0))
-    leaky, _ = bench.halves(cell, corner, run, 1.0, wave, standby(1e-6, 3e-6))
-    start, _, second, _ = [value * 1e-9 for value in bench.timing(run, 1.0)]
+@pytest.mark.parametrize("fraction", [0.99, 1.01])
+def test_static_charge_is_taken_out_per_state_up_to_the_through_charge(fraction):
+    # Y falls in the first half, and A=1, B=1 draws static current from the
+    # input's 50% point, while VDD passes its charge through to VSS
+    cell, corner = nand2(), spice.corners()[0]
+    run, wave = synthetic(2e-15, 2e-15, 0.0)
+    times, start, _, second, _ = grid(run)
     moment = start + edge.shape().lead * run.slew * 1e-9
-    assert quiet[0].energy - leaky[0].energy == pytest.approx(1e-6 * (moment - start) + 3e-6 * (second - moment))
+    charge = measure.integral(times, [-value for value in wave["i(vvdd)"]], start, second)
+    quiet, _ = bench.halves(cell, corner, run, 1.0, wave, standby(0.0, 0.0))
+    leaky, _ = bench.halves(cell, corner, run, 1.0, wave, standby(0.0, fraction * charge / (second - moment)))
+    taken = corner.vdd * min(fraction, 1.0) * charge
+    assert quiet[0].energy - leaky[0].energy == pytest.approx(taken, rel=1e-6)
+
+
+def test_static_charge_of_the_old_state_runs_to_the_input_edge():
+    cell, corner = nand2(), spice.corners()[0]
+    run, wave = synthetic(2e-15, 2e-15, 0.0)
+    start = grid(run)[1]
+    moment = start + edge.shape().lead * run.slew * 1e-9
+    quiet, _ = bench.halves(cell, corner, run, 1.0, wave, standby(0.0, 0.0))
+    leaky, _ = bench.halves(cell, corner, run, 1.0, wave, standby(1e-7, 0.0))
+    assert quiet[0].energy - leaky[0].energy == pytest.approx(corner.vdd * 1e-7 * (moment - start), rel=1e-6)
+
+
+def passing(supplied, handed, extra=1e-15, load=0.039e-12, vdd=1.2):
+    """A DCVSPG run of A with B=1 whose currents obey KCL: X rises and Y falls in the first half.
+
+    VDD delivers supplied and A hands on handed, which together charge X,
+    and VDD delivers extra besides. A_N takes the charge of Y and all
+    that is left. The second half mirrors the first.
+    """
+    run = bench.Run("A", (("B", 1),), 0.174, load * 1e12)
+    times, start, length, second, stop = grid(run)
+    first_edge = (start + length / 2, start + length / 2 + 0.2e-9)
+    second_edge = (second + length / 2, second + length / 2 + 0.2e-9)
+    rising = [a if time < second_edge[0] else b for time, a, b in zip(times, ramp(times, *first_edge, 0.0, vdd),
+                                                                      ramp(times, *second_edge, vdd, 0.0))]
+    falling = [vdd - value for value in rising]
+    supply = [a + b for a, b in zip(pulse(times, *first_edge, supplied + extra), pulse(times, *second_edge, supplied + extra))]
+    left = supplied + handed + extra
+    into_a = [a - b for a, b in zip(pulse(times, *first_edge, handed), pulse(times, *second_edge, left))]
+    into_n = [a - b for a, b in zip(pulse(times, *second_edge, handed), pulse(times, *first_edge, left))]
+    zero = [0.0] * len(times)
+    wave = {"time": times, "v(out_x)": rising, "v(out_y)": falling, "i(vvdd)": [-value for value in supply],
+            "i(vvss)": zero, "i(v_a)": [-value for value in into_a], "i(v_a_n)": [-value for value in into_n],
+            "i(v_b)": zero, "i(v_b_n)": zero}
+    return run, wave
+
+
+@pytest.mark.parametrize("supplied, handed", [(0.039e-12 * 1.2, 0.0), (0.7 * 0.039e-12 * 1.2, 0.3 * 0.039e-12 * 1.2),
+                                              (0.0, 0.039e-12 * 1.2)])
+def test_load_charge_that_an_input_hands_on_is_left_to_its_driver(supplied, handed):
+    cell = bench.Cell(library.get("axs_and2_dcvspg_1"), "cells/axs_and2_dcvspg_1.cdl", NETLIST)
+    corner = spice.corners()[0]
+    run, wave = passing(supplied, handed)
+    levels = {"01": {"X": 0.0, "Y": 1.2}, "11": {"X": 1.2, "Y": 0.0}}
+    halves, _ = bench.halves(cell, corner, run, 1.0, wave, bench.Standby({"01": 0.0, "11": 0.0}, {}, levels))
+    assert [half.energy for half in halves] == pytest.approx([corner.vdd * 1e-15] * 2, rel=1e-3)
+
+
+def test_input_handing_more_than_the_rising_load_takes_no_load_off():
+    cell = bench.Cell(library.get("axs_and2_dcvspg_1"), "cells/axs_and2_dcvspg_1.cdl", NETLIST)
+    corner = spice.corners()[0]
+    run, wave = passing(0.0, 1.5 * 0.039e-12 * 1.2)
+    levels = {"01": {"X": 0.0, "Y": 1.2}, "11": {"X": 1.2, "Y": 0.0}}
+    halves, _ = bench.halves(cell, corner, run, 1.0, wave, bench.Standby({"01": 0.0, "11": 0.0}, {}, levels))
+    assert halves[0].energy == pytest.approx(corner.vdd * 1e-15, rel=1e-3)
+
+
+# ----------------------------------------------------------------------
+# Current through the cell and input wiring
+# ----------------------------------------------------------------------
+
+def test_slopes_of_a_ramp():
+    assert measure.slopes(TIMES, RAMP) == pytest.approx([0.0, 0.5, 0.5, -0.5, -1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.slopes([0.0], [1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.slopes([0.0, 1.0, 1.0], [0.0, 1.0, 2.0])
+
+
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+def test_load_current_of_a_switching_output(direction):
+    # a load of 2 moving by one unit a second
+    values = [0.0, 1.0, 2.0, 3.0, 4.0] if direction == "rise" else [4.0, 3.0, 2.0, 1.0, 0.0]
+    charging, discharging = measure.loads(TIMES, [(2.0, values, direction)])
+    moving, still = (charging, discharging) if direction == "rise" else (discharging, charging)
+    assert moving == pytest.approx([2.0] * 5) and still == pytest.approx([0.0] * 5)
+
+
+@pytest.mark.parametrize("supply, ground, charging, discharging", [(3.0, 1.5, 2.0, 0.0), (1.5, 3.0, 0.0, 2.0)])
+def test_through_current_leaves_out_the_switching_load(supply, ground, charging, discharging):
+    # the other rail has 0.5 to spare, in either order
+    found = measure.through([supply] * 5, [ground] * 5, [charging] * 5, [discharging] * 5, [])
+    assert found == pytest.approx([1.0] * 5)
+
+
+@pytest.mark.parametrize("share", [0.0, 0.25, 0.75, 1.0])
+def test_through_current_leaves_out_gate_charge_by_its_share(share):
+    # an input pushes 4 units into the cell, share of it out through VDD
+    supply = [2.0 - 4.0 * share] * 5
+    ground = [2.0 + 4.0 * (1.0 - share)] * 5
+    found = measure.through(supply, ground, [0.0] * 5, [0.0] * 5, [(share, [4.0] * 5)])
+    assert found == pytest.approx([2.0] * 5)
+
+
+def test_through_current_counts_charge_that_vdd_takes_back():
+    assert measure.through([-1.0] * 5, [0.5] * 5, [0.0] * 5, [0.0] * 5, []) == pytest.approx([-1.0] * 5)
+
+
+def test_load_charged_by_an_input_leaves_no_through_current():
+    assert measure.through([0.5] * 5, [0.0] * 5, [2.0] * 5, [0.0] * 5, []) == pytest.approx([0.0] * 5)
+
+
+@pytest.mark.parametrize("outputs", [[(1.0, [0.0] * 5, "up")], [(1.0, [0.0] * 4, "rise")]])
+def test_garbled_load_fails(outputs):
+    with pytest.raises(measure.MeasureError):
+        measure.loads(TIMES, outputs)
+
+
+@pytest.mark.parametrize("inputs", [[(1.01, [0.0] * 5)], [(-0.01, [0.0] * 5)], [(0.5, [0.0] * 4)]])
+def test_garbled_gate_input_fails(inputs):
+    with pytest.raises(measure.MeasureError):
+        measure.through([0.0] * 5, [0.0] * 5, [0.0] * 5, [0.0] * 5, inputs)
+
+
+def test_through_current_with_a_missing_sample_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.through([0.0] * 4, [0.0] * 5, [0.0] * 5, [0.0] * 5, [])
+
+
+@pytest.mark.parametrize("name, channels, shares", [
+    ("axs_nand2_scmos_1", [], {"A": 0.75, "B": 0.75}),
+    ("axs_nand2_pseudo_1", [], {"A": 0.0, "B": 0.0}),
+    ("axs_and2_dcvspg_1", ["A", "A_N", "B", "B_N"], {}),
+    ("axs_fa_dcvspg_1", ["A", "A_N", "B", "B_N", "CI", "CI_N"], {}),
+])
+def test_inputs_that_reach_a_channel_and_the_pmos_share_of_the_rest(name, channels, shares):
+    found = bench.wiring(f"cells/{name}.cdl", name, library.get(name).inputs)
+    assert found[0] == channels
+    assert found[1] == pytest.approx(shares)
+
+
+def test_wiring_of_a_missing_subcircuit_fails(tmp_path):
+    path = tmp_path / "broken.cdl"
+    path.write_text(".SUBCKT top A Y VDD VSS\nX1 A Y VDD VSS missing\n.ENDS\n")
+    with pytest.raises(cdl.CdlError, match="missing"):
+        bench.wiring(path, "top", ["A"])
+    with pytest.raises(cdl.CdlError, match="no subcircuit other"):
+        bench.wiring(path, "other", ["A"])
 
 
 # ----------------------------------------------------------------------

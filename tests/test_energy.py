@@ -106,14 +106,28 @@ def edge_times(slew):
     return [(time - times[0]) * scale for time in times], shares
 
 
+def gate_shares(name):
+    """Per input of a flat schematic, the PMOS share of the gate area it drives."""
+    area = {}
+    for line in (ROOT / "cells" / f"{name}.cdl").read_text().splitlines():
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("M"):
+            continue
+        sizes = dict(field.lower().split("=") for field in fields[6:])
+        kind = "p" if "pmos" in fields[5] else "n"
+        totals = area.setdefault(fields[2], {"n": 0.0, "p": 0.0})
+        totals[kind] += float(sizes["w"].rstrip("u")) * float(sizes["l"].rstrip("u"))
+    return {net: totals["p"] / (totals["n"] + totals["p"]) for net, totals in area.items()}
+
+
 def lone(name, pin, side, slew, load, folder):
     """One rising and one falling edge on pin, each in its own long window.
 
-    Returns the energy of each half, as the mean of what VDD and the inputs
-    deliver from VSS up and what VSS and the inputs take from VDD down, and
-    the charge that each input's source delivers over each input edge.
-    Static power is a few hundred pW here, five orders below these
-    energies, so no .op is taken out.
+    Returns per half what VDD delivers, the charge that each input source
+    delivers and the level of each output at the start and the end, and the
+    charge that each switching input delivers over its own edge. Static
+    power is a few hundred pW here, five orders below these energies, so no
+    .op is taken out.
     """
     vdd = CORNER.vdd
     path = netlist(name)
@@ -130,7 +144,7 @@ def lone(name, pin, side, slew, load, folder):
         return " ".join(f"{time:.9g}n {level * vdd:.9g}" for time, level in points)
 
     lines = [f"VVDD vdd 0 {vdd}", "VVSS vss 0 0"]
-    inputs = []
+    inputs, outputs = [], []
     for port in ports:
         if port in ("VDD", "VSS"):
             continue
@@ -141,20 +155,25 @@ def lone(name, pin, side, slew, load, folder):
             lines.append(f"V{port} n_{port} 0 {level * vdd}")
         else:
             lines.append(f"C{port} n_{port} 0 {load}p")
+            outputs.append(port)
             continue
         inputs.append(port)
     lines.append(f"X1 {' '.join(port.lower() if port in ('VDD', 'VSS') else f'n_{port}' for port in ports)} {name}")
     lines += [".options method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7", ".control",
               f"tran {stop / 4000:.6g}n {stop:.6g}n 0 {stop / 4000:.6g}n",
-              f"let up = {vdd} * (-i(vvdd))", f"let down = {vdd} * i(vvss)"]
-    for port in inputs:
-        lines += [f"let up = up - v(n_{port}) * i(v{port})", f"let down = down + ({vdd} - v(n_{port})) * i(v{port})",
-                  f"let q_{port} = -i(v{port})"]
+              f"let up = {vdd} * (-i(vvdd))"]
+    lines += [f"let q_{port} = -i(v{port})" for port in inputs]
     names = []
     for index, (begin, end) in enumerate(((first, second), (second, stop))):
-        lines += [f"meas tran up_{index} integ up from={begin}n to={end}n",
-                  f"meas tran down_{index} integ down from={begin}n to={end}n"]
-        names += [f"up_{index}", f"down_{index}"]
+        lines.append(f"meas tran up_{index} integ up from={begin}n to={end}n")
+        names.append(f"up_{index}")
+        for port in inputs:
+            lines.append(f"meas tran flow_{port.lower()}_{index} integ q_{port} from={begin}n to={end}n")
+            names.append(f"flow_{port.lower()}_{index}")
+        for port in outputs:
+            lines += [f"meas tran from_{port.lower()}_{index} find v(n_{port}) at={begin}n",
+                      f"meas tran to_{port.lower()}_{index} find v(n_{port}) at={end}n"]
+            names += [f"from_{port.lower()}_{index}", f"to_{port.lower()}_{index}"]
         for port in (pin, f"{pin}_N"):
             if port in inputs:
                 lines.append(f"meas tran charge_{port.lower()}_{index} integ q_{port} from={begin}n to={begin + length}n")
@@ -166,16 +185,27 @@ def lone(name, pin, side, slew, load, folder):
     printed = spice.run(text, folder)
     found = {key.removeprefix("found_"): values[0] for key, values in spice.figures(printed, "found_").items()}
     assert set(found) == set(names)
-    return found
+    return found, inputs, outputs
 
 
 def lone_tables(name, pin, side, slew, load, edges, folder):
-    """Per output and edge, the energy that the lone deck gives it; per input, (rise, fall) capacitance."""
-    found = lone(name, pin, side, slew, load, folder)
+    """Per output and edge, the energy that the lone deck gives it; per input, (rise, fall) capacitance.
+
+    The energy of a half is what VDD delivers, plus the PMOS share of the
+    charge that each input delivers, less VDD times the charge of every
+    rising load, shared equally among the outputs that switched.
+    """
+    found, inputs, outputs = lone(name, pin, side, slew, load, folder)
     vdd = CORNER.vdd
+    shares = gate_shares(name)
     energy = {}
     for index in (0, 1):
-        total = (found[f"up_{index}"] + found[f"down_{index}"]) / 2 - len(edges) * 0.5 * load * 1e-12 * vdd * vdd
+        total = found[f"up_{index}"]
+        total += vdd * sum(shares.get(port, 0.0) * found[f"flow_{port.lower()}_{index}"] for port in inputs)
+        for port in outputs:
+            swing = found[f"to_{port.lower()}_{index}"] - found[f"from_{port.lower()}_{index}"]
+            if port in edges and swing > 0:
+                total -= vdd * load * 1e-12 * swing
         for output, rising in edges.items():
             edge = rising if index == 0 else ("fall" if rising == "rise" else "rise")
             energy.setdefault(output, {})[edge] = total / len(edges)

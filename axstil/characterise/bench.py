@@ -54,6 +54,35 @@ class Standby:
     levels: dict
 
 
+def wiring(schematic, name, inputs):
+    """How the inputs of a cell reach its transistors, through every instance of its schematic.
+
+    Returns the inputs that reach a drain or source, which can hand charge
+    to a load, and for every other input the PMOS share of the gate area it
+    drives.
+    """
+    circuits = cdl.read(schematic)
+    channels, area = set(), {}
+
+    def visit(circuit, nets):
+        for device in circuit.devices.values():
+            channels.update(nets[net] for net in (device.drain, device.source) if nets.get(net) in inputs)
+            if nets.get(device.gate) in inputs:
+                kinds = area.setdefault(nets[device.gate], {"n": 0.0, "p": 0.0})
+                kinds[device.type] += device.w * device.l
+        for instance, child, connections in circuit.instances:
+            if child not in circuits:
+                raise cdl.CdlError(f"{schematic}: {instance} names no subcircuit {child}")
+            inner = circuits[child]
+            visit(inner, {port: nets.get(net) for port, net in zip(inner.ports, connections)})
+
+    if name not in circuits:
+        raise cdl.CdlError(f"{schematic}: no subcircuit {name}")
+    visit(circuits[name], {port: port for port in circuits[name].ports})
+    shares = {pin: kinds["p"] / (kinds["n"] + kinds["p"]) for pin, kinds in area.items() if pin not in channels}
+    return sorted(channels), dict(sorted(shares.items()))
+
+
 class Cell:
     """A cell to characterise: its schematic ports, function and netlist."""
 
@@ -61,6 +90,7 @@ class Cell:
         self.info = info
         self.name = info.name
         self.circuit = cdl.cell(schematic, info.name)
+        self.channels, self.shares = wiring(schematic, info.name, info.inputs)
         self.netlist = Path(netlist)
         self.free = logic.independent(info.inputs)
         self.outputs = info.outputs
@@ -275,17 +305,12 @@ def halves(cell, corner, run, settle, wave, standby):
     before = cell.state(levels)
     after = cell.state(cell.values(run.pin, 1, run.side))
 
-    # Energy is counted from VSS up through VDD and the inputs, and from VDD
-    # down through VSS and the inputs; the mean of the two splits the load
-    # energy evenly between a rising and a falling output.
+    # Energy is what VDD delivers, because VSS at 0 V delivers none and what
+    # an input source delivers is charged to its driver through the pin
+    # capacitance of this cell.
     supply = [-value for value in wave["i(vvdd)"]]
     ground = wave["i(vvss)"]
-    sources = {}
-    for name in cell.info.inputs:
-        current = [-value for value in wave[f"i(v_{name.lower()})"]]
-        volts = wave.get(f"v(in_{name.lower()})") or [vdd * levels[name]] * len(times)
-        sources[name] = (current, measure.product(volts, current),
-                         measure.product([vdd - value for value in volts], current))
+    sources = {name: [-value for value in wave[f"i(v_{name.lower()})"]] for name in cell.info.inputs}
 
     result, needed = [], 0.0
     for begin, end, old, new, flip in ((start, second, before, after, False),
@@ -308,24 +333,38 @@ def halves(cell, corner, run, settle, wave, standby):
             edges[name] = (direction, middle - moment, transition,
                            measure.value_at(times, values, begin), measure.value_at(times, values, end))
 
-        delivered = vdd * measure.integral(times, supply, begin, end)
-        received = vdd * measure.integral(times, ground, begin, end)
-        for _, upward, downward in sources.values():
-            delivered += measure.integral(times, upward, begin, end)
-            received -= measure.integral(times, downward, begin, end)
-        energy = (delivered + received) / 2
-        # The static current of a ratioed cell stops as soon as an input
-        # turns its pull-down off, but builds up only as its outputs fall,
-        # so a state of higher static power starts where they cross 50%.
-        change = moment
-        if standby.power[new] > standby.power[old] and edges:
-            change += sum(found[1] for found in edges.values()) / len(edges)
-        energy -= standby.power[old] * (change - begin) + standby.power[new] * (end - change)
-        for name, (_, _, _, first, last) in edges.items():
-            energy -= 0.5 * run.load_of(name) * 1e-12 * vdd * abs(last - first)
+        flows = {name: measure.integral(times, sources[name], begin, end) for name in cell.info.inputs}
+        energy = vdd * measure.integral(times, supply, begin, end)
+
+        # A rising input pushes the charge of the PMOS gates it drives into
+        # VDD, which delivers it again on the falling edge. Each half gets
+        # its share back so that the two edges do not trade it.
+        energy += vdd * sum(share * flows[name] for name, share in cell.shares.items())
+
+        # A power tool changes the leakage state at the input's 50% point.
+        # A ratioed cell's static current can build up later or stop sooner
+        # (a load current grows only as its output falls, and a heavy load
+        # starves the pull-down of a slow input), so no more static charge
+        # is taken out than went from VDD through to VSS in this half.
+        outputs = [(run.load_of(name) * 1e-12, wave[f"v(out_{name.lower()})"], found[0])
+                   for name, found in edges.items()]
+        charging, discharging = measure.loads(times, outputs)
+        inputs = [(share, sources[name]) for name, share in cell.shares.items()]
+        current = measure.through(supply, ground, charging, discharging, inputs)
+        static = standby.currents[old] * (moment - begin) + standby.currents[new] * (end - moment)
+        energy -= vdd * min(static, max(0.0, measure.integral(times, current, begin, end)))
+
+        # Rising loads are charged from VDD, except for what an input hands
+        # them through a pass device, which its driver pays for, and never
+        # with more than VDD delivers at the time.
+        charged = sum(run.load_of(name) * 1e-12 * (last - first)
+                      for name, (direction, _, _, first, last) in edges.items() if direction == "rise")
+        handed = sum(max(0.0, flows[name]) for name in cell.channels)
+        drawn = [min(load, max(0.0, delivered)) for load, delivered in zip(charging, supply)]
+        energy -= vdd * min(max(0.0, charged - handed), measure.integral(times, drawn, begin, end))
 
         # input charge over the input edge alone
-        charge = {name: measure.integral(times, sources[name][0], begin, begin + length)
+        charge = {name: measure.integral(times, sources[name], begin, begin + length)
                   for name in (run.pin, f"{run.pin}_N") if name in sources}
         result.append(Half(edges, energy, charge))
     return result, needed

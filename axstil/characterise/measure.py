@@ -80,10 +80,6 @@ def integral(times, values, start, end):
     return sum(0.5 * (v0 + v1) * (t1 - t0) for (t0, v0), (t1, v1) in zip(points, points[1:]))
 
 
-def product(first, second):
-    return [a * b for a, b in zip(first, second)]
-
-
 def edge(times, values, vdd, direction, start, end, low=0.2, high=0.8):
     """Output 50% time and 20-80% transition of one edge within a window."""
     middle = crossing(times, values, 0.5 * vdd, direction, start, end)
@@ -129,3 +125,57 @@ def fewest(groups):
         for chosen in itertools.combinations(keys, size):
             if all(set(chosen) & set(group) for group in groups):
                 return list(chosen)
+
+
+def slopes(times, values):
+    """Time derivative at every sample: central differences inside, one-sided at the two ends."""
+    if len(times) < 2 or len(values) != len(times):
+        raise MeasureError("a slope needs two samples and a value at each")
+    found = []
+    for index in range(len(times)):
+        low, high = max(index - 1, 0), min(index + 1, len(times) - 1)
+        if times[high] <= times[low]:
+            raise MeasureError(f"time does not rise at sample {index}")
+        found.append((values[high] - values[low]) / (times[high] - times[low]))
+    return found
+
+
+def loads(times, outputs):
+    """Current into the rising loads and out of the falling loads at every sample.
+
+    outputs holds (load in F, waveform, "rise" or "fall") of each output
+    that switches.
+    """
+    charging, discharging = [0.0] * len(times), [0.0] * len(times)
+    for load, values, direction in outputs:
+        if direction not in ("rise", "fall"):
+            raise MeasureError(f"direction must be rise or fall, not {direction}")
+        flow, sign = (charging, 1.0) if direction == "rise" else (discharging, -1.0)
+        for index, slope in enumerate(slopes(times, values)):
+            flow[index] += sign * load * slope
+    return charging, discharging
+
+
+def through(supply, ground, charging, discharging, inputs):
+    """Current from VDD through the cell to VSS at every sample.
+
+    supply is the current VDD delivers and ground the current VSS takes,
+    charging and discharging the currents of the switching loads, and inputs
+    holds (share of the charge that leaves by VDD, current into the cell) of
+    each input that drives gates only.
+    """
+    count = len(supply)
+    if len(ground) != count or len(charging) != count or len(discharging) != count:
+        raise MeasureError("supply, ground and load currents need a value at every sample")
+    charging, discharging = list(charging), list(discharging)
+    for share, current in inputs:
+        if not 0.0 <= share <= 1.0 or len(current) != count:
+            raise MeasureError("an input needs a share between 0 and 1 and a current at every sample")
+        for index, value in enumerate(current):
+            charging[index] -= share * value
+            discharging[index] += (1.0 - share) * value
+
+    # A load charged by an input leaves VDD nothing to pass through, but
+    # charge that VDD takes back does count against it.
+    return [min(max(delivered - charged, min(0.0, delivered)), max(0.0, taken - discharged))
+            for delivered, charged, taken, discharged in zip(supply, charging, ground, discharging)]

@@ -224,22 +224,29 @@ a process pool as wide as `nproc` takes the jobs of every cell and corner in
 three rounds (standby, probes, sweeps), largest first. Results are written in
 a fixed order and are identical on a repeat.
 
-The energy of an edge is counted twice, from VSS up as what VDD and every
-input source deliver, and from VDD down as what VSS and every input source
-take. Their mean, less the `.op` power of each state over its time and less
-half of C VDD times the swing of every switching load, is the internal energy
-of the edge. It is shared equally among the outputs that switched, so a power
-tool that adds the tables of every switching output counts it once, and a
-rising and a falling output carry the same share of the load energy. A state
-of lower static power starts at the 50% point of the input, and one of higher
-static power at the mean 50% point of the outputs, because the static current
-of a ratioed cell stops when its pull-down opens but builds up only as its
-outputs fall. Leakage is the power of VDD and every input source from an `.op`
-of each legal input state. Rise and fall pin capacitance are the charge that
-the input source delivers over its own rising and its own falling edge, over
-the swing. They are taken at the middle slew and the smallest load, where the
-outputs move within the input edge, so a pin carries its whole Miller charge
-and a pass-gate input the least of the load that it passes on.
+Switching energy is the energy that VDD delivers in each half-cycle. VSS, at
+0 V, delivers none, and the energy of an input source is left to its driver,
+which pays for it through the pin capacitance of this cell. VDD times the
+charge of every rising load is taken off, except for the charge that an input
+hands a load through a pass device, and never faster than VDD delivers at the
+time. A rising input pushes the charge of the PMOS gates it drives into VDD,
+which delivers it again on the falling edge, so each half is credited with
+the input's charge times the PMOS share of the gate area it drives. The
+standby current of each state is taken out with the state changing at the
+input's 50% point, as a power tool takes it, but never more static charge
+than went from VDD through to VSS in that half, because the static current of
+a ratioed cell builds up only as its output falls and a heavy load starves
+the pull-down of a slow input. The rest is shared equally among the outputs
+that switched, so a power tool that adds the tables of every switching output
+counts it once. Leakage is the power of VDD and every input source from an
+`.op` of each legal input state. Pin capacitance is the charge of the input
+source over the swing.
+
+Rise and fall pin capacitance are the charge that the input source delivers
+over its own rising and its own falling edge, over the swing. They are taken at
+the middle slew and the smallest load, where the outputs move within the input
+edge, so a pin carries its whole Miller charge and a pass-gate input the least
+of the load that it passes on.
 
 The cost of characterising the four cells of the first release at both
 corners on two cores is given in the table below. Both runs were made with
@@ -280,12 +287,8 @@ capacitance exchanged) to a copy of the package, and each copy must fail.
 | axs_and2_dcvspg_1, B_N | 0.3294, 0.001 | rise_capacitance (fF) | 3.209 | 3.210 |
 | axs_and2_dcvspg_1, B_N | 0.3294, 0.001 | fall_capacitance (fF) | 1.473 | 1.475 |
 
-No energy entry of the first-release cells is negative in `lib/` (none of
-2976, against 163 with the previous characteriser). Of the second-release
-cells, axs_and2_dcvspg_1 has 184 of its 784 entries negative, where its data
-inputs charge the loads slowly through the pass devices and dissipate less
-than half of C VDD squared, and axs_nand2_pseudo_1 has 50 of 392, at slow
-slews and heavy loads. So 234 of the 5952 entries of `lib/` are negative. The
+No energy entry of `lib/` is negative (none of 5952, against 163 of the 2976
+of the first-release cells with the previous characteriser). The
 median change of the delay tables (cell_rise and cell_fall) against the
 Liberty of the previous characteriser is given per cell in the table below.
 
@@ -297,11 +300,7 @@ Liberty of the previous characteriser is given per cell in the table below.
 | axs_fa_dcvsl_1 | +0.9% | +1.2% |
 
 `signoff run signoff/axstil.toml --only arcs,liberty,logic` on these views
-passes liberty and logic, and arcs in 680 of 684 items.
-Every item of the first-release cells passes. The four that fail are energy
-items of second-release cells (axs_and2_dcvspg_1 Y, axs_nand2_pseudo_1 Y at
-both corners, axs_fa_pseudo_1 CO), where the tables count the energy of the
-input sources and the check counts the supplies alone.
+passes every item (arcs 684, liberty 96, logic 73).
 
 ## 5. Carry-chain testbench
 
