@@ -27,7 +27,7 @@ SIZING    := $(basename $(notdir $(wildcard tests/cases/sizing/*.cdl)))
 SIZING_GDS := $(SIZING:%=build/sizing/gds/%.gds)
 SIZING_LEF := $(SIZING:%=build/sizing/lef/%.lef)
 
-.PHONY: all gds lef extract lib verilog datasheet views levels standby standby-check crosscheck block balance \
+.PHONY: all gds lef extract lib verilog datasheet views levels standby standby-check study crosscheck block balance \
         unit signoff test \
         sizing sizing-signoff stage-layout stage-sizing stage-characterisation stage-study stage-block \
         stage-unit stage-signoff clean
@@ -117,15 +117,33 @@ $(STANDBY): $(EXTRACTED) axstil/standby.py axstil/library.py axstil/study/chain.
 standby-check: $(STANDBY)
 	$(AXSTIL) standby --check
 
+# ----------------------------------------------------------------------
+# Logic-style study
+# ----------------------------------------------------------------------
+
+STUDY  := build/study/results.json
+REPORT := build/doc/report/report.rst
+
+study: $(REPORT)
+
+# One run writes the results and, into build/doc/report/, report.rst,
+# sweep.csv, floors.csv and the plots. The report includes standby.rst,
+# which $(STANDBY) writes into the same folder, and the routed chains come
+# from the block, so the block is built first.
+$(STUDY) $(REPORT) &: $(EXTRACTED) $(TYPICAL) $(STANDBY) $(BLOCK)/6_final.odb $(wildcard lef/*.lef) \
+                      $(wildcard axstil/study/*.py) axstil/library.py signoff/axstil.limits.toml
+	$(AXSTIL) study
+
 crosscheck: $(EXTRACTED) $(TYPICAL)
 	$(AXSTIL) chain --crosscheck --liberty $(TYPICAL)
 
-views: lef lib verilog datasheet
-	mkdir -p lef lib verilog doc/datasheets
+views: lef lib verilog datasheet study
+	mkdir -p lef lib verilog doc/datasheets doc/report
 	cp $(LEF) lef/
 	cp $(LIB) lib/
 	cp $(VERILOG) verilog/
 	cp $(DATASHEET) doc/datasheets/
+	cp build/doc/report/*.rst build/doc/report/*.csv build/doc/report/*.svg doc/report/
 
 # ----------------------------------------------------------------------
 # Routed block
@@ -152,7 +170,7 @@ balance: block $(LIB)
 # Tests and sign-off
 # ----------------------------------------------------------------------
 
-unit: $(EXTRACTED)
+unit: $(EXTRACTED) $(STUDY)
 	$(PYTHON) -m pytest -q tests
 
 signoff: lef lib verilog datasheet block
@@ -164,8 +182,8 @@ test:
 	@$(MAKE) --no-print-directory stage-layout
 	@$(MAKE) --no-print-directory stage-sizing
 	@$(MAKE) --no-print-directory stage-characterisation
-	@$(MAKE) --no-print-directory stage-study
 	@$(MAKE) --no-print-directory stage-block
+	@$(MAKE) --no-print-directory stage-study
 	@$(MAKE) --no-print-directory stage-unit
 	@$(MAKE) --no-print-directory stage-signoff
 
@@ -179,7 +197,7 @@ stage-characterisation:
 	@$(STAGE) $(MAKE) --no-print-directory lib verilog datasheet
 
 stage-study:
-	@$(STAGE) $(MAKE) --no-print-directory crosscheck standby-check
+	@$(STAGE) $(MAKE) --no-print-directory crosscheck standby-check study
 
 stage-block:
 	@$(STAGE) $(MAKE) --no-print-directory block balance

@@ -210,6 +210,44 @@ def command_corners(arguments):
         print(name)
 
 
+def command_study(arguments):
+    from axstil.study import report, routed, run, svg, sweep
+    try:
+        if arguments.report:
+            data = run.load(arguments.results)
+        else:
+            inputs = input_digest.digest(run.inputs(arguments.extracted))
+            study = run.Study(run.OUT, arguments.extracted, processes=arguments.processes).run()
+            data = run.save(study, inputs, arguments.results)
+        evaluation = report.evaluate(data, arguments.liberty or str(liberty_reader.paths()[0]),
+                                     extracted=arguments.extracted)
+        written = report.write(evaluation, arguments.out)
+    except (run.StudyError, sweep.SweepError, routed.RoutedError, svg.PlotError) as error:
+        raise ValueError(str(error)) from None
+    lines = [f"{'style':<12}{'ripple (ps)':>13}{'routed (ps)':>13}{'level floor':>15}{'speed floor':>15}"
+             f"{'lowest PDP (fJ)':>17}{'at (V)':>8}"]
+    for name, style in evaluation.styles.items():
+        top = [point for point in evaluation.points[name] if point.vdd == sweep.TOP][0]
+        wired = evaluation.routed[name]
+        best = min(evaluation.points[name], key=lambda point: point.pdp)
+        routed_delay = "missing" if wired.missing else f"{wired.delay * 1e12:.1f}"
+        lines.append(f"{name:<12}{top.delay * 1e12:>13.1f}{routed_delay:>13}"
+                     f"{report.floor_text(style.level_floor)[0]:>15}{report.floor_text(style.speed_floor)[0]:>15}"
+                     f"{best.pdp * 1e15:>17.4g}{best.vdd:>8.2f}")
+    lines += [f"{check.name}: {'fail' if check.failure else 'pass'}"
+              + ("" if check.error is None else f" ({check.error:+.2%}, limit {check.limit:.0%})")
+              for check in evaluation.checks]
+    lines += [f"routed {name} chain missing: {wired.missing}" for name, wired in evaluation.routed.items()
+              if wired.missing]
+    text = "\n".join(lines) + "\n"
+    run.OUT.mkdir(parents=True, exist_ok=True)
+    (run.OUT / "study.txt").write_text(text)
+    print(text, end="")
+    print(f"report: {' '.join(str(path) for path in written)}")
+    if evaluation.failures:
+        raise ValueError("; ".join(evaluation.failures))
+
+
 def command_tracks(arguments):
     from axstil import tracks
     paths = [Path(arguments.lef) / f"{name}.lef" for name in arguments.cells or LIBRARY]
@@ -277,6 +315,15 @@ def main(argv=None):
     standby.add_argument("--check", action="store_true", help="judge the stored results again, without ngspice")
     standby.add_argument("--processes", type=int, default=None, help="pool width (default: nproc)")
     standby.set_defaults(run=command_standby)
+
+    study = commands.add_parser("study", help="supply sweep of the carry chains, floors, routed delays and report")
+    study.add_argument("--report", action="store_true", help="judge and write the report from stored results only")
+    study.add_argument("--results", default="build/study/results.json")
+    study.add_argument("--out", default="build/doc/report", help="folder of the report")
+    study.add_argument("--extracted", default="build/extracted")
+    study.add_argument("--liberty", help="Liberty of the OpenSTA power check (default: the typical corner's)")
+    study.add_argument("--processes", type=int, default=None, help="pool width (default: nproc)")
+    study.set_defaults(run=command_study)
 
     tracks = commands.add_parser("tracks", help="platform Metal2 and Metal3 tracks that each cell closes")
     tracks.add_argument("cells", nargs="*")

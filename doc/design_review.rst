@@ -73,7 +73,10 @@ The findings are listed in the table below.
      - Average power at a period tied to each style's own delay distorts PDP
        by 2.9 times.
      - One common period per supply for every style.
-     - Not built yet (study). Superseded by R2-1.
+     - ``axstil study``: every style runs at one bench period per supply and
+       power is taken at one stated frequency (row R2-1), and the SCMOS/DCVSL
+       power ratio at 1.20 V matched their energy ratio within 0.04%
+       (``tests/test_study.py``).
    * - DR-6
      - medium
      - The ``.op`` against transient-tail check of standby current agrees by
@@ -91,8 +94,8 @@ The findings are listed in the table below.
        edge.
      - Compare rising with rising and falling with falling, each within 15%.
      - ``axstil chain --crosscheck`` (``make crosscheck``): the SCMOS chain
-       gave 1152.1 ps rising and 1892.6 ps falling in ngspice against
-       1103.7 ps and 1873.2 ps in OpenSTA at typ_1p20V_25C. The planted patch
+       gave 1226.8 ps rising and 2023.5 ps falling in ngspice against
+       1222.6 ps and 2020.0 ps in OpenSTA at typ_1p20V_25C. The planted patch
        ``chain_edge_swap`` fails it in ``tests/test_chain.py`` and as a
        sign-off fault.
    * - DR-8
@@ -108,16 +111,21 @@ The findings are listed in the table below.
        at 0.8 V, so a 20 ns bench reports a wrong floor.
      - A level floor from ``.op`` and a speed floor from the period ladder,
        each bracketed and cross-checked.
-     - Not built yet (study, supply sweep).
+     - ``axstil study`` gives both floors of every style, each bracketed by
+       its failing step and checked again at the floor and one step below (a
+       DC transfer curve of one gate, a chain run at the longest period),
+       with the same verdict every time. Where a style still passes at 0.40 V
+       the floor has no failing step under it (README, section 6). The DCVSL
+       chain now takes 9.15 ns at 1.20 V, not the 1.1 ns of the trial.
    * - DR-10
      - medium
      - After a sizing change the datasheets and the report stay stale and CI
        still passes.
      - ``[[rebuilt]]`` rows for ``doc/report/`` and ``doc/datasheets/``, and
        documents name a command and an input digest.
-     - ``[[rebuilt]]`` holds ``doc/datasheets/`` to the rebuilt pages, which
-       name ``axstil datasheet`` and an input digest. The report is not built
-       yet.
+     - ``[[rebuilt]]`` holds ``doc/datasheets/`` and ``doc/report/`` to the
+       rebuilt files, which name their command and an input digest. Two runs
+       of ``axstil study`` gave byte-identical results.
    * - R2-1
      - medium
      - The common period is the shortest of 20 ns x 2\ :sup:`k` that is ten
@@ -127,7 +135,10 @@ The findings are listed in the table below.
      - Power is reported at one stated frequency for every style and supply,
        as energy per cycle times that frequency plus static power. PDP and
        PDD2P are derived from it. The ladder only sets the bench period.
-     - Not built yet (study), open as ``axstil-spec:review:fixed_frequency``.
+     - ``axstil study``: power at 10 MHz for every style and supply, stated
+       once in ``axstil/study/sweep.py`` and in the report.
+       ``tests/faults/study_ladder_power.patch`` (power at each run's bench
+       period) fails the power-ratio check in ``tests/test_study.py``.
    * - R2-2
      - high
      - In a DCVSPG AND gate (X = B ? A : B) with A = 1 and B = 0, the off pass
@@ -175,9 +186,10 @@ The findings are listed in the table below.
      - ``axstil characterise`` subtracts every rising output's load and
        shares the rest equally among the outputs that switched, so the power
        tables of X and Y add up to the cell energy once
-       (``tests/test_characterise.py``). The OpenSTA comparison on the DCVSL
-       adder is not built yet, open as
-       ``axstil-spec:review:energy_per_output``.
+       (``tests/test_characterise.py``). OpenSTA's power of the DCVSL adder
+       at 10 MHz gave 3.137 uW against 3.718 uW from a supply-energy run of the
+       same toggling (-15.6%, limit 30%), and a Liberty copy with its
+       internal power doubled fails (``tests/test_study.py``).
    * - DR-11
      - high
      - Three of six single W or L edits (NAND2 NMOS 0.40 and 0.60 um, DCVSL
@@ -241,7 +253,10 @@ The findings are listed in the table below.
      - The study writes each routed chain from the block's netlist, the
        OpenRCX SPEF and the extracted cells, with both rails.
        ``write_path_spice`` cross-checks the SCMOS chain only.
-     - Not built yet (issue "Release 2 study").
+     - ``axstil study`` writes each routed chain from the block's SPEF with
+       both rails and gives a routed delay for every built style (README,
+       section 6). The SCMOS routed deck agreed with ``write_path_spice``
+       within 1.67% rising and 0.28% falling.
    * - DR-16
      - high
      - ``signoff run`` whole on a configuration of sized variants failed

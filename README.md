@@ -322,14 +322,83 @@ that swaps them fails. The planted patch `tests/faults/chain_edge_swap.patch`
 does exactly that, and `tests/test_chain.py` and the sign-off fault run apply
 it to a copy.
 
-## 6. Routed block
+## 6. Logic-style study
+
+`axstil study` (`make study`) runs the carry-chain testbench of section 5 for the four built
+styles and the kit reference on the extracted netlists at tt and 25 C, with the supply
+lowered from 1.20 V in steps of 0.05 V, down to 0.40 V at most. It writes
+`build/doc/report/report.rst` with `sweep.csv`, `floors.csv` and SVG plots of ripple delay,
+power, PDP and PDD2P against supply, as they are and normalised to SCMOS. `make views`
+copies them to `doc/report/`, which `[[rebuilt]]` holds to the rebuilt files. The report
+names its command and its input digest, and includes the standby tables of `axstil standby`.
+
+### 6.1 Method
+
+Each supply runs at one bench period of the ladder 20 ns x 2^k (k = 0 to 8), the shortest
+one at least four times the ripple delay expected from the supply above, lengthened until
+every output is within 10% of VDD of its logically right rail at the end of each half
+period. The bench period enters no power figure. The energy per cycle is what VDD and every
+input source deliver over one full period of CI, less the static power of each carry state
+over its half period, and the static power comes from an `.op` of the chain in both carry
+states. Average power is the energy per cycle at 10 MHz, stated once in
+`axstil/study/sweep.py` and in the report, plus the static power. PDP and PDD2P are that
+power times the ripple delay and its square.
+
+The level floor is the lowest supply at which the `.op` gives valid levels in both carry
+states, and the speed floor the lowest at which the chain settles within 5120 ns. Each is
+bracketed by the failing step below it and checked once more there and at the floor, the
+level floor by a DC transfer curve of the style's gate and the speed floor by a run of the
+chain at 5120 ns. A style that fails at 1.20 V stops the run with an error.
+
+The routed delay is taken from `build/block/6_final.odb`. OpenROAD extracts the block with
+`IHP_rcx_patterns.rules` and writes its SPEF and netlist, and the study builds each chain
+from them and the extracted cells with both rails of every stage. Its inputs are driven at
+their driving pins by the bench's sources, so the routed column differs from the ideal one
+by the wiring only. A style whose adders are not in the block is reported as missing.
+
+The cross-checks are listed in the table below.
+
+| check | method | limit |
+|---|---|---|
+| routed SCMOS chain | write_path_spice's decks from the same SPEF against the study's deck without loads, edge by edge | 5% |
+| SCMOS chain power at 1.20 V | C V^2 f over every net that the two `.op` states set apart: loads, extracted capacitors, gate and junction capacitance | 30% |
+| OpenSTA power of the DCVSL adder | `report_power` of the typical Liberty against one adder run at exactly 10 MHz | 30% |
+| power ratio SCMOS/DCVSL at 1.20 V | against their ratio of energy per cycle | 1% |
+
+`tests/test_study.py` breaks each of them with a copy: `tests/faults/study_power_double.patch`
+(energy counted twice) fails the hand calculation, `study_ladder_power.patch` (power at each
+run's bench period) fails the ratio, a Liberty copy with the DCVSL adder's internal power
+doubled fails the OpenSTA check, and `chain_edge_swap.patch` fails the write_path_spice check.
+
+### 6.2 Results
+
+The figures in the table below come from a run of `axstil study` (inputs 85212ae49462) on the
+routed block that `make block` built from the netlist of section 7.1 with all four styles.
+Delays are at 1.20 V.
+
+| style | ripple (ps) | routed (ps) | level floor (V) | speed floor (V) | lowest PDP (fJ) | at (V) | area (um2) |
+|---|---|---|---|---|---|---|---|
+| SCMOS | 2023.5 | 2126.6 | 0.40 or lower | 0.40 or lower | 9.191 | 1.20 | 83.46 |
+| DCVSL | 9152.2 | 9567.6 | 0.40 or lower | 0.65 (0.60 fails) | 155.3 | 1.20 | 119.75 |
+| DCVSPG | 11294.7 | 12565.8 | 0.40 or lower | 0.50 (0.45 fails) | 127.4 | 1.20 | 130.64 |
+| pseudo-NMOS | 8053.8 | 8726.7 | 0.60 (0.55 fails) | 0.60 (0.55 fails) | 692.2 | 0.60 | 108.86 |
+| kit reference | 854.5 | 974.5 | 0.40 or lower | 0.40 or lower | 3.739 | 1.20 | 74.39 |
+
+In the same run the routed SCMOS chain agreed with write_path_spice within +1.67% (rising)
+and +0.28% (falling), the SCMOS chain power of 4.542 uW was 7.8% below the hand calculation
+of 4.926 uW, OpenSTA gave 3.137 uW for the DCVSL adder against 3.718 uW from its supply
+energy (-15.6%), and the SCMOS/DCVSL power ratio matched the energy ratio within 0.04%.
+Every floor agreed with its second method. The run took 4 min 28 s to 5 min 32 s on two cores
+(`taskset -c 2,3`), depending on the other load of the machine.
+
+## 7. Routed block
 
 `make block` places and routes `flow/block/` with OpenROAD-flow-scripts on the
 ihp-sg13g2 platform and copies `6_final.odb` and `6_final.gds` to
 `build/block/`, where `signoff` checks them under `[routed]`. The cells' LEF,
 Liberty and GDS come from `build/`.
 
-### 6.1 Netlist
+### 7.1 Netlist
 
 The structural netlist `flow/block/block.v` is written by
 `python3 -m axstil.block` (or `make flow/block/block.v`) and is not edited by
@@ -353,7 +422,7 @@ adder, and the row adds both chains and the gate of that style. The block
 holds 130 instances, of which 42 are Axstil cells (20 axs_fa_scmos_1,
 20 axs_fa_dcvsl_1 and one of each gate).
 
-### 6.2 Floorplan and power grid
+### 7.2 Floorplan and power grid
 
 The core is sized for 63% utilisation, which comes to 65% once the core is
 snapped to whole sites and rows, and PLACE_DENSITY is 0.70. The floorplan adds
@@ -373,10 +442,10 @@ from each rail centre, and cross their middle VDD rail in GatPoly, so the via
 stacks do not meet their wiring. The adders' LEF lists their Via1 and Via2
 cuts as obstructions, so the router keeps its own vias clear of them.
 
-### 6.3 Results
+### 7.3 Results
 
 The figures in the table below come from a run of `make block NUM_CORES=4`
-(OpenROAD 26Q2) on the netlist of section 6.1 with the four adder styles built
+(OpenROAD 26Q2) on the netlist of section 7.1 with the four adder styles built
 so far, the committed LEF and the typical Liberty.
 
 | figure | value |
@@ -410,7 +479,7 @@ offered the in-cell Metal3 too, the router left a wire beside an in-cell
 Metal3 row, 0.41 um from the next, that broke M3.b after 64 iterations, and
 pin access took 387 s against 79 s.
 
-### 6.4 Complementary loads
+### 7.4 Complementary loads
 
 The DCVSL cells' tables were measured with equal loads on both outputs of a
 complementary pair, and their datasheets give the load ratio for which the
@@ -418,7 +487,7 @@ tables hold within 5%. `make balance` extracts the routed block with OpenROAD
 and checks the load ratio of every complementary pair of every DCVSL instance
 against that range. Pairs outside it fail unless `signoff/pending` lists them.
 
-## 7. Kit files
+## 8. Kit files
 
 Layer numbers and rule values are read at run time from the kit. The metal
 layers and their pin and text purposes come from `sg13g2.map`. That map has no
@@ -426,7 +495,7 @@ front-end layers (Activ, GatPoly, Cont, pSD, NWell) and names the boundary
 DIEAREA, so these come from the kit's layer properties file `sg13g2.lyp`. Rule
 values come from the DRC deck's `sg13g2_tech_default.json`.
 
-## 8. Repository
+## 9. Repository
 
 The folders are listed in the table below.
 
