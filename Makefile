@@ -21,7 +21,9 @@ KIT_CELLS := sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_inv_1
 
 BLOCK         := build/block
 BLOCK_RESULTS := $(BLOCK)/results/ihp-sg13g2/axstil_block/base
-NUM_CORES     ?= $(shell nproc)
+# The detailed router's result depends on its thread count, and the study's
+# routed delays go into a committed report, so the block always runs on two.
+NUM_CORES     ?= 2
 
 SIZING    := $(basename $(notdir $(wildcard tests/cases/sizing/*.cdl)))
 SIZING_GDS := $(SIZING:%=build/sizing/gds/%.gds)
