@@ -1,0 +1,287 @@
+.. Written by axstil study (inputs 85212ae49462); do not edit.
+
+=================
+Logic-style study
+=================
+
+The full adders of four logic styles of the library and the kit reference adder are compared in the carry-chain testbench of "Comparison of Static Logic Styles for Low-Voltage Digital Design" (its Fig. 2b), on the extracted netlists at tt and 25 C. The supply is lowered from 1.20 V in steps of 0.05 V, down to 0.40 V at most, and each style is followed until it stops working. The PPCL style is not built and is not part of the study.
+
+1. Testbench
+------------
+
+Four full adders of one style are chained from CO to CI, and a differential chain also from CO_N to CI_N. A is held high and B low in every adder, so each stage passes the carry on. CI of the first adder is driven by an ideal ramp of 50 ps (20% to 80%), low to high and back, with its complement on CI_N, and every adder output, complement rails included, carries 20 fF to VSS. The kit reference adder is built from sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_inv_1 as the library's SCMOS adder is built from its gates.
+
+The settings of the study are given in the table below.
+
+===============================  =============================================
+setting                          value
+===============================  =============================================
+process, temperature             tt, 25 C (sweep_tt_25C)
+supplies (V)                     1.20 to 0.40 in steps of 0.05
+bench periods                    20 ns x 2^k, k = 0 to 8
+frequency of every power figure  10 MHz
+valid level                      within 10% of VDD of the logically right rail
+CI edge                          50 ps, 20% to 80%
+load on every output             20 fF
+===============================  =============================================
+
+The ripple delay runs from CI of the first adder crossing 50% of VDD to CO of the fourth crossing 50%, for the rising and for the falling carry. The larger of the two is reported and both are kept. The energy per cycle is the energy that VDD and every input source deliver over one full period of CI, less the static power of each carry state over its half period. The static power of a state comes from an ``.op`` of the chain and counts every source too. The average power is the energy per cycle times the stated frequency plus the mean static power of the two states, PDP is that power times the ripple delay, and PDD2P is that power times the square of the ripple delay.
+
+Each supply runs at one bench period of the ladder, the shortest one at least 4 times the ripple delay expected from the supply above, lengthened until every output is valid at the end of each half period. The bench period only lets the chain settle and enters no power figure. The time step of a run is at most 1/500 of its period and, below 1.20 V, 1/100 of the expected ripple delay.
+
+2. Ripple delay at 1.20 V
+-------------------------
+
+The ripple delay of each chain is given in ps in the table below, with ideal wiring and in the routed block. The routed chain is built from the block's netlist, the OpenRCX parasitics of the block and the extracted cells, with both rails of every stage. Its inputs are driven by the bench's sources at their driving pins, so the two columns differ by the routed wiring, and its carry is taken from the CI input port to the CO output port.
+
+===========  ======  =======  =======  =============  ==============  =============  ==============
+style        rising  falling  ripple   routed rising  routed falling  routed ripple  routed / ideal
+===========  ======  =======  =======  =============  ==============  =============  ==============
+SCMOS        1226.8  2023.5   2023.5   1267.9         2126.6          2126.6         1.051
+DCVSL        8740.3  9152.2   9152.2   9216.7         9567.6          9567.6         1.045
+DCVSPG       9313.0  11294.7  11294.7  10242.1        12565.8         12565.8        1.113
+pseudo-NMOS  8053.8  2927.0   8053.8   8726.7         3091.9          8726.7         1.084
+reference    724.0   854.5    854.5    826.4          974.5           974.5          1.140
+===========  ======  =======  =======  =============  ==============  =============  ==============
+
+3. Supply sweep
+---------------
+
+The figures of every style at every supply at which its chain works are given in the tables below, and with more digits in ``sweep.csv``. Energy is in fJ per cycle, static power in nW, power in uW at the stated frequency, PDP in fJ and PDD2P in fJ ns.
+
+The figures of the SCMOS chain are given in the table below.
+
+==========  ===========  ===========  ============  ===========  ======  ======  ======  =====  =========
+supply (V)  period (ns)  rising (ps)  falling (ps)  ripple (ps)  energy  static  power   PDP    PDD2P
+==========  ===========  ===========  ============  ===========  ======  ======  ======  =====  =========
+1.20        20           1226.8       2023.5        2023.5       453.99  2       4.542   9.191  18.6
+1.15        20           1339.1       2249.4        2249.4       415.24  1.75    4.154   9.344  21.02
+1.10        20           1487.2       2532.3        2532.3       379.26  1.53    3.794   9.608  24.33
+1.05        20           1671.1       2891.7        2891.7       345.16  1.34    3.453   9.985  28.87
+1.00        20           1903.5       3355.9        3355.9       312.71  1.18    3.128   10.5   35.23
+0.95        20           2205.6       3973.7        3973.7       282.25  1.04    2.824   11.22  44.58
+0.90        20           2602.9       4810.6        4810.6       253.34  0.911   2.534   12.19  58.65
+0.85        40           3145.9       5983.1        5983.1       226.08  0.801   2.262   13.53  80.96
+0.80        40           3919.2       7699.1        7699.1       200.49  0.704   2.006   15.44  118.9
+0.75        40           5043.3       10300.5       10300.5      176.38  0.617   1.764   18.17  187.2
+0.70        80           6812.2       14505.1       14505.1      153.74  0.54    1.538   22.31  323.6
+0.65        160          9738.1       21753.9       21753.9      132.68  0.472   1.327   28.87  628.1
+0.60        160          15033.7      35447.5       35447.5      113.11  0.41    1.132   40.11  1422
+0.55        320          25784.9      64534.5       64534.5      95.08   0.355   0.9511  61.38  3961
+0.50        640          51018.2      135916.5      135916.5     78.57   0.305   0.786   106.8  1.452e+04
+0.45        1280         121073.9     341319.4      341319.4     63.57   0.26    0.636   217.1  7.409e+04
+0.40        5120         346175.0     1004673.3     1004673.3    50.14   0.219   0.5017  504    5.064e+05
+==========  ===========  ===========  ============  ===========  ======  ======  ======  =====  =========
+
+The figures of the DCVSL chain are given in the table below.
+
+==========  ===========  ===========  ============  ===========  ========  ======  =====  =========  =========
+supply (V)  period (ns)  rising (ps)  falling (ps)  ripple (ps)  energy    static  power  PDP        PDD2P
+==========  ===========  ===========  ============  ===========  ========  ======  =====  =========  =========
+1.20        40           8740.3       9152.2        9152.2       1696.21   1.09    16.96  155.3      1421
+1.15        40           9631.2       10161.4       10161.4      1585.76   0.907   15.86  161.1      1637
+1.10        80           10721.7      11412.8       11412.8      1477.82   0.763   14.78  168.7      1925
+1.05        80           12092.3      13010.3       13010.3      1382.99   0.646   13.83  179.9      2341
+1.00        80           13849.0      15087.1       15087.1      1300.02   0.551   13     196.1      2959
+0.95        80           16185.3      17893.1       17893.1      1237.57   0.473   12.38  221.4      3962
+0.90        160          19384.3      21826.0       21826.0      1204.36   0.407   12.04  262.9      5737
+0.85        160          24110.2      27688.8       27688.8      1280.75   0.353   12.81  354.6      9819
+0.80        160          32296.0      37250.7       37250.7      1806.10   0.306   18.06  672.8      2.506e+04
+0.75        640          56386.0      55089.6       56386.0      3830.66   0.266   38.31  2160       1.218e+05
+0.70        2560         261728.5     103791.5      261728.5     9553.10   0.232   95.53  2.5e+04    6.544e+06
+0.65        5120         2074184.6    513888.6      2074184.6    23582.32  0.201   235.8  4.891e+05  1.015e+09
+==========  ===========  ===========  ============  ===========  ========  ======  =====  =========  =========
+
+The figures of the DCVSPG chain are given in the table below.
+
+==========  ===========  ===========  ============  ===========  =======  ======  =====  =====  =========
+supply (V)  period (ns)  rising (ps)  falling (ps)  ripple (ps)  energy   static  power  PDP    PDD2P
+==========  ===========  ===========  ============  ===========  =======  ======  =====  =====  =========
+1.20        40           9313.0       11294.7       11294.7      1128.30  0.971   11.28  127.4  1439
+1.15        80           10545.3      12416.5       12416.5      1028.76  0.829   10.29  127.7  1586
+1.10        80           12052.4      13846.2       13846.2      931.88   0.711   9.319  129    1787
+1.05        80           13934.7      15694.3       15694.3      841.97   0.613   8.42   132.2  2074
+1.00        80           16355.7      18129.7       18129.7      758.53   0.531   7.586  137.5  2493
+0.95        160          19535.4      21401.9       21401.9      681.40   0.462   6.814  145.8  3121
+0.90        160          23856.9      25922.2       25922.2      609.76   0.403   6.098  158.1  4098
+0.85        160          29924.8      32362.9       32362.9      543.26   0.352   5.433  175.8  5690
+0.80        320          38805.5      41891.8       41891.8      481.65   0.308   4.817  201.8  8453
+0.75        320          52465.2      56664.3       56664.3      424.69   0.269   4.247  240.7  1.364e+04
+0.70        320          74820.0      80997.2       80997.2      372.16   0.235   3.722  301.5  2.442e+04
+0.65        640          114130.9     123956.3      123956.3     323.65   0.205   3.237  401.2  4.973e+04
+0.60        1280         190538.6     207512.7      207512.7     279.31   0.178   2.793  579.6  1.203e+05
+0.55        2560         358201.0     390326.2      390326.2     238.71   0.153   2.387  931.8  3.637e+05
+0.50        5120         785573.2     854619.3      854619.3     201.65   0.131   2.017  1723   1.473e+06
+==========  ===========  ===========  ============  ===========  =======  ======  =====  =====  =========
+
+The figures of the pseudo-NMOS chain are given in the table below.
+
+==========  ===========  ===========  ============  ===========  ======  ========  =====  =====  =========
+supply (V)  period (ns)  rising (ps)  falling (ps)  ripple (ps)  energy  static    power  PDP    PDD2P
+==========  ===========  ===========  ============  ===========  ======  ========  =====  =====  =========
+1.20        20           8053.8       2927.0        8053.8       176.24  2.74e+05  275.8  2222   1.789e+04
+1.15        40           8767.3       3182.3        8767.3       157.64  2.35e+05  236.5  2073   1.818e+04
+1.10        40           9609.0       3457.0        9609.0       138.34  1.99e+05  200.6  1928   1.853e+04
+1.05        80           10623.6      3804.2        10623.6      120.63  1.67e+05  168.3  1788   1.899e+04
+1.00        80           11850.0      4223.2        11850.0      103.97  1.38e+05  139.3  1651   1.956e+04
+0.95        80           13363.6      4749.9        13363.6      88.54   1.13e+05  113.6  1518   2.029e+04
+0.90        80           15264.2      5428.0        15264.2      74.35   9.03e+04  91.03  1389   2.121e+04
+0.85        80           17694.8      6315.3        17694.8      61.31   7.09e+04  71.47  1265   2.238e+04
+0.80        160          20882.5      7547.9        20882.5      49.74   5.43e+04  54.78  1144   2.389e+04
+0.75        160          25177.6      9300.7        25177.6      39.27   4.04e+04  40.79  1027   2.586e+04
+0.70        160          31159.7      11955.0       31159.7      30.05   2.9e+04   29.32  913.5  2.846e+04
+0.65        160          39782.7      16262.8       39782.7      22.13   1.99e+04  20.17  802.2  3.191e+04
+0.60        320          52767.4      24241.6       52767.4      15.83   1.3e+04   13.12  692.2  3.653e+04
+==========  ===========  ===========  ============  ===========  ======  ========  =====  =====  =========
+
+The figures of the reference chain are given in the table below.
+
+==========  ===========  ===========  ============  ===========  ======  ======  ======  =====  ========
+supply (V)  period (ns)  rising (ps)  falling (ps)  ripple (ps)  energy  static  power   PDP    PDD2P
+==========  ===========  ===========  ============  ===========  ======  ======  ======  =====  ========
+1.20        20           724.0        854.5         854.5        437.23  3.13    4.375   3.739  3.195
+1.15        20           786.2        943.8         943.8        400.26  2.67    4.005   3.78   3.568
+1.10        20           869.6        1054.7        1054.7       365.59  2.28    3.658   3.858  4.069
+1.05        20           972.6        1194.0        1194.0       332.59  1.96    3.328   3.973  4.744
+1.00        20           1102.0       1372.7        1372.7       301.24  1.7     3.014   4.137  5.679
+0.95        20           1268.2       1607.0        1607.0       271.52  1.47    2.717   4.366  7.016
+0.90        20           1486.8       1922.4        1922.4       243.39  1.28    2.435   4.681  9
+0.85        20           1782.1       2360.2        2360.2       216.84  1.11    2.169   5.12   12.09
+0.80        20           2196.2       2991.7        2991.7       191.87  0.971   1.92    5.743  17.18
+0.75        20           2800.7       3941.2        3941.2       168.39  0.847   1.685   6.64   26.17
+0.70        40           3726.8       5459.8        5459.8       146.76  0.739   1.468   8.017  43.77
+0.65        40           5249.4       8055.7        8055.7       126.34  0.642   1.264   10.18  82.03
+0.60        80           7962.9       12925.5       12925.5      107.61  0.557   1.077   13.92  179.9
+0.55        160          13364.8      23202.0       23202.0      90.35   0.48    0.904   20.98  486.7
+0.50        320          25790.0      48510.0       48510.0      74.59   0.411   0.7463  36.2   1756
+0.45        640          59690.5      122208.7      122208.7     60.34   0.35    0.6037  73.78  9016
+0.40        1280         166638.2     363986.6      363986.6     47.60   0.294   0.4763  173.4  6.31e+04
+==========  ===========  ===========  ============  ===========  ======  ======  ======  =====  ========
+
+The figures are plotted against supply below, as they are and normalised to SCMOS at the same supply, as in Figs. 3 to 5 of the paper.
+
+.. figure:: delay.svg
+
+   Ripple delay against supply.
+
+.. figure:: delay_normalised.svg
+
+   Ripple delay normalised to SCMOS.
+
+.. figure:: power.svg
+
+   Average power against supply.
+
+.. figure:: power_normalised.svg
+
+   Average power normalised to SCMOS.
+
+.. figure:: pdp.svg
+
+   Power-delay product against supply.
+
+.. figure:: pdp_normalised.svg
+
+   Power-delay product normalised to SCMOS.
+
+.. figure:: pdd2p.svg
+
+   Power-delay-squared product against supply.
+
+.. figure:: pdd2p_normalised.svg
+
+   Power-delay-squared product normalised to SCMOS.
+
+The lowest PDP and PDD2P of each style over the sweep are given in the table below, with the supply at which each is reached.
+
+===========  ===============  ======  ====================  ======
+style        lowest PDP (fJ)  at (V)  lowest PDD2P (fJ ns)  at (V)
+===========  ===============  ======  ====================  ======
+SCMOS        9.191            1.20    18.6                  1.20
+DCVSL        155.3            1.20    1421                  1.20
+DCVSPG       127.4            1.20    1439                  1.20
+pseudo-NMOS  692.2            0.60    1.789e+04             1.20
+reference    3.739            1.20    3.195                 1.20
+===========  ===============  ======  ====================  ======
+
+4. Supply floors
+----------------
+
+Two floors are found for each style. The level floor is the lowest supply at which an ``.op`` of the chain in both carry states gives valid levels on every output. The speed floor is the lowest supply at which the chain settles within the longest bench period, 5120 ns. Each floor is the last step of an unbroken run of passes from 1.20 V and is bracketed by the step below it, which fails. They are given in V in the table below.
+
+===========  =============  =================  =============  =================
+style        level floor    fails at           speed floor    fails at
+===========  =============  =================  =============  =================
+SCMOS        0.40 or lower  none down to 0.40  0.40 or lower  none down to 0.40
+DCVSL        0.40 or lower  none down to 0.40  0.65           0.60
+DCVSPG       0.40 or lower  none down to 0.40  0.50           0.45
+pseudo-NMOS  0.60           0.55               0.60           0.55
+reference    0.40 or lower  none down to 0.40  0.40 or lower  none down to 0.40
+===========  =============  =================  =============  =================
+
+The reason each failing step fails is given in the table below.
+
+===========  =========  ========  ===============================================================================================================================================
+style        floor      step (V)  reason
+===========  =========  ========  ===============================================================================================================================================
+DCVSL        speed      0.60      not settled within 5120 ns: v(s_0) at 100.0% of VDD, expected VSS; v(s_n_0) at 0.0% of VDD, expected VDD; v(ci_1) at -0.0% of VDD, expected VDD
+DCVSPG       speed      0.45      not settled within 5120 ns: v(s_n_2) at 16.2% of VDD, expected VSS; v(ci_3) at 12.8% of VDD, expected VSS; v(s_3) at -0.1% of VDD, expected VDD
+pseudo-NMOS  DC levels  0.55      ci_1 at 12.7% of VDD with CI low, expected VSS; ci_2 at 12.7% of VDD with CI low, expected VSS
+pseudo-NMOS  speed      0.55      DC levels invalid: ci_1 at 12.7% of VDD with CI low, expected VSS; ci_2 at 12.7% of VDD with CI low, expected VSS
+===========  =========  ========  ===============================================================================================================================================
+
+Each floor is checked once by a second method at the floor and at the failing step below it. The level floor is checked by the DC transfer curve of one gate of the style, swept up and down, whose output must be valid at both ends. The speed floor is checked by a run of the chain at the longest bench period. Their verdicts are given in the table below.
+
+===========  ======================  ==========  ===============  ==============
+style        second method           supply (V)  floor's verdict  second verdict
+===========  ======================  ==========  ===============  ==============
+SCMOS        ``axs_nand2_scmos_1``   0.40        pass             pass
+SCMOS        chain at 5120 ns        0.40        pass             pass
+DCVSL        ``axs_and2_dcvsl_1``    0.40        pass             pass
+DCVSL        chain at 5120 ns        0.65        pass             pass
+DCVSL        chain at 5120 ns        0.60        fail             fail
+DCVSPG       ``axs_and2_dcvspg_1``   0.40        pass             pass
+DCVSPG       chain at 5120 ns        0.50        pass             pass
+DCVSPG       chain at 5120 ns        0.45        fail             fail
+pseudo-NMOS  ``axs_nand2_pseudo_1``  0.60        pass             pass
+pseudo-NMOS  ``axs_nand2_pseudo_1``  0.55        fail             fail
+pseudo-NMOS  chain at 5120 ns        0.60        pass             pass
+pseudo-NMOS  chain at 5120 ns        0.55        fail             fail
+reference    ``sg13g2_nand2_1``      0.40        pass             pass
+reference    chain at 5120 ns        0.40        pass             pass
+===========  ======================  ==========  ===============  ==============
+
+5. Area and transistors
+-----------------------
+
+The area of each style's full adder, from its LEF abstract, and its transistor count are given in the table below, beside the kit reference, whose area is the sum of its kit cells (74.39 um2), and beside the counts of Table 1 of the paper.
+
+===========  ====================  ==========  ================  ====  ====  ===========  =====
+style        cell                  area (um2)  area / reference  NMOS  PMOS  transistors  paper
+===========  ====================  ==========  ================  ====  ====  ===========  =====
+SCMOS        ``axs_fa_scmos_1``    83.46       1.122             19    19    38           40
+DCVSL        ``axs_fa_dcvsl_1``    119.75      1.610             32    16    48           54
+DCVSPG       ``axs_fa_dcvspg_1``   130.64      1.756             32    16    48           60
+pseudo-NMOS  ``axs_fa_pseudo_1``   108.86      1.463             19    11    30           29
+reference    ``axs_reference_fa``  74.39       1.000             19    19    38
+===========  ====================  ==========  ================  ====  ====  ===========  =====
+
+6. Cross-checks
+---------------
+
+Each kind of figure that the sign-off does not simulate again is compared once with a hand calculation or a second simulation, as the table below gives.
+
+==========================================================  =================  =================  =======  =====  =======
+check                                                       figure             against            error    limit  verdict
+==========================================================  =================  =================  =======  =====  =======
+routed SCMOS chain against write_path_spice                 868.9 / 1184.7 ps  854.6 / 1181.4 ps  +1.67%   5%     pass
+SCMOS chain power against C V^2 f                           4.542 uW           4.926 uW           -7.81%   30%    pass
+OpenSTA power of the DCVSL adder against its supply energy  3.137 uW           3.718 uW           -15.62%  30%    pass
+power ratio SCMOS/DCVSL against energy ratio at 1.20 V      0.2677             0.2676             +0.04%   1%     pass
+==========================================================  =================  =================  =======  =====  =======
+
+The hand calculation takes every net whose ``.op`` voltage differs between the two carry states and charges, per cycle, the study's loads on it, the extracted capacitors to it weighted by their swing, the gate capacitance of the devices it drives (oxide and overlap) and the zero-bias junction capacitance of the diffusions on it, with the oxide and junction values of the kit's lv models. The DCVSL adder's supply energy is taken from one adder run at exactly 10 MHz, against OpenSTA's ``report_power`` of the typical Liberty with CI and CI_N toggling once each way per cycle. write_path_spice writes the SCMOS chain's path from the same SPEF, and the study's own routed deck of that chain is run without the bench loads for it.
+
+.. include:: standby.rst
+
+Figures from ``axstil study``, input digest 85212ae49462.
