@@ -36,6 +36,7 @@ STYLES = [
     Style("scmos", gate="axs_nand2_scmos_1", adder="axs_fa_scmos_1"),
     Style("dcvsl", gate="axs_and2_dcvsl_1",  adder="axs_fa_dcvsl_1"),
     Style("dcvspg", gate="axs_and2_dcvspg_1", adder="axs_fa_dcvspg_1"),
+    Style("ppcl", gate="axs_and2_ppcl_1", adder="axs_fa_ppcl_1"),
     Style("pseudo", gate="axs_nand2_pseudo_1", adder="axs_fa_pseudo_1"),
 ]
 

@@ -11,11 +11,14 @@ BENCHES = {"axs_and2_dcvsl_1":  Path("benches/levels_dcvsl.sp"),
            "axs_fa_dcvsl_1":    Path("benches/levels_fa_dcvsl.sp"),
            "axs_and2_dcvspg_1": Path("benches/levels_dcvspg.sp"),
            "axs_fa_dcvspg_1":   Path("benches/levels_fa_dcvspg.sp"),
+           "axs_and2_ppcl_1":   Path("benches/levels_ppcl.sp"),
+           "axs_fa_ppcl_1":     Path("benches/levels_fa_ppcl.sp"),
            "axs_nand2_pseudo_1": Path("benches/levels_pseudo.sp"),
            "axs_fa_pseudo_1":   Path("benches/levels_fa_pseudo.sp")}
 
 # benches written by bench() rather than by hand
-GENERATED = {"axs_fa_dcvsl_1", "axs_and2_dcvspg_1", "axs_fa_dcvspg_1", "axs_nand2_pseudo_1", "axs_fa_pseudo_1"}
+GENERATED = {"axs_fa_dcvsl_1", "axs_and2_dcvspg_1", "axs_fa_dcvspg_1", "axs_and2_ppcl_1", "axs_fa_ppcl_1",
+             "axs_nand2_pseudo_1", "axs_fa_pseudo_1"}
 
 LIMIT_PCT = 10.0
 

@@ -2,11 +2,11 @@
 # __init__.py    Cell generators by cell name
 # ----------------------------------------------------------------------
 
-from axstil.cells import adders, dcvsl, dcvspg, pseudo, scmos
+from axstil.cells import adders, dcvsl, dcvspg, ppcl, pseudo, scmos
 
 GENERATORS = {}
 GATES = {}
-for family in (scmos, dcvsl, dcvspg, pseudo, adders):
+for family in (scmos, dcvsl, dcvspg, ppcl, pseudo, adders):
     GENERATORS.update(family.GENERATORS)
     GATES.update(getattr(family, "GATES", {}))
 

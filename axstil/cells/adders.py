@@ -17,6 +17,7 @@ SCMOS = (["XPN", "XQN", "XQ", "XP", "XRN", "XCO"],
 DCVSL = (["XP", "XQ", "XR", "XCO"],
          ["XT", "XU", "XV", "XS"])
 DCVSPG = DCVSL
+PPCL = DCVSL
 PSEUDO = SCMOS
 
 # A net that spans both rows crosses the middle rail in GatPoly, through a
@@ -228,9 +229,14 @@ def full_adder_dcvspg(name, schematic):
     return build(name, schematic, DCVSPG)
 
 
+def full_adder_ppcl(name, schematic):
+    return build(name, schematic, PPCL)
+
+
 def full_adder_pseudo(name, schematic):
     return build(name, schematic, PSEUDO)
 
 
 GENERATORS = {"axs_fa_scmos_1": full_adder_scmos, "axs_fa_dcvsl_1": full_adder_dcvsl,
-              "axs_fa_dcvspg_1": full_adder_dcvspg, "axs_fa_pseudo_1": full_adder_pseudo}
+              "axs_fa_dcvspg_1": full_adder_dcvspg, "axs_fa_ppcl_1": full_adder_ppcl,
+              "axs_fa_pseudo_1": full_adder_pseudo}

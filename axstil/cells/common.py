@@ -184,6 +184,7 @@ class Builder:
         self.canvas = shapes.Canvas(self.layout, self.top, self.tech)
         self.pins = {}
         self.terminals = {}
+        self.cuts = []
 
     def _instance(self, pcell, parameters, x, y):
         variant = self.layout.create_cell(pcell, pcells.LIBRARY, parameters)
@@ -196,10 +197,12 @@ class Builder:
     # Devices
     # ------------------------------------------------------------------
 
-    def mos(self, names, allowed, x, contacts="", gap=0.0):
+    def mos(self, names, allowed, x, contacts="", gap=0.0, y=None):
         """Places the named schematic devices as fingers of one Mos, left to right.
 
-        The NMOS sits on the row's NMOS band and the PMOS on its PMOS band.
+        The NMOS sits on the row's NMOS band and the PMOS on its PMOS band,
+        unless y gives the bottom of its Activ; an NMOS above the band needs
+        a cut in the well and implant (cut()).
         """
         devices = [self.schematic.device(name) for name in names]
         for device in devices:
@@ -210,7 +213,8 @@ class Builder:
                 raise shapes.LayoutError(f"{self.name}: {device.name} is {device.w:g}/{device.l:g} um and "
                                          f"{first.name} {first.w:g}/{first.l:g} um, but they share one strip")
         plan = shapes.Mos(first.type, first.w, first.l, len(devices), contacts, gap).plan(self.tech)
-        y = tp.NMOS_BOTTOM if first.type == "n" else tp.PMOS_TOP - first.w
+        if y is None:
+            y = tp.NMOS_BOTTOM if first.type == "n" else tp.PMOS_TOP - first.w
         parameters = {"type": first.type, "w": first.w, "l": first.l, "fingers": len(devices),
                       "contacts": contacts, "gap": gap}
         self._instance("Mos", parameters, x, y)
@@ -241,6 +245,12 @@ class Builder:
 
     def metal(self, x1, y1, x2, y2):
         self.canvas.box("Metal1", x1, y1, x2, y2)
+
+    def cut(self, layer, x1, y1, x2, y2):
+        """Removes the row's NWell or pSD band from a box, for an NMOS in the PMOS half."""
+        if layer not in ("NWell", "pSD"):
+            raise shapes.LayoutError(f"{self.name}: the row's {layer} cannot be cut")
+        self.cuts.append((layer, db.DBox(x1, y1, x2, y2).transformed(self.canvas.trans)))
 
     def supply(self, device, index):
         """Joins a contacted column to the rail on its own side of the row."""
@@ -295,6 +305,9 @@ class Builder:
         if gaps:
             shapes.pieces(self.tech, self.width, gaps)
             parameters["gaps"] = " ".join(f"{left:g}:{right:g}" for left, right in gaps)
+        if self.cuts:
+            parameters["cuts"] = " ".join(f"{layer}:{box.left:g}:{box.bottom:g}:{box.right:g}:{box.top:g}"
+                                          for layer, box in self.cuts)
         self._instance("Row", parameters, 0.0, 0.0)
         half = tp.RAIL_WIDTH / 2
         for index, name in enumerate(["VSS", "VDD", "VSS"][: self.height + 1]):
@@ -363,6 +376,7 @@ class Part(Builder):
         self.trans = parent.trans * frame
         self.canvas = parent.canvas.framed(frame)
         self.pins = {}
+        self.cuts = parent.cuts
 
     def pin(self, name, *boxes):
         if name not in self.nets:

@@ -56,6 +56,7 @@ class RowCell(_Base):
         self.param("height", self.TypeInt, "Height (rows)", default=1, choices=[["1", 1], ["2", 2]])
         self.param("width", self.TypeDouble, "Width (um)", default=0.96)
         self.param("gaps", self.TypeString, "Gaps in the n+ tap (um, left:right ...)", default="")
+        self.param("cuts", self.TypeString, "Cuts in NWell or pSD (layer:x1:y1:x2:y2 ...)", default="")
 
     def display_text_impl(self):
         return f"Row x{self.height} {self.width}"
@@ -68,7 +69,16 @@ class RowCell(_Base):
                 gaps.append((float(left), float(right)))
             except ValueError:
                 raise shapes.LayoutError(f"Row gap '{item}' is not left:right in um") from None
-        shapes.row(self.canvas(), self.height, self.width, gaps)
+        cuts = []
+        for item in self.cuts.split():
+            layer, *values = item.split(":")
+            try:
+                cuts.append((layer, *(float(value) for value in values)))
+            except ValueError:
+                raise shapes.LayoutError(f"Row cut '{item}' is not layer:x1:y1:x2:y2 in um") from None
+            if len(values) != 4:
+                raise shapes.LayoutError(f"Row cut '{item}' is not layer:x1:y1:x2:y2 in um")
+        shapes.row(self.canvas(), self.height, self.width, gaps, cuts)
 
 
 class AxstilLibrary(db.Library):

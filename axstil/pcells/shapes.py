@@ -222,11 +222,13 @@ def pieces(tech, width, gaps):
     return found
 
 
-def row(canvas, height, width, gaps=()):
+def row(canvas, height, width, gaps=(), cuts=()):
     """Rails, taps, NWell, implant bands and boundary of a 1 or 2 row cell.
 
     The n+ tap under the VDD rail is cut at the gaps, where GatPoly crosses
-    between the rows of a double-height cell.
+    between the rows of a double-height cell. cuts are (layer, x1, y1, x2,
+    y2) boxes taken out of the NWell or the pSD band, where an NMOS sits in
+    the PMOS half of a row.
     """
     if height not in (1, 2):
         raise LayoutError(f"Row height must be 1 or 2, not {height}")
@@ -243,11 +245,27 @@ def row(canvas, height, width, gaps=()):
     # the NWell spans the VDD rail, so a double row keeps one well
     low = tp.NWELL_BOTTOM
     high = top - tp.NWELL_BOTTOM if height == 2 else tp.ROW_HEIGHT + tp.TAP_HEIGHT / 2 + tp.NWELL_BEYOND
-    canvas.box("NWell", -tp.NWELL_BEYOND, low, width + tp.NWELL_BEYOND, high)
+    wells = [(-tp.NWELL_BEYOND, low, width + tp.NWELL_BEYOND, high)]
 
     band_low, band_high = tp.PSD_BAND
-    canvas.box("pSD", -tp.PSD_BEYOND, band_low, width + tp.PSD_BEYOND, band_high)
+    bands = [(-tp.PSD_BEYOND, band_low, width + tp.PSD_BEYOND, band_high)]
     if height == 2:
-        canvas.box("pSD", -tp.PSD_BEYOND, top - band_high, width + tp.PSD_BEYOND, top - band_low)
+        bands.append((-tp.PSD_BEYOND, top - band_high, width + tp.PSD_BEYOND, top - band_low))
+    for layer, boxes in (("NWell", wells), ("pSD", bands)):
+        taken = [cut[1:] for cut in cuts if cut[0] == layer]
+        unknown = [cut[0] for cut in cuts if cut[0] not in ("NWell", "pSD")]
+        if unknown:
+            raise LayoutError(f"Row cut on {unknown[0]}: only NWell and pSD are cut")
+        if not taken:
+            for box in boxes:
+                canvas.box(layer, *box)
+            continue
+        dbu = canvas.layout.dbu
+        region = db.Region()
+        for box in boxes:
+            region.insert(db.DBox(*box).to_itype(dbu))
+        for box in taken:
+            region -= db.Region(db.DBox(*box).to_itype(dbu))
+        canvas.region(layer, region.merged())
 
     canvas.box("prBoundary", 0, 0, width, top)

@@ -70,6 +70,8 @@ STYLES = {
                          ("axs_fa_dcvsl_1",), "axs_and2_dcvsl_1", "dcvsl"),
     "DCVSPG":      Style("DCVSPG", "axs_fa_dcvspg_1", DIFFERENTIAL, ("S", "S_N", "CO", "CO_N"),
                          ("axs_fa_dcvspg_1",), "axs_and2_dcvspg_1", "dcvspg"),
+    "PPCL":        Style("PPCL", "axs_fa_ppcl_1", DIFFERENTIAL, ("S", "S_N", "CO", "CO_N"),
+                         ("axs_fa_ppcl_1",), "axs_and2_ppcl_1", "ppcl"),
     "pseudo-NMOS": Style("pseudo-NMOS", "axs_fa_pseudo_1", SINGLE, ("S", "CO"), ("axs_fa_pseudo_1",),
                          "axs_nand2_pseudo_1", "pseudo"),
     "reference":   Style("reference", "axs_reference_fa", SINGLE, ("S", "CO"), tuple(KIT_CELLS),

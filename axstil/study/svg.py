@@ -11,10 +11,12 @@ COLOURS = {
     "SCMOS":       "#1f4e79",
     "DCVSL":       "#c55a11",
     "DCVSPG":      "#548235",
+    "PPCL":        "#bf9000",
     "pseudo-NMOS": "#7030a0",
     "reference":   "#7f7f7f",
 }
-MARKERS = {"SCMOS": "circle", "DCVSL": "square", "DCVSPG": "diamond", "pseudo-NMOS": "triangle", "reference": "cross"}
+MARKERS = {"SCMOS": "circle", "DCVSL": "square", "DCVSPG": "diamond", "PPCL": "down",
+           "pseudo-NMOS": "triangle", "reference": "cross"}
 
 
 class PlotError(Exception):
@@ -56,6 +58,9 @@ def marker(kind, x, y, colour):
         return f'<rect x="{x - 3:.1f}" y="{y - 3:.1f}" width="6" height="6" fill="{colour}"/>'
     if kind == "diamond":
         return f'<polygon points="{x:.1f},{y - 4:.1f} {x + 4:.1f},{y:.1f} {x:.1f},{y + 4:.1f} {x - 4:.1f},{y:.1f}" fill="{colour}"/>'
+    if kind == "down":
+        # a triangle pointing down, apart from the pseudo-NMOS one pointing up
+        return f'<polygon points="{x:.1f},{y + 4:.1f} {x + 4:.1f},{y - 3:.1f} {x - 4:.1f},{y - 3:.1f}" fill="{colour}"/>'
     if kind == "triangle":
         return f'<polygon points="{x:.1f},{y - 4:.1f} {x + 4:.1f},{y + 3:.1f} {x - 4:.1f},{y + 3:.1f}" fill="{colour}"/>'
     return (f'<path d="M{x - 3:.1f},{y - 3:.1f} L{x + 3:.1f},{y + 3:.1f} M{x - 3:.1f},{y + 3:.1f} '

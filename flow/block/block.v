@@ -23,6 +23,13 @@ module axstil_block (
   s_n_dcvspg,
   co_dcvspg,
   co_n_dcvspg,
+  a_ppcl,
+  b_ppcl,
+  ci_ppcl,
+  s_ppcl,
+  s_n_ppcl,
+  co_ppcl,
+  co_n_ppcl,
   a_pseudo,
   b_pseudo,
   ci_pseudo,
@@ -52,6 +59,13 @@ module axstil_block (
   s_n_dcvspg16,
   co_dcvspg16,
   co_n_dcvspg16,
+  a_ppcl16,
+  b_ppcl16,
+  ci_ppcl16,
+  s_ppcl16,
+  s_n_ppcl16,
+  co_ppcl16,
+  co_n_ppcl16,
   a_pseudo16,
   b_pseudo16,
   ci_pseudo16,
@@ -68,6 +82,10 @@ module axstil_block (
   and_b_dcvspg,
   and_x_dcvspg,
   and_y_dcvspg,
+  and_a_ppcl,
+  and_b_ppcl,
+  and_x_ppcl,
+  and_y_ppcl,
   nand_a_pseudo,
   nand_b_pseudo,
   nand_y_pseudo
@@ -94,6 +112,14 @@ module axstil_block (
   output [3:0]  s_n_dcvspg;
   output        co_dcvspg;
   output        co_n_dcvspg;
+
+  input  [3:0]  a_ppcl;
+  input  [3:0]  b_ppcl;
+  input         ci_ppcl;
+  output [3:0]  s_ppcl;
+  output [3:0]  s_n_ppcl;
+  output        co_ppcl;
+  output        co_n_ppcl;
 
   input  [3:0]  a_pseudo;
   input  [3:0]  b_pseudo;
@@ -129,6 +155,14 @@ module axstil_block (
   output        co_dcvspg16;
   output        co_n_dcvspg16;
 
+  input  [15:0] a_ppcl16;
+  input  [15:0] b_ppcl16;
+  input         ci_ppcl16;
+  output [15:0] s_ppcl16;
+  output [15:0] s_n_ppcl16;
+  output        co_ppcl16;
+  output        co_n_ppcl16;
+
   input  [15:0] a_pseudo16;
   input  [15:0] b_pseudo16;
   input         ci_pseudo16;
@@ -146,6 +180,10 @@ module axstil_block (
   input         and_b_dcvspg;
   output        and_x_dcvspg;
   output        and_y_dcvspg;
+  input         and_a_ppcl;
+  input         and_b_ppcl;
+  output        and_x_ppcl;
+  output        and_y_ppcl;
   input         nand_a_pseudo;
   input         nand_b_pseudo;
   output        nand_y_pseudo;
@@ -334,6 +372,80 @@ module axstil_block (
     .S_N  (s_n_dcvspg[3]),
     .CO   (co_dcvspg),
     .CO_N (co_n_dcvspg)
+  );
+
+  // ------------------------------------------------------------------
+  // PPCL adder chain
+  // ------------------------------------------------------------------
+
+  wire [3:0] a_n_ppcl;
+  wire [3:0] b_n_ppcl;
+  wire ppcl_carry1, ppcl_carry2, ppcl_carry3;
+  wire ppcl_carry1_n, ppcl_carry2_n, ppcl_carry3_n;
+  wire ci_n_ppcl;
+
+  // complement rails
+  sg13g2_inv_1 ppcl_inv_a0 (.A(a_ppcl[0]), .Y(a_n_ppcl[0]));
+  sg13g2_inv_1 ppcl_inv_b0 (.A(b_ppcl[0]), .Y(b_n_ppcl[0]));
+  sg13g2_inv_1 ppcl_inv_a1 (.A(a_ppcl[1]), .Y(a_n_ppcl[1]));
+  sg13g2_inv_1 ppcl_inv_b1 (.A(b_ppcl[1]), .Y(b_n_ppcl[1]));
+  sg13g2_inv_1 ppcl_inv_a2 (.A(a_ppcl[2]), .Y(a_n_ppcl[2]));
+  sg13g2_inv_1 ppcl_inv_b2 (.A(b_ppcl[2]), .Y(b_n_ppcl[2]));
+  sg13g2_inv_1 ppcl_inv_a3 (.A(a_ppcl[3]), .Y(a_n_ppcl[3]));
+  sg13g2_inv_1 ppcl_inv_b3 (.A(b_ppcl[3]), .Y(b_n_ppcl[3]));
+  sg13g2_inv_1 ppcl_inv_ci (.A(ci_ppcl),   .Y(ci_n_ppcl));
+
+  // adders
+  axs_fa_ppcl_1 ppcl_fa0 (
+    .A    (a_ppcl[0]),
+    .A_N  (a_n_ppcl[0]),
+    .B    (b_ppcl[0]),
+    .B_N  (b_n_ppcl[0]),
+    .CI   (ci_ppcl),
+    .CI_N (ci_n_ppcl),
+    .S    (s_ppcl[0]),
+    .S_N  (s_n_ppcl[0]),
+    .CO   (ppcl_carry1),
+    .CO_N (ppcl_carry1_n)
+  );
+
+  axs_fa_ppcl_1 ppcl_fa1 (
+    .A    (a_ppcl[1]),
+    .A_N  (a_n_ppcl[1]),
+    .B    (b_ppcl[1]),
+    .B_N  (b_n_ppcl[1]),
+    .CI   (ppcl_carry1),
+    .CI_N (ppcl_carry1_n),
+    .S    (s_ppcl[1]),
+    .S_N  (s_n_ppcl[1]),
+    .CO   (ppcl_carry2),
+    .CO_N (ppcl_carry2_n)
+  );
+
+  axs_fa_ppcl_1 ppcl_fa2 (
+    .A    (a_ppcl[2]),
+    .A_N  (a_n_ppcl[2]),
+    .B    (b_ppcl[2]),
+    .B_N  (b_n_ppcl[2]),
+    .CI   (ppcl_carry2),
+    .CI_N (ppcl_carry2_n),
+    .S    (s_ppcl[2]),
+    .S_N  (s_n_ppcl[2]),
+    .CO   (ppcl_carry3),
+    .CO_N (ppcl_carry3_n)
+  );
+
+  axs_fa_ppcl_1 ppcl_fa3 (
+    .A    (a_ppcl[3]),
+    .A_N  (a_n_ppcl[3]),
+    .B    (b_ppcl[3]),
+    .B_N  (b_n_ppcl[3]),
+    .CI   (ppcl_carry3),
+    .CI_N (ppcl_carry3_n),
+    .S    (s_ppcl[3]),
+    .S_N  (s_n_ppcl[3]),
+    .CO   (co_ppcl),
+    .CO_N (co_n_ppcl)
   );
 
   // ------------------------------------------------------------------
@@ -1092,6 +1204,265 @@ module axstil_block (
   );
 
   // ------------------------------------------------------------------
+  // PPCL 16-bit ripple-carry adder
+  // ------------------------------------------------------------------
+
+  wire [15:0] a_n_ppcl16;
+  wire [15:0] b_n_ppcl16;
+  wire ci_n_ppcl16;
+  wire ppcl16_carry1, ppcl16_carry2, ppcl16_carry3, ppcl16_carry4, ppcl16_carry5;
+  wire ppcl16_carry6, ppcl16_carry7, ppcl16_carry8, ppcl16_carry9, ppcl16_carry10;
+  wire ppcl16_carry11, ppcl16_carry12, ppcl16_carry13, ppcl16_carry14, ppcl16_carry15;
+  wire ppcl16_carry1_n, ppcl16_carry2_n, ppcl16_carry3_n, ppcl16_carry4_n, ppcl16_carry5_n;
+  wire ppcl16_carry6_n, ppcl16_carry7_n, ppcl16_carry8_n, ppcl16_carry9_n;
+  wire ppcl16_carry10_n, ppcl16_carry11_n, ppcl16_carry12_n, ppcl16_carry13_n;
+  wire ppcl16_carry14_n, ppcl16_carry15_n;
+
+  // complement rails
+  sg13g2_inv_1 ppcl16_inv_a0  (.A(a_ppcl16[0]),  .Y(a_n_ppcl16[0]));
+  sg13g2_inv_1 ppcl16_inv_b0  (.A(b_ppcl16[0]),  .Y(b_n_ppcl16[0]));
+  sg13g2_inv_1 ppcl16_inv_a1  (.A(a_ppcl16[1]),  .Y(a_n_ppcl16[1]));
+  sg13g2_inv_1 ppcl16_inv_b1  (.A(b_ppcl16[1]),  .Y(b_n_ppcl16[1]));
+  sg13g2_inv_1 ppcl16_inv_a2  (.A(a_ppcl16[2]),  .Y(a_n_ppcl16[2]));
+  sg13g2_inv_1 ppcl16_inv_b2  (.A(b_ppcl16[2]),  .Y(b_n_ppcl16[2]));
+  sg13g2_inv_1 ppcl16_inv_a3  (.A(a_ppcl16[3]),  .Y(a_n_ppcl16[3]));
+  sg13g2_inv_1 ppcl16_inv_b3  (.A(b_ppcl16[3]),  .Y(b_n_ppcl16[3]));
+  sg13g2_inv_1 ppcl16_inv_a4  (.A(a_ppcl16[4]),  .Y(a_n_ppcl16[4]));
+  sg13g2_inv_1 ppcl16_inv_b4  (.A(b_ppcl16[4]),  .Y(b_n_ppcl16[4]));
+  sg13g2_inv_1 ppcl16_inv_a5  (.A(a_ppcl16[5]),  .Y(a_n_ppcl16[5]));
+  sg13g2_inv_1 ppcl16_inv_b5  (.A(b_ppcl16[5]),  .Y(b_n_ppcl16[5]));
+  sg13g2_inv_1 ppcl16_inv_a6  (.A(a_ppcl16[6]),  .Y(a_n_ppcl16[6]));
+  sg13g2_inv_1 ppcl16_inv_b6  (.A(b_ppcl16[6]),  .Y(b_n_ppcl16[6]));
+  sg13g2_inv_1 ppcl16_inv_a7  (.A(a_ppcl16[7]),  .Y(a_n_ppcl16[7]));
+  sg13g2_inv_1 ppcl16_inv_b7  (.A(b_ppcl16[7]),  .Y(b_n_ppcl16[7]));
+  sg13g2_inv_1 ppcl16_inv_a8  (.A(a_ppcl16[8]),  .Y(a_n_ppcl16[8]));
+  sg13g2_inv_1 ppcl16_inv_b8  (.A(b_ppcl16[8]),  .Y(b_n_ppcl16[8]));
+  sg13g2_inv_1 ppcl16_inv_a9  (.A(a_ppcl16[9]),  .Y(a_n_ppcl16[9]));
+  sg13g2_inv_1 ppcl16_inv_b9  (.A(b_ppcl16[9]),  .Y(b_n_ppcl16[9]));
+  sg13g2_inv_1 ppcl16_inv_a10 (.A(a_ppcl16[10]), .Y(a_n_ppcl16[10]));
+  sg13g2_inv_1 ppcl16_inv_b10 (.A(b_ppcl16[10]), .Y(b_n_ppcl16[10]));
+  sg13g2_inv_1 ppcl16_inv_a11 (.A(a_ppcl16[11]), .Y(a_n_ppcl16[11]));
+  sg13g2_inv_1 ppcl16_inv_b11 (.A(b_ppcl16[11]), .Y(b_n_ppcl16[11]));
+  sg13g2_inv_1 ppcl16_inv_a12 (.A(a_ppcl16[12]), .Y(a_n_ppcl16[12]));
+  sg13g2_inv_1 ppcl16_inv_b12 (.A(b_ppcl16[12]), .Y(b_n_ppcl16[12]));
+  sg13g2_inv_1 ppcl16_inv_a13 (.A(a_ppcl16[13]), .Y(a_n_ppcl16[13]));
+  sg13g2_inv_1 ppcl16_inv_b13 (.A(b_ppcl16[13]), .Y(b_n_ppcl16[13]));
+  sg13g2_inv_1 ppcl16_inv_a14 (.A(a_ppcl16[14]), .Y(a_n_ppcl16[14]));
+  sg13g2_inv_1 ppcl16_inv_b14 (.A(b_ppcl16[14]), .Y(b_n_ppcl16[14]));
+  sg13g2_inv_1 ppcl16_inv_a15 (.A(a_ppcl16[15]), .Y(a_n_ppcl16[15]));
+  sg13g2_inv_1 ppcl16_inv_b15 (.A(b_ppcl16[15]), .Y(b_n_ppcl16[15]));
+  sg13g2_inv_1 ppcl16_inv_ci  (.A(ci_ppcl16),    .Y(ci_n_ppcl16));
+
+  // adders
+  axs_fa_ppcl_1 ppcl16_fa0 (
+    .A    (a_ppcl16[0]),
+    .A_N  (a_n_ppcl16[0]),
+    .B    (b_ppcl16[0]),
+    .B_N  (b_n_ppcl16[0]),
+    .CI   (ci_ppcl16),
+    .CI_N (ci_n_ppcl16),
+    .S    (s_ppcl16[0]),
+    .S_N  (s_n_ppcl16[0]),
+    .CO   (ppcl16_carry1),
+    .CO_N (ppcl16_carry1_n)
+  );
+
+  axs_fa_ppcl_1 ppcl16_fa1 (
+    .A    (a_ppcl16[1]),
+    .A_N  (a_n_ppcl16[1]),
+    .B    (b_ppcl16[1]),
+    .B_N  (b_n_ppcl16[1]),
+    .CI   (ppcl16_carry1),
+    .CI_N (ppcl16_carry1_n),
+    .S    (s_ppcl16[1]),
+    .S_N  (s_n_ppcl16[1]),
+    .CO   (ppcl16_carry2),
+    .CO_N (ppcl16_carry2_n)
+  );
+
+  axs_fa_ppcl_1 ppcl16_fa2 (
+    .A    (a_ppcl16[2]),
+    .A_N  (a_n_ppcl16[2]),
+    .B    (b_ppcl16[2]),
+    .B_N  (b_n_ppcl16[2]),
+    .CI   (ppcl16_carry2),
+    .CI_N (ppcl16_carry2_n),
+    .S    (s_ppcl16[2]),
+    .S_N  (s_n_ppcl16[2]),
+    .CO   (ppcl16_carry3),
+    .CO_N (ppcl16_carry3_n)
+  );
+
+  axs_fa_ppcl_1 ppcl16_fa3 (
+    .A    (a_ppcl16[3]),
+    .A_N  (a_n_ppcl16[3]),
+    .B    (b_ppcl16[3]),
+    .B_N  (b_n_ppcl16[3]),
+    .CI   (ppcl16_carry3),
+    .CI_N (ppcl16_carry3_n),
+    .S    (s_ppcl16[3]),
+    .S_N  (s_n_ppcl16[3]),
+    .CO   (ppcl16_carry4),
+    .CO_N (ppcl16_carry4_n)
+  );
+
+  axs_fa_ppcl_1 ppcl16_fa4 (
+    .A    (a_ppcl16[4]),
+    .A_N  (a_n_ppcl16[4]),
+    .B    (b_ppcl16[4]),
+    .B_N  (b_n_ppcl16[4]),
+    .CI   (ppcl16_carry4),
+    .CI_N (ppcl16_carry4_n),
+    .S    (s_ppcl16[4]),
+    .S_N  (s_n_ppcl16[4]),
+    .CO   (ppcl16_carry5),
+    .CO_N (ppcl16_carry5_n)
+  );
+
+  axs_fa_ppcl_1 ppcl16_fa5 (
+    .A    (a_ppcl16[5]),
+    .A_N  (a_n_ppcl16[5]),
+    .B    (b_ppcl16[5]),
+    .B_N  (b_n_ppcl16[5]),
+    .CI   (ppcl16_carry5),
+    .CI_N (ppcl16_carry5_n),
+    .S    (s_ppcl16[5]),
+    .S_N  (s_n_ppcl16[5]),
+    .CO   (ppcl16_carry6),
+    .CO_N (ppcl16_carry6_n)
+  );
+
+  axs_fa_ppcl_1 ppcl16_fa6 (
+    .A    (a_ppcl16[6]),
+    .A_N  (a_n_ppcl16[6]),
+    .B    (b_ppcl16[6]),
+    .B_N  (b_n_ppcl16[6]),
+    .CI   (ppcl16_carry6),
+    .CI_N (ppcl16_carry6_n),
+    .S    (s_ppcl16[6]),
+    .S_N  (s_n_ppcl16[6]),
+    .CO   (ppcl16_carry7),
+    .CO_N (ppcl16_carry7_n)
+  );
+
+  axs_fa_ppcl_1 ppcl16_fa7 (
+    .A    (a_ppcl16[7]),
+    .A_N  (a_n_ppcl16[7]),
+    .B    (b_ppcl16[7]),
+    .B_N  (b_n_ppcl16[7]),
+    .CI   (ppcl16_carry7),
+    .CI_N (ppcl16_carry7_n),
+    .S    (s_ppcl16[7]),
+    .S_N  (s_n_ppcl16[7]),
+    .CO   (ppcl16_carry8),
+    .CO_N (ppcl16_carry8_n)
+  );
+
+  axs_fa_ppcl_1 ppcl16_fa8 (
+    .A    (a_ppcl16[8]),
+    .A_N  (a_n_ppcl16[8]),
+    .B    (b_ppcl16[8]),
+    .B_N  (b_n_ppcl16[8]),
+    .CI   (ppcl16_carry8),
+    .CI_N (ppcl16_carry8_n),
+    .S    (s_ppcl16[8]),
+    .S_N  (s_n_ppcl16[8]),
+    .CO   (ppcl16_carry9),
+    .CO_N (ppcl16_carry9_n)
+  );
+
+  axs_fa_ppcl_1 ppcl16_fa9 (
+    .A    (a_ppcl16[9]),
+    .A_N  (a_n_ppcl16[9]),
+    .B    (b_ppcl16[9]),
+    .B_N  (b_n_ppcl16[9]),
+    .CI   (ppcl16_carry9),
+    .CI_N (ppcl16_carry9_n),
+    .S    (s_ppcl16[9]),
+    .S_N  (s_n_ppcl16[9]),
+    .CO   (ppcl16_carry10),
+    .CO_N (ppcl16_carry10_n)
+  );
+
+  axs_fa_ppcl_1 ppcl16_fa10 (
+    .A    (a_ppcl16[10]),
+    .A_N  (a_n_ppcl16[10]),
+    .B    (b_ppcl16[10]),
+    .B_N  (b_n_ppcl16[10]),
+    .CI   (ppcl16_carry10),
+    .CI_N (ppcl16_carry10_n),
+    .S    (s_ppcl16[10]),
+    .S_N  (s_n_ppcl16[10]),
+    .CO   (ppcl16_carry11),
+    .CO_N (ppcl16_carry11_n)
+  );
+
+  axs_fa_ppcl_1 ppcl16_fa11 (
+    .A    (a_ppcl16[11]),
+    .A_N  (a_n_ppcl16[11]),
+    .B    (b_ppcl16[11]),
+    .B_N  (b_n_ppcl16[11]),
+    .CI   (ppcl16_carry11),
+    .CI_N (ppcl16_carry11_n),
+    .S    (s_ppcl16[11]),
+    .S_N  (s_n_ppcl16[11]),
+    .CO   (ppcl16_carry12),
+    .CO_N (ppcl16_carry12_n)
+  );
+
+  axs_fa_ppcl_1 ppcl16_fa12 (
+    .A    (a_ppcl16[12]),
+    .A_N  (a_n_ppcl16[12]),
+    .B    (b_ppcl16[12]),
+    .B_N  (b_n_ppcl16[12]),
+    .CI   (ppcl16_carry12),
+    .CI_N (ppcl16_carry12_n),
+    .S    (s_ppcl16[12]),
+    .S_N  (s_n_ppcl16[12]),
+    .CO   (ppcl16_carry13),
+    .CO_N (ppcl16_carry13_n)
+  );
+
+  axs_fa_ppcl_1 ppcl16_fa13 (
+    .A    (a_ppcl16[13]),
+    .A_N  (a_n_ppcl16[13]),
+    .B    (b_ppcl16[13]),
+    .B_N  (b_n_ppcl16[13]),
+    .CI   (ppcl16_carry13),
+    .CI_N (ppcl16_carry13_n),
+    .S    (s_ppcl16[13]),
+    .S_N  (s_n_ppcl16[13]),
+    .CO   (ppcl16_carry14),
+    .CO_N (ppcl16_carry14_n)
+  );
+
+  axs_fa_ppcl_1 ppcl16_fa14 (
+    .A    (a_ppcl16[14]),
+    .A_N  (a_n_ppcl16[14]),
+    .B    (b_ppcl16[14]),
+    .B_N  (b_n_ppcl16[14]),
+    .CI   (ppcl16_carry14),
+    .CI_N (ppcl16_carry14_n),
+    .S    (s_ppcl16[14]),
+    .S_N  (s_n_ppcl16[14]),
+    .CO   (ppcl16_carry15),
+    .CO_N (ppcl16_carry15_n)
+  );
+
+  axs_fa_ppcl_1 ppcl16_fa15 (
+    .A    (a_ppcl16[15]),
+    .A_N  (a_n_ppcl16[15]),
+    .B    (b_ppcl16[15]),
+    .B_N  (b_n_ppcl16[15]),
+    .CI   (ppcl16_carry15),
+    .CI_N (ppcl16_carry15_n),
+    .S    (s_ppcl16[15]),
+    .S_N  (s_n_ppcl16[15]),
+    .CO   (co_ppcl16),
+    .CO_N (co_n_ppcl16)
+  );
+
+  // ------------------------------------------------------------------
   // pseudo-NMOS 16-bit ripple-carry adder
   // ------------------------------------------------------------------
 
@@ -1232,7 +1603,8 @@ module axstil_block (
   // Single gates
   // ------------------------------------------------------------------
 
-  wire and_a_n_dcvsl, and_b_n_dcvsl, and_a_n_dcvspg, and_b_n_dcvspg;
+  wire and_a_n_dcvsl, and_b_n_dcvsl, and_a_n_dcvspg, and_b_n_dcvspg, and_a_n_ppcl;
+  wire and_b_n_ppcl;
 
   // SCMOS
   axs_nand2_scmos_1 scmos_nand (
@@ -1265,6 +1637,19 @@ module axstil_block (
     .B_N (and_b_n_dcvspg),
     .X   (and_x_dcvspg),
     .Y   (and_y_dcvspg)
+  );
+
+  // PPCL
+  sg13g2_inv_1 ppcl_inv_and_a (.A(and_a_ppcl), .Y(and_a_n_ppcl));
+  sg13g2_inv_1 ppcl_inv_and_b (.A(and_b_ppcl), .Y(and_b_n_ppcl));
+
+  axs_and2_ppcl_1 ppcl_and (
+    .A   (and_a_ppcl),
+    .A_N (and_a_n_ppcl),
+    .B   (and_b_ppcl),
+    .B_N (and_b_n_ppcl),
+    .X   (and_x_ppcl),
+    .Y   (and_y_ppcl)
   );
 
   // pseudo-NMOS
