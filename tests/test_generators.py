@@ -70,6 +70,9 @@ REFUSED = [
     ("axs_and2_dcvsl_1", ["MP0", "MP1"], 0.333, None, "layout grid"),
     ("axs_and2_dcvspg_1", ["MN0", "MN1", "MN2", "MN3"], 0.745, None, "outside 0.3 to 0.74 um"),
     ("axs_and2_dcvspg_1", ["MP0", "MP1"], None, 1.005, "outside 0.13 to 1 um"),
+    ("axs_and2_ppcl_1", ["MN0", "MN1", "MN2", "MN3", "MN4", "MN5", "MN6", "MN7"], 0.745, None,
+     "outside 0.3 to 0.74 um"),
+    ("axs_and2_ppcl_1", ["MP0", "MP1"], None, 1.005, "outside 0.13 to 1 um"),
     ("axs_nand2_pseudo_1", ["MP0"], None, 1.005, "outside 0.13 to 1 um"),
     ("axs_nand2_pseudo_1", ["MP0"], 0.295, None, "Cnt.a \\+ 2 Cnt.c"),
     ("axs_nand2_pseudo_1", ["MN0", "MN1"], 0.745, None, "outside 0.3 to 0.74 um"),
@@ -90,6 +93,8 @@ def test_size_past_a_range_end_is_refused(tmp_path, capsys, name, devices, width
     ("axs_nand2_scmos_1", ["MP0", "MP1"], 1.12, None),
     ("axs_and2_dcvsl_1", ["MP0", "MP1"], None, 1.00),
     ("axs_and2_dcvsl_1", ["MP0", "MP1"], None, 0.13),
+    ("axs_and2_ppcl_1", ["MN0", "MN1", "MN2", "MN3", "MN4", "MN5", "MN6", "MN7"], 0.53, None),
+    ("axs_and2_ppcl_1", ["MP0", "MP1"], 0.70, 1.00),
 ])
 def test_size_at_a_range_end_is_drawn(tmp_path, name, devices, width, length):
     folder = resized(tmp_path, name, devices, width, length)
@@ -112,6 +117,27 @@ def test_dcvspg_channel_too_short_for_its_joins_is_refused(tmp_path, capsys):
     status, stale = draw(tmp_path, "axs_and2_dcvspg_1", folder)
     assert status == 1
     assert "B_N joins and the cross-coupling need" in capsys.readouterr().err
+    assert not stale.exists()
+
+
+PPCL_NMOS = ["MN0", "MN1", "MN2", "MN3", "MN4", "MN5", "MN6", "MN7"]
+
+
+def test_ppcl_strips_too_wide_for_the_row_are_refused(tmp_path, capsys):
+    # 0.53 um is drawn; 0.54 um puts the NWell cut past the NWell around the VDD tie
+    folder = resized(tmp_path, "axs_and2_ppcl_1", PPCL_NMOS, 0.54)
+    status, stale = draw(tmp_path, "axs_and2_ppcl_1", folder)
+    assert status == 1
+    assert re.search(r"axs_and2_ppcl_1: the push-up NMOS .*NW\.d.*NW\.e", capsys.readouterr().err)
+    assert not stale.exists()
+
+
+def test_ppcl_loads_too_wide_for_the_gx_head_are_refused(tmp_path, capsys):
+    # 0.70 um is drawn; 0.71 um leaves the gX head too near the loads
+    folder = resized(tmp_path, "axs_and2_ppcl_1", ["MP0", "MP1"], 0.71)
+    status, stale = draw(tmp_path, "axs_and2_ppcl_1", folder)
+    assert status == 1
+    assert "axs_and2_ppcl_1: the loads reach down" in capsys.readouterr().err
     assert not stale.exists()
 
 

@@ -229,11 +229,10 @@ def rst(evaluation, standby_present):
     table, section, literal = datasheet.table, datasheet.section, datasheet.literal
     title = "Logic-style study"
     lines = [f".. {banner(evaluation.inputs)}", "", "=" * len(title), title, "=" * len(title), ""]
-    lines += [f"The full adders of four logic styles of the library and the kit reference adder are compared "
+    lines += [f"The full adders of the five logic styles of the library and the kit reference adder are compared "
               f"in the carry-chain testbench of {PAPER} (its Fig. 2b), on the extracted netlists at tt and "
               f"{sweep.TEMP:g} C. The supply is lowered from {sweep.TOP:.2f} V in steps of {sweep.STEP:.2f} V, "
-              f"down to {sweep.LOWEST:.2f} V at most, and each style is followed until it stops working. "
-              f"The PPCL style is not built and is not part of the study.", ""]
+              f"down to {sweep.LOWEST:.2f} V at most, and each style is followed until it stops working.", ""]
 
     # testbench
     lines += section(1, "Testbench")

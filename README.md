@@ -58,6 +58,8 @@ The cells built so far are listed in the table below.
 | axs_fa_dcvsl_1 | DCVSL | 2 rows | A A_N B B_N CI CI_N | S S_N, CO CO_N | 119.75 |
 | axs_and2_dcvspg_1 | DCVSPG | 1 row | A A_N B B_N | X = A&B, Y = !(A&B) | 14.515 |
 | axs_fa_dcvspg_1 | DCVSPG | 2 rows | A A_N B B_N CI CI_N | S S_N, CO CO_N | 130.64 |
+| axs_and2_ppcl_1 | PPCL | 1 row | A A_N B B_N | X = A&B, Y = !(A&B) | 23.587 |
+| axs_fa_ppcl_1 | PPCL | 2 rows | A A_N B B_N CI CI_N | S S_N, CO CO_N | 188.70 |
 | axs_nand2_pseudo_1 | pseudo-NMOS | 1 row | A B | Y = !(A&B) | 9.072 |
 | axs_fa_pseudo_1 | pseudo-NMOS | 2 rows | A B CI | S, CO | 108.86 |
 
@@ -87,6 +89,7 @@ the limit named, and the cell's GDS is deleted.
 | axs_nand2_scmos_1, and the NOR2 and inverter of the SCMOS adder | 0.30 to 0.74 | 0.30 to 1.12 | 0.13 |
 | axs_and2_dcvsl_1 | 0.30 to 0.74 | loads 0.30 to 1.12 | NMOS 0.13, loads 0.13 to 1.00 |
 | axs_and2_dcvspg_1 | 0.30 to 0.74 | loads 0.30 to 0.80 | NMOS 0.13, loads 0.13 to 1.00 |
+| axs_and2_ppcl_1 | 0.30 to 0.53 | loads 0.30 to 0.70 | NMOS 0.13, loads 0.13 to 1.00 |
 | axs_nand2_pseudo_1, and the NOR2 and inverter of the pseudo-NMOS adder | 0.30 to 0.74 | load 0.30 to 1.12 | NMOS 0.13, load 0.13 to 1.00 |
 | every full adder | as its gates | as its gates | as its gates |
 
@@ -104,6 +107,21 @@ reaches a diffusion column, so each input pin stands on its own column 0.51 um
 from the next. Five poly rows lie between the NMOS and the loads, so its loads
 may be up to 0.80 um wide at NMOS 0.30 um, 0.63 um at 0.50 um, 0.57 um at
 0.60 um and 0.39 um at 0.74 um.
+
+The PPCL gate drives each output both ways through NMOS: A and B in series
+pass VDD to X and VSS to Y, and A_N and B_N in parallel pass VSS to X and
+VDD to Y, with the cross-coupled loads of the DCVSL gate restoring the high
+level that an NMOS passes a threshold below VDD. Each input thus drives a
+pull-down and a push-up device. The pull-down NMOS stand on the NMOS band
+and the push-up NMOS in a second strip above them, in the PMOS half of the
+row, on the same four GatPoly fingers, so that every input is one finger
+with one contact between the strips. The NWell and the pSD band are cut away
+0.31 um around the upper strip (NW.d), and the cut must end 0.24 um below
+the n+ tie under the VDD rail (NW.e), so the two NMOS strips together allow
+NMOS up to 0.53 um. The loads sit in the NWell right of the cut, and X and Y
+join their strips under them, Y partly through the GatPoly of the gY load.
+Wide loads reach down onto that wiring, so they may be up to 0.70 um wide at
+NMOS 0.30 um and 0.60 um at 0.50 um. The gate takes 13 sites.
 
 A pseudo-NMOS gate has the NMOS of the SCMOS gate and one PMOS load whose
 gate is held at VSS. The load keeps W at 0.30 um and takes L = 1.00 um,
@@ -123,7 +141,8 @@ Cout = AB + BCi + ACi and Sum = ABCi + not(Co)(A+B+Ci) through the eight
 functions P = AB, Q = A+B, R = Q Ci, CO = P+R, T = P Ci, U = Q+Ci,
 V = not(CO) U and S = T+V. The SCMOS adder makes them from NAND2, NOR2 and
 inverters, and the DCVSL adder from eight AND/NAND gates, OR being the same
-gate on swapped rails. The carry path from CI to CO is two gates in both.
+gate on swapped rails; the DCVSPG and PPCL adders are built as the DCVSL
+one. The carry path from CI to CO is two gates in every style.
 
 An adder may be placed under the block's TopMetal1 straps, whose via stacks
 drop onto every Metal1 rail. No Metal2 lies within 0.355 um and no Metal3
@@ -131,7 +150,7 @@ within 0.31 um of a rail centre. Each row routes its own nets in Metal3 tracks
 at 0.41 um pitch against the rail bands, with one Metal2 column down to each
 pin. A net that spans both rows crosses the middle rail in GatPoly, between
 two contacted heads, through a gap in the n+ tap. The SCMOS adder has four
-such crossings and the DCVSL adder eight, and the generator adds spare sites
+such crossings and the differential adders eight, and the generator adds spare sites
 between the gates until the crossings fit. The ports of an adder are its
 gates' Metal1 pins together with the Metal2 and Metal3 that join them.
 
@@ -146,6 +165,12 @@ The table below was printed by `axstil tracks --lef lef`.
 | axs_and2_dcvsl_1 | 0 | 0 of 9 | 0 | 0 of 8 |
 | axs_fa_scmos_1 | 20 | 26 to 27 of 27 | 11 | 11 to 15 of 16 |
 | axs_fa_dcvsl_1 | 29 | 37 to 38 of 38 | 15 | 14 to 16 of 16 |
+| axs_and2_dcvspg_1 | 0 | 0 of 10 | 0 | 0 of 8 |
+| axs_fa_dcvspg_1 | 30 | 41 to 42 of 42 | 15 | 14 to 16 of 16 |
+| axs_and2_ppcl_1 | 0 | 0 of 15 | 0 | 0 of 8 |
+| axs_fa_ppcl_1 | 32 | 46 to 51 of 60 | 14 | 13 to 16 of 16 |
+| axs_nand2_pseudo_1 | 0 | 0 of 6 | 0 | 0 of 8 |
+| axs_fa_pseudo_1 | 21 | 30 to 32 of 35 | 10 | 10 to 14 of 16 |
 
 `axstil count` prints the transistors of every cell. The adders are printed
 beside the totals of Table 1 of the paper, for comparison only.
@@ -155,6 +180,7 @@ beside the totals of Table 1 of the paper, for comparison only.
 | axs_fa_scmos_1 | 19 | 19 | 38 | 40 |
 | axs_fa_dcvsl_1 | 32 | 16 | 48 | 54 |
 | axs_fa_dcvspg_1 | 32 | 16 | 48 | 60 |
+| axs_fa_ppcl_1 | 64 | 16 | 80 | 92 |
 | axs_fa_pseudo_1 | 19 | 11 | 30 | 29 |
 
 `make levels` runs the ratioed cells' level benches (`benches/levels_*.sp`) on
