@@ -290,8 +290,8 @@ above. A probe run costs about a third of a measured run.
 A measured run takes at least 1000 time points because of the step limit,
 about 1.1 s of one core for a full adder and 0.15 s for a gate. At that cost
 the four cells need 1269 s of core time, so the budget of 6 minutes on two
-cores is not met. The eight cells built so far took 2159 measured runs and
-781 probe runs in 606 ngspice processes, 387 s on 8 cores (`make lib`).
+cores is not met. The ten cells took 2530 measured runs and 984 probe runs
+in 771 ngspice processes, 466 s on 8 cores (`make lib`).
 
 `tests/test_energy.py` simulates one grid point of a cell alone in a deck of
 its own, with the stated edge, integrates there what VDD, VSS and every input
@@ -313,7 +313,7 @@ capacitance exchanged) to a copy of the package, and each copy must fail.
 | axs_and2_dcvspg_1, B_N | 0.3294, 0.001 | rise_capacitance (fF) | 3.209 | 3.210 |
 | axs_and2_dcvspg_1, B_N | 0.3294, 0.001 | fall_capacitance (fF) | 1.473 | 1.475 |
 
-No energy entry of `lib/` is negative (none of 5952, against 163 of the 2976
+No energy entry of `lib/` is negative (none of 7936, against 163 of the 2976
 of the first-release cells with the previous characteriser). The
 median change of the delay tables (cell_rise and cell_fall) against the
 Liberty of the previous characteriser is given per cell in the table below.
@@ -433,20 +433,21 @@ kept as written. Its parts are listed in the table below.
 
 | part | instances | cells |
 |---|---|---|
-| paper carry chain, SCMOS | scmos_fa0 to scmos_fa3 | axs_fa_scmos_1 |
-| paper carry chain, DCVSL | dcvsl_fa0 to dcvsl_fa3, dcvsl_inv_* | axs_fa_dcvsl_1, sg13g2_inv_1 |
+| paper carry chain, one per style | STYLE_fa0 to STYLE_fa3, STYLE_inv_* | the style's full adder, sg13g2_inv_1 |
 | kit SCMOS reference chain | ref0_* to ref3_* | sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_inv_1 |
-| 16-bit ripple-carry adder, SCMOS | scmos16_fa0 to scmos16_fa15 | axs_fa_scmos_1 |
-| 16-bit ripple-carry adder, DCVSL | dcvsl16_fa0 to dcvsl16_fa15, dcvsl16_inv_* | axs_fa_dcvsl_1, sg13g2_inv_1 |
-| single gates | scmos_nand, dcvsl_and, dcvsl_inv_and_* | axs_nand2_scmos_1, axs_and2_dcvsl_1, sg13g2_inv_1 |
+| 16-bit ripple-carry adder, one per style | STYLE16_fa0 to STYLE16_fa15, STYLE16_inv_* | the style's full adder, sg13g2_inv_1 |
+| single gates | scmos_nand, dcvsl_and, dcvspg_and, ppcl_and, pseudo_nand, STYLE_inv_and_* | each style's gate, sg13g2_inv_1 |
+
+STYLE is scmos, dcvsl, dcvspg, ppcl or pseudo, and the inverters belong to the
+three differential styles only.
 
 Every chain carries from CO to CI, and a differential chain also from CO_N to
 CI_N. Kit inverters drive the complement inputs A_N and B_N of every
 differential cell and CI_N of the first adder in a chain. Each logic style is
 one row of `STYLES` in `axstil/block.py`, which names its gate and its full
 adder, and the row adds both chains and the gate of that style. The block
-holds 130 instances, of which 42 are Axstil cells (20 axs_fa_scmos_1,
-20 axs_fa_dcvsl_1 and one of each gate).
+holds 281 instances, of which 105 are Axstil cells (20 of each full adder and
+one of each gate).
 
 ### 7.2 Floorplan and power grid
 
