@@ -51,7 +51,12 @@ export POST_FLOORPLAN_TCL = $(BLOCK_HOME)/check_rows.tcl
 # Place and route
 # ----------------------------------------------------------------------
 
-export PLACE_DENSITY = 0.70
+# With the PPCL adders added, a local density of 0.70 put two DCVSL adders
+# of the 16-bit adder on top of each other under a TopMetal1 strap, and in
+# one run the detailed router left their CI_N carry shorted to the strap's
+# VSS via stack after 64 iterations (LVS failed), in another a Metal2 sliver
+# (M2.a) at 60% utilisation. At 0.60 the same core routes clean in 7.
+export PLACE_DENSITY = 0.60
 
 # Decap cells are left out because they break the kit's DRC rule M1.b.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -451,8 +451,11 @@ one of each gate).
 
 ### 7.2 Floorplan and power grid
 
-The core is sized for 63% utilisation, which comes to 65% once the core is
-snapped to whole sites and rows, and PLACE_DENSITY is 0.70. The floorplan adds
+The core is sized for 63% utilisation, which comes to 66% once the core is
+snapped to whole sites and rows, and PLACE_DENSITY is 0.60. At 0.70 the
+block with the PPCL adders did not route: in one run the detailed router
+left a DCVSL carry shorted to the VSS via stack of a strap after 64
+iterations, and at 60% utilisation another run left a Metal2 sliver (M2.a). The floorplan adds
 DoubleHeightSite rows (ADDITIONAL_SITES). Such a row has VSS on its outer
 rails only when it starts on an R0 CoreSite row, so `flow/block/check_rows.tcl`
 stops the flow after the floorplan when a DoubleHeightSite row starts anywhere
@@ -462,7 +465,8 @@ cells only, because the kit's decap cells break rule M1.b.
 
 The platform's PDN is used unchanged. Its ring lies in the 17.5 um core
 margin, and its TopMetal1 straps (2.2 um wide at a 75.6 um pitch) drop via
-stacks to the Metal1 rails. A core of 85 um holds one strap of each net. No
+stacks to the Metal1 rails. A core of 85 um holds one strap of each net, and the present core of 147 um
+holds two. No
 placement blockage is set, so cells are placed under the straps. The full
 adders keep every Metal2 at least 0.355 um and every Metal3 at least 0.31 um
 from each rail centre, and cross their middle VDD rail in GatPoly, so the via
@@ -471,25 +475,25 @@ cuts as obstructions, so the router keeps its own vias clear of them.
 
 ### 7.3 Results
 
-The figures in the table below come from a run of `make block NUM_CORES=4`
-(OpenROAD 26Q2) on the netlist of section 7.1 with the four adder styles built
-so far, the committed LEF and the typical Liberty.
+The figures in the table below come from a run of `make block` (NUM_CORES=2,
+OpenROAD 26Q2) on the netlist of section 7.1 with all five adder styles, the
+LEF and GDS of `build/` and the typical Liberty.
 
 | figure | value |
 |---|---|
-| die | 158.9 x 158.9 um |
-| core | 14,922 um2 |
-| cell area | 9,800 um2, fill included in the core but not here |
-| core utilisation | 65.7% |
-| Axstil cells under a TopMetal1 strap | 36 of 84 |
-| of which axs_fa_scmos_1 | 7 |
+| die | 182.5 x 182.5 um |
+| core | 146.9 x 143.6 um, 21,098 um2 |
+| cell area | 13,833 um2, fill left out |
+| core utilisation | 66% |
+| Axstil cells under a TopMetal1 strap | 55 of 105 |
+| of which axs_fa_scmos_1 | 9 |
 | of which axs_fa_dcvsl_1 | 8 |
-| of which axs_fa_dcvspg_1 | 11 |
+| of which axs_fa_dcvspg_1 | 12 |
+| of which axs_fa_ppcl_1 | 17 |
 | of which axs_fa_pseudo_1 | 9 |
-| of which axs_and2_dcvsl_1 | 1 |
-| routed wirelength | 17,355 um |
-| detailed-route iterations | 14 (0 violations after the last) |
-| flow wall time | 7 min 6 s on 4 cores |
+| routed wirelength | 22,759 um |
+| detailed-route iterations | 7 (0 violations after the last) |
+| flow wall time | 15 min 18 s, with three other flows on the same 8 cores |
 
 A cell counts as under a strap when its bounding box overlaps the x span of a
 TopMetal1 special wire. The count is made by
@@ -508,11 +512,14 @@ pin access took 387 s against 79 s.
 
 ### 7.4 Complementary loads
 
-The DCVSL cells' tables were measured with equal loads on both outputs of a
-complementary pair, and their datasheets give the load ratio for which the
-tables hold within 5%. `make balance` extracts the routed block with OpenROAD
-and checks the load ratio of every complementary pair of every DCVSL instance
-against that range. Pairs outside it fail unless `signoff/pending` lists them.
+The differential cells' tables were measured with equal loads on both
+outputs of a complementary pair, and their datasheets give the load ratio for
+which the tables hold within 5%. `make balance` extracts the routed block with
+OpenROAD and checks the load ratio of every complementary pair of every
+DCVSL, DCVSPG and PPCL instance against that range. Pairs outside it fail
+unless `signoff/pending` lists them. In the block of section 7.3, 3 of the 8
+pairs of the DCVSL chain, 11 of the 32 of the DCVSL 16-bit adder, 6 of the 41
+PPCL pairs and 33 of the 41 DCVSPG pairs lie outside, all listed.
 
 ## 8. Kit files
 
