@@ -1,10 +1,10 @@
-.. Written by axstil study (inputs 85212ae49462); do not edit.
+.. Written by axstil study (inputs baeae28b3c7c); do not edit.
 
 =================
 Logic-style study
 =================
 
-The full adders of four logic styles of the library and the kit reference adder are compared in the carry-chain testbench of "Comparison of Static Logic Styles for Low-Voltage Digital Design" (its Fig. 2b), on the extracted netlists at tt and 25 C. The supply is lowered from 1.20 V in steps of 0.05 V, down to 0.40 V at most, and each style is followed until it stops working. The PPCL style is not built and is not part of the study.
+The full adders of the five logic styles of the library and the kit reference adder are compared in the carry-chain testbench of "Comparison of Static Logic Styles for Low-Voltage Digital Design" (its Fig. 2b), on the extracted netlists at tt and 25 C. The supply is lowered from 1.20 V in steps of 0.05 V, down to 0.40 V at most, and each style is followed until it stops working.
 
 1. Testbench
 ------------
@@ -37,11 +37,12 @@ The ripple delay of each chain is given in ps in the table below, with ideal wir
 ===========  ======  =======  =======  =============  ==============  =============  ==============
 style        rising  falling  ripple   routed rising  routed falling  routed ripple  routed / ideal
 ===========  ======  =======  =======  =============  ==============  =============  ==============
-SCMOS        1226.8  2023.5   2023.5   1267.9         2126.6          2126.6         1.051
-DCVSL        8740.3  9152.2   9152.2   9216.7         9567.6          9567.6         1.045
-DCVSPG       9313.0  11294.7  11294.7  10242.1        12565.8         12565.8        1.113
-pseudo-NMOS  8053.8  2927.0   8053.8   8726.7         3091.9          8726.7         1.084
-reference    724.0   854.5    854.5    826.4          974.5           974.5          1.140
+SCMOS        1226.8  2023.5   2023.5   1277.7         2143.8          2143.8         1.059
+DCVSL        8740.3  9152.2   9152.2   9038.9         9440.5          9440.5         1.032
+DCVSPG       9313.0  11294.7  11294.7  10379.7        13130.7         13130.7        1.163
+PPCL         5546.2  6157.8   6157.8   5671.8         6304.7          6304.7         1.024
+pseudo-NMOS  8053.8  2927.0   8053.8   8557.9         3061.4          8557.9         1.063
+reference    724.0   854.5    854.5    806.4          954.2           954.2          1.117
 ===========  ======  =======  =======  =============  ==============  =============  ==============
 
 3. Supply sweep
@@ -112,6 +113,29 @@ supply (V)  period (ns)  rising (ps)  falling (ps)  ripple (ps)  energy   static
 0.60        1280         190538.6     207512.7      207512.7     279.31   0.178   2.793  579.6  1.203e+05
 0.55        2560         358201.0     390326.2      390326.2     238.71   0.153   2.387  931.8  3.637e+05
 0.50        5120         785573.2     854619.3      854619.3     201.65   0.131   2.017  1723   1.473e+06
+==========  ===========  ===========  ============  ===========  =======  ======  =====  =====  =========
+
+The figures of the PPCL chain are given in the table below.
+
+==========  ===========  ===========  ============  ===========  =======  ======  =====  =====  =========
+supply (V)  period (ns)  rising (ps)  falling (ps)  ripple (ps)  energy   static  power  PDP    PDD2P
+==========  ===========  ===========  ============  ===========  =======  ======  =====  =====  =========
+1.20        20           5546.2       6157.8        6157.8       1164.55  1.49    11.65  71.72  441.6
+1.15        40           6177.9       6869.9        6869.9       1069.67  1.27    10.7   73.49  504.9
+1.10        40           6944.4       7741.3        7741.3       978.26   1.08    9.784  75.74  586.3
+1.05        40           7884.1       8816.6        8816.6       891.03   0.934   8.911  78.57  692.7
+1.00        80           9073.0       10187.6       10187.6      808.35   0.808   8.084  82.36  839
+0.95        80           10594.8      11961.4       11961.4      729.84   0.703   7.299  87.31  1044
+0.90        80           12594.8      14317.2       14317.2      655.72   0.614   6.558  93.89  1344
+0.85        80           15291.9      17539.0       17539.0      585.94   0.538   5.86   102.8  1803
+0.80        160          19087.5      22144.8       22144.8      520.99   0.471   5.21   115.4  2555
+0.75        160          24612.4      28993.0       28993.0      460.29   0.413   4.603  133.5  3870
+0.70        160          33055.9      39711.7       39711.7      403.77   0.361   4.038  160.4  6368
+0.65        320          47040.9      58053.6       58053.6      352.62   0.315   3.526  204.7  1.189e+04
+0.60        640          71992.9      92167.5       92167.5      306.02   0.273   3.06   282.1  2.6e+04
+0.55        640          121957.0     164166.2      164166.2     264.03   0.235   2.641  433.5  7.117e+04
+0.50        1280         239272.5     344029.1      344029.1     226.93   0.201   2.27   780.8  2.686e+05
+0.45        5120         570862.2     881838.8      881838.8     192.73   0.169   1.927  1700   1.499e+06
 ==========  ===========  ===========  ============  ===========  =======  ======  =====  =====  =========
 
 The figures of the pseudo-NMOS chain are given in the table below.
@@ -200,6 +224,7 @@ style        lowest PDP (fJ)  at (V)  lowest PDD2P (fJ ns)  at (V)
 SCMOS        9.191            1.20    18.6                  1.20
 DCVSL        155.3            1.20    1421                  1.20
 DCVSPG       127.4            1.20    1439                  1.20
+PPCL         71.72            1.20    441.6                 1.20
 pseudo-NMOS  692.2            0.60    1.789e+04             1.20
 reference    3.739            1.20    3.195                 1.20
 ===========  ===============  ======  ====================  ======
@@ -215,6 +240,7 @@ style        level floor    fails at           speed floor    fails at
 SCMOS        0.40 or lower  none down to 0.40  0.40 or lower  none down to 0.40
 DCVSL        0.40 or lower  none down to 0.40  0.65           0.60
 DCVSPG       0.40 or lower  none down to 0.40  0.50           0.45
+PPCL         0.40 or lower  none down to 0.40  0.45           0.40
 pseudo-NMOS  0.60           0.55               0.60           0.55
 reference    0.40 or lower  none down to 0.40  0.40 or lower  none down to 0.40
 ===========  =============  =================  =============  =================
@@ -226,6 +252,7 @@ style        floor      step (V)  reason
 ===========  =========  ========  ===============================================================================================================================================
 DCVSL        speed      0.60      not settled within 5120 ns: v(s_0) at 100.0% of VDD, expected VSS; v(s_n_0) at 0.0% of VDD, expected VDD; v(ci_1) at -0.0% of VDD, expected VDD
 DCVSPG       speed      0.45      not settled within 5120 ns: v(s_n_2) at 16.2% of VDD, expected VSS; v(ci_3) at 12.8% of VDD, expected VSS; v(s_3) at -0.1% of VDD, expected VDD
+PPCL         speed      0.40      not settled within 5120 ns: v(s_2) at 18.9% of VDD, expected VDD; v(s_n_2) at 45.7% of VDD, expected VSS; v(s_3) at -0.0% of VDD, expected VDD
 pseudo-NMOS  DC levels  0.55      ci_1 at 12.7% of VDD with CI low, expected VSS; ci_2 at 12.7% of VDD with CI low, expected VSS
 pseudo-NMOS  speed      0.55      DC levels invalid: ci_1 at 12.7% of VDD with CI low, expected VSS; ci_2 at 12.7% of VDD with CI low, expected VSS
 ===========  =========  ========  ===============================================================================================================================================
@@ -243,6 +270,9 @@ DCVSL        chain at 5120 ns        0.60        fail             fail
 DCVSPG       ``axs_and2_dcvspg_1``   0.40        pass             pass
 DCVSPG       chain at 5120 ns        0.50        pass             pass
 DCVSPG       chain at 5120 ns        0.45        fail             fail
+PPCL         ``axs_and2_ppcl_1``     0.40        pass             pass
+PPCL         chain at 5120 ns        0.45        pass             pass
+PPCL         chain at 5120 ns        0.40        fail             fail
 pseudo-NMOS  ``axs_nand2_pseudo_1``  0.60        pass             pass
 pseudo-NMOS  ``axs_nand2_pseudo_1``  0.55        fail             fail
 pseudo-NMOS  chain at 5120 ns        0.60        pass             pass
@@ -262,6 +292,7 @@ style        cell                  area (um2)  area / reference  NMOS  PMOS  tra
 SCMOS        ``axs_fa_scmos_1``    83.46       1.122             19    19    38           40
 DCVSL        ``axs_fa_dcvsl_1``    119.75      1.610             32    16    48           54
 DCVSPG       ``axs_fa_dcvspg_1``   130.64      1.756             32    16    48           60
+PPCL         ``axs_fa_ppcl_1``     188.70      2.537             64    16    80           92
 pseudo-NMOS  ``axs_fa_pseudo_1``   108.86      1.463             19    11    30           29
 reference    ``axs_reference_fa``  74.39       1.000             19    19    38
 ===========  ====================  ==========  ================  ====  ====  ===========  =====
@@ -274,7 +305,7 @@ Each kind of figure that the sign-off does not simulate again is compared once w
 ==========================================================  =================  =================  =======  =====  =======
 check                                                       figure             against            error    limit  verdict
 ==========================================================  =================  =================  =======  =====  =======
-routed SCMOS chain against write_path_spice                 868.9 / 1184.7 ps  854.6 / 1181.4 ps  +1.67%   5%     pass
+routed SCMOS chain against write_path_spice                 878.8 / 1205.9 ps  865.5 / 1202.4 ps  +1.54%   5%     pass
 SCMOS chain power against C V^2 f                           4.542 uW           4.926 uW           -7.81%   30%    pass
 OpenSTA power of the DCVSL adder against its supply energy  3.137 uW           3.718 uW           -15.62%  30%    pass
 power ratio SCMOS/DCVSL against energy ratio at 1.20 V      0.2677             0.2676             +0.04%   1%     pass
@@ -284,4 +315,4 @@ The hand calculation takes every net whose ``.op`` voltage differs between the t
 
 .. include:: standby.rst
 
-Figures from ``axstil study``, input digest 85212ae49462.
+Figures from ``axstil study``, input digest baeae28b3c7c.

@@ -325,8 +325,8 @@ Liberty of the previous characteriser is given per cell in the table below.
 | axs_fa_scmos_1 | +0.1% | +0.3% |
 | axs_fa_dcvsl_1 | +0.9% | +1.2% |
 
-`signoff run signoff/axstil.toml --only arcs,liberty,logic` on these views
-passes every item (arcs 684, liberty 96, logic 73).
+A whole `signoff run signoff/axstil.toml` on the views of the ten cells
+passes every item of these checks (arcs 858, liberty 118, logic 97).
 
 ## 5. Carry-chain testbench
 
@@ -350,7 +350,7 @@ it to a copy.
 
 ## 6. Logic-style study
 
-`axstil study` (`make study`) runs the carry-chain testbench of section 5 for the four built
+`axstil study` (`make study`) runs the carry-chain testbench of section 5 for the five
 styles and the kit reference on the extracted netlists at tt and 25 C, with the supply
 lowered from 1.20 V in steps of 0.05 V, down to 0.40 V at most. It writes
 `build/doc/report/report.rst` with `sweep.csv`, `floors.csv` and SVG plots of ripple delay,
@@ -398,24 +398,26 @@ doubled fails the OpenSTA check, and `chain_edge_swap.patch` fails the write_pat
 
 ### 6.2 Results
 
-The figures in the table below come from a run of `axstil study` (inputs 85212ae49462) on the
-routed block that `make block` built from the netlist of section 7.1 with all four styles.
+The figures in the table below come from a run of `axstil study` (inputs baeae28b3c7c) on the
+routed block that `make block` built from the netlist of section 7.1 with all five styles.
 Delays are at 1.20 V.
 
 | style | ripple (ps) | routed (ps) | level floor (V) | speed floor (V) | lowest PDP (fJ) | at (V) | area (um2) |
 |---|---|---|---|---|---|---|---|
-| SCMOS | 2023.5 | 2126.6 | 0.40 or lower | 0.40 or lower | 9.191 | 1.20 | 83.46 |
-| DCVSL | 9152.2 | 9567.6 | 0.40 or lower | 0.65 (0.60 fails) | 155.3 | 1.20 | 119.75 |
-| DCVSPG | 11294.7 | 12565.8 | 0.40 or lower | 0.50 (0.45 fails) | 127.4 | 1.20 | 130.64 |
-| pseudo-NMOS | 8053.8 | 8726.7 | 0.60 (0.55 fails) | 0.60 (0.55 fails) | 692.2 | 0.60 | 108.86 |
-| kit reference | 854.5 | 974.5 | 0.40 or lower | 0.40 or lower | 3.739 | 1.20 | 74.39 |
+| SCMOS | 2023.5 | 2143.8 | 0.40 or lower | 0.40 or lower | 9.191 | 1.20 | 83.46 |
+| DCVSL | 9152.2 | 9440.5 | 0.40 or lower | 0.65 (0.60 fails) | 155.3 | 1.20 | 119.75 |
+| DCVSPG | 11294.7 | 13130.7 | 0.40 or lower | 0.50 (0.45 fails) | 127.4 | 1.20 | 130.64 |
+| PPCL | 6157.8 | 6304.7 | 0.40 or lower | 0.45 (0.40 fails) | 71.72 | 1.20 | 188.70 |
+| pseudo-NMOS | 8053.8 | 8557.9 | 0.60 (0.55 fails) | 0.60 (0.55 fails) | 692.2 | 0.60 | 108.86 |
+| kit reference | 854.5 | 954.2 | 0.40 or lower | 0.40 or lower | 3.739 | 1.20 | 74.39 |
 
-In the same run the routed SCMOS chain agreed with write_path_spice within +1.67% (rising)
-and +0.28% (falling), the SCMOS chain power of 4.542 uW was 7.8% below the hand calculation
+In the same run the routed SCMOS chain agreed with write_path_spice within +1.54% (rising)
+and +0.29% (falling), the SCMOS chain power of 4.542 uW was 7.8% below the hand calculation
 of 4.926 uW, OpenSTA gave 3.137 uW for the DCVSL adder against 3.718 uW from its supply
 energy (-15.6%), and the SCMOS/DCVSL power ratio matched the energy ratio within 0.04%.
-Every floor agreed with its second method. The run took 4 min 28 s to 5 min 32 s on two cores
-(`taskset -c 2,3`), depending on the other load of the machine.
+Every floor agreed with its second method. The run took 3 min 53 s on 8 cores (`make study`).
+The ideal columns of the first four styles are those of the run before the PPCL style was
+added, to the tenth of a ps, and only the routed column moved with the new placement.
 
 ## 7. Routed block
 
