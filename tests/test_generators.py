@@ -123,21 +123,17 @@ def test_dcvspg_channel_too_short_for_its_joins_is_refused(tmp_path, capsys):
 PPCL_NMOS = ["MN0", "MN1", "MN2", "MN3", "MN4", "MN5", "MN6", "MN7"]
 
 
-def test_ppcl_strips_too_wide_for_the_row_are_refused(tmp_path, capsys):
+@pytest.mark.parametrize("devices, width, message", [
     # 0.53 um is drawn; 0.54 um puts the NWell cut past the NWell around the VDD tie
-    folder = resized(tmp_path, "axs_and2_ppcl_1", PPCL_NMOS, 0.54)
-    status, stale = draw(tmp_path, "axs_and2_ppcl_1", folder)
-    assert status == 1
-    assert re.search(r"axs_and2_ppcl_1: the push-up NMOS .*NW\.d.*NW\.e", capsys.readouterr().err)
-    assert not stale.exists()
-
-
-def test_ppcl_loads_too_wide_for_the_gx_head_are_refused(tmp_path, capsys):
+    (PPCL_NMOS, 0.54, r"the push-up NMOS .*NW\.d.*NW\.e"),
     # 0.70 um is drawn; 0.71 um leaves the gX head too near the loads
-    folder = resized(tmp_path, "axs_and2_ppcl_1", ["MP0", "MP1"], 0.71)
+    (["MP0", "MP1"], 0.71, r"the loads reach down"),
+])
+def test_ppcl_sizes_past_the_room_of_the_row_are_refused(tmp_path, capsys, devices, width, message):
+    folder = resized(tmp_path, "axs_and2_ppcl_1", devices, width)
     status, stale = draw(tmp_path, "axs_and2_ppcl_1", folder)
     assert status == 1
-    assert "axs_and2_ppcl_1: the loads reach down" in capsys.readouterr().err
+    assert re.search(f"axs_and2_ppcl_1: {message}", capsys.readouterr().err)
     assert not stale.exists()
 
 
