@@ -291,7 +291,12 @@ A measured run takes at least 1000 time points because of the step limit,
 about 1.1 s of one core for a full adder and 0.15 s for a gate. At that cost
 the four cells need 1269 s of core time, so the budget of 6 minutes on two
 cores is not met. The ten cells took 2530 measured runs and 984 probe runs
-in 771 ngspice processes, 466 s on 8 cores (`make lib`).
+in 771 ngspice processes, 466 s on 8 cores (`make lib`) and 1909 s on two
+cores in a CI run. A trial with the step held to a 250th of the run
+(axs_nand2_scmos_1, axs_and2_dcvsl_1 and axs_fa_dcvsl_1 at both corners)
+kept the median change of every table within 1.1%, but moved single slew
+entries by up to 24% and energy entries near zero by more, so the step limit
+stays at a thousandth.
 
 `tests/test_energy.py` simulates one grid point of a cell alone in a deck of
 its own, with the stated edge, integrates there what VDD, VSS and every input
