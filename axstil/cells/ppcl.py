@@ -65,9 +65,7 @@ def draw_and2(cell):
     cell.cut("NWell", cut_left, tp.NWELL_BOTTOM - CUT_BELOW, cut_right, well_top)
     cell.cut("pSD", cut_left, tp.PSD_BAND[0] - CUT_BELOW, cut_right, tp.PSD_BAND[1] + CUT_BELOW)
 
-    # Loads in the NWell right of the cut, as two strips, VDD | gY | X and
-    # VDD | gX | Y, so that the X column lies between gY and gX and Y is
-    # the outermost column, which the wiring below needs to stay planar.
+    # loads in the NWell right of the cut: VDD | gY | X, then VDD | gX | Y
     mp0 = cell.mos(["MP0"], LOAD, x=shapes.snap(cut_right + WELL_SPACE), contacts="11")
     mp1 = cell.mos(["MP1"], LOAD, x=shapes.snap(mp0.right + rule("Act_b")), contacts="11")
     x_x, y_x = mp0.column(1), mp1.column(1)
@@ -77,14 +75,13 @@ def draw_and2(cell):
             f"{cell.name}: the loads reach down to y = {mp1.bottom:.3f} um and leave no room for the gX "
             f"head and the X wiring at {xt_y:.3f} um under them (M1.b, Cnt.e)")
 
-    # The pull-down's VSS columns run down to the VSS rail and the push-up's
-    # VDD columns straight up to the VDD rail over them, so no supply wire
-    # crosses the channel where the heads and the outputs run.
+    # supplies
     cell.supply(pull, 0)
     cell.supply(pull, 2)
-    for index in (0, 2):
-        x1, y1, x2, _ = push.pad(index)
-        cell.metal(x1, y1, x2, tp.ROW_HEIGHT)
+    for device in (push,):
+        for index in (0, 2):
+            x1, y1, x2, _ = device.pad(index)
+            cell.metal(x1, y1, x2, tp.ROW_HEIGHT)
     cell.supply(mp0, 0)
     cell.supply(mp1, 0)
 
@@ -112,8 +109,7 @@ def draw_and2(cell):
     gx_x = shapes.snap(min(mp1.centre(0), y_x - PIN / 2 - space - pad))
     cell.head(mp1, 0, gx_x, xt_y)
 
-    # X joins its three drains in Metal1: up from the pull-down, down from the
-    # push-up, and down from its load, passing over the gY GatPoly.
+    # X: up from the pull-down, down from the push-up, and down from its load
     c1, c4 = pull.column(1), push.column(4)
     x_b = (c1 - pad, xb_y - wire / 2, x_x + PIN / 2, xb_y + wire / 2)
     x_t = (c4 - pad, xt_y - wire / 2, gx_x + pad, xt_y + wire / 2)
@@ -121,9 +117,7 @@ def draw_and2(cell):
     cell.metal(c4 - pad, xt_y, c4 + pad, push.pad(4)[1] + wire)
     cell.pin("X", (x_x - PIN / 2, x_b[1], x_x + PIN / 2, mp0.pad(1)[1] + wire), x_b, x_t)
 
-    # Y runs along the pull-down's row under everything to its load, and the
-    # push-up's Y reaches it only through the gY GatPoly, because the X column
-    # stands between them.
+    # Y: along the pull-down's row to its load, and from the push-up to gY
     y_b = (pull.column(4) - pad, yb_y - rule("Cnt_a") / 2 - rule("M1_c1"), y_x + PIN / 2, low)
     cell.pin("Y", (y_x - PIN / 2, y_b[1], y_x + PIN / 2, mp1.pad(1)[1] + wire), y_b)
     y1 = push.column(1)
