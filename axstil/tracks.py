@@ -1,17 +1,16 @@
 # ----------------------------------------------------------------------
-# tracks.py    Platform routing tracks that each cell closes
+# tracks.py    Block routing tracks that each cell closes
 # ----------------------------------------------------------------------
 
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from axstil import template as tp
 
-TRACKS_FILE = "platforms/ihp-sg13g2/make_tracks.tcl"
+TRACKS_FILE = Path("flow/block/make_tracks.tcl")
 
-# Metal2 runs vertically and Metal3 horizontally in the platform. A router
+# Metal2 runs vertically and Metal3 horizontally. A router
 # wire of Mn.a keeps Mn.b from the cell's metal.
 LAYERS = {"Metal2": "x", "Metal3": "y"}
 WIRE   = 0.20
@@ -33,12 +32,9 @@ class Closed:
     tracks: int
 
 
-def pitches(flow_home=None):
-    """Track pitch of each layer across its direction, from the platform's make_tracks.tcl."""
-    home = flow_home or os.environ.get("FLOW_HOME")
-    if not home:
-        raise TrackError("FLOW_HOME is not set")
-    path = Path(home) / TRACKS_FILE
+def pitches(path=TRACKS_FILE):
+    """Track pitch of each layer across its direction, from the block's make_tracks.tcl."""
+    path = Path(path)
     if not path.is_file():
         raise TrackError(f"{path}: file not found")
     found = {}
@@ -108,8 +104,8 @@ def closed(spans, pitch, extent, offset):
     return count
 
 
-def cell(lef_path, flow_home=None):
-    """Metal2 columns and Metal3 rows of a cell and the platform tracks they close.
+def cell(lef_path, tracks_file=TRACKS_FILE):
+    """Metal2 columns and Metal3 rows of a cell and the block tracks they close.
 
     The cell's origin can sit anywhere on the site grid, so the count is
     given over every offset of the track grid, fewest and most.
@@ -118,7 +114,7 @@ def cell(lef_path, flow_home=None):
     name = Path(lef_path).stem
     result = []
     for layer, axis in LAYERS.items():
-        pitch = pitches(flow_home)[layer]
+        pitch = pitches(tracks_file)[layer]
         spans = [(box[0], box[2]) if axis == "x" else (box[1], box[3]) for box in found[layer]]
         merged = runs(spans)
         extent = size[0] if axis == "x" else size[1]
@@ -129,10 +125,10 @@ def cell(lef_path, flow_home=None):
     return result
 
 
-def table(lef_paths, flow_home=None):
+def table(lef_paths, tracks_file=TRACKS_FILE):
     rows = [f"{'cell':<22}{'layer':<8}{'runs':>6}{'tracks touched':>16}{'of':>5}"]
     for path in lef_paths:
-        for found in cell(path, flow_home):
+        for found in cell(path, tracks_file):
             span = f"{found.least}" if found.least == found.most else f"{found.least} to {found.most}"
             rows.append(f"{found.cell:<22}{found.layer:<8}{found.runs:>6}{span:>16}{found.tracks:>5}")
     return "\n".join(rows)

@@ -44,10 +44,11 @@ The findings are listed in the table below.
      - 5 x 5 grid for double-height cells, one run per input pair, slowest
        side state found at one point and only it swept.
      - The characterisation of the four Release 1 cells at both corners took
-       644 s with ``taskset -c 0,1`` (1042 measured and 349 probe runs),
-       against 845 s before (README, section 4). The plan's 6 minutes are not
-       met, open as ``axstil-spec:budget:characterisation``. The timed CI run
-       on 2 cores is given in the README.
+       509 s with ``taskset -c 0,1`` (1042 measured and 233 probe runs),
+       against 644 s with the step held to a thousandth and 845 s with
+       straight ramps (README, section 4). The plan's 6 minutes are not met,
+       open as ``axstil-spec:budget:characterisation``. The timed CI run on
+       2 cores is given in the README.
    * - DR-3
      - high
      - A pseudo-NMOS NAND2 with L = 0.13 um loads has a low level of 27% to
@@ -281,10 +282,14 @@ The findings are listed in the table below.
        Metal3 row can close two router tracks. The DCVSL adder used about
        eight Metal3 rows per half of 7.875 tracks.
      - In-cell Metal3 at minimum pitch in as few rows as possible against the
-       rail bands, and the README gives the tracks each cell touches.
-     - ``axstil tracks`` gives the rows, columns and platform tracks of every
-       cell (README, section 3). The block at 65.7% routed in 14
-       detailed-route iterations with no violation left.
+       rail bands, and the README gives the tracks each cell touches. The
+       block's tracks take the kit's tech LEF pitches (Metal2 0.48 um, Metal3
+       0.42 um), on which a row is nine Metal3 tracks and a site one Metal2
+       track.
+     - ``axstil tracks`` gives the rows, columns and block tracks of every
+       cell (README, section 3), and ``tests/test_tracks.py`` holds the block
+       grid to whole tracks per site and row. The routed block of the CI run
+       is checked by ``signoff run`` (check routed).
 
 2. Changes to the plan
 ======================
@@ -372,6 +377,29 @@ review.
      - No cell used it, and it named Metal2 rules that the kit's rule file
        spells Mn; the router draws its own cuts.
      - None needed.
+   * - A measured run holds its step to a 250th of the run with chgtol at
+       1e-16 C, where it held it to a thousandth with the default chgtol. The
+       energy takes the load current from the load capacitor itself, where it
+       took it from the output's slope.
+     - At the default chgtol of 1e-14 C the truncation error of capacitors
+       under about 10 fF is ignored, so one slew of the SCMOS adder lay 19%
+       from a run at a 4000th. A load current from the slope moved the
+       NAND2's heavy-load energies by up to 9% at a 500th of the run. The new
+       method costs 1.5 to 2.3 times less per run.
+     - ``python3 -m axstil.convergence steps`` over every kept side state of
+       the ten cells at typ_1p20V_25C (README, section 4), and
+       ``tests/test_characterise.py`` with load currents in its synthetic runs.
+   * - The routed block takes its tracks from ``flow/block/make_tracks.tcl``
+       at the kit's tech LEF pitches, and detailed routing reuses the pin
+       access of global routing (``-no_pin_access``).
+     - The platform file of the installed ORFS puts Metal2 at 0.42 um and
+       Metal1 and Metal3 at 0.48 um, so sites and rows are no whole number of
+       tracks, each placement phase of an adder is its own unique instance
+       (167 against 23), and pin access, run twice, took most of the block's
+       13 to 17 minutes.
+     - ``signoff run``, check routed, on the CI run's block;
+       ``tests/test_tracks.py`` holds the grid to whole tracks per site and
+       row.
    * - The slowest side state is found at the fastest slew and both end
        loads, and the same runs size the sweeps.
      - These runs set the settling time of every sweep. A run of the middle

@@ -54,6 +54,21 @@ def test_settled_just_past_one_percent():
 # Garbled and missing inputs
 # ----------------------------------------------------------------------
 
+@pytest.mark.parametrize("values, expected", [
+    ([1.2, 1.2, 0.0, 0.0, 0.0], 1.0 + (1.2 - 0.012) / 1.2),   # falls through the band within one step
+    ([1.2, 0.6, 0.006, 0.0, 0.0], 1.0 + (0.6 - 0.012) / (0.6 - 0.006)),
+    ([1.2, 0.6, 0.3, 0.1, 0.05], 4.0),                     # still outside at the end
+    ([0.0, 0.0, 0.0, 0.0, 0.0], 0.0),
+])
+def test_settling_enters_the_band_between_samples(values, expected):
+    assert measure.settling(TIMES, values, 1.2, 0, 0.0, 4.0, 0.01) == pytest.approx(expected)
+
+
+def test_settling_around_a_ratioed_level():
+    values = [1.2, 0.5, 0.11, 0.1, 0.1]
+    assert measure.settling(TIMES, values, 1.2, 0, 0.0, 4.0, 0.01, level=0.1) == pytest.approx(1.0 + (0.4 - 0.012) / 0.39)
+
+
 def test_wrdata_reads_pairs_of_columns():
     columns = measure.read_wrdata(" 0 1 0 2\n 1 3 1 4\n", ["v(a)", "i(b)"])
     assert columns["time"] == [0.0, 1.0] and columns["i(b)"] == [2.0, 4.0]
@@ -149,6 +164,7 @@ def test_every_output_carries_the_arc_load():
     run = bench.Run("A", (("B", 1),), 0.174, 0.3)
     text, _ = bench.transient_deck(cell, spice.corners()[0], [run], [1.0])
     assert "C_X out_x 0 0.3p" in text and "C_Y out_y 0 0.3p" in text
+    assert "save all @c_x[i] @c_y[i]" in text
     assert "alter c_x = 0.3p" in text and "alter c_y = 0.3p" in text
 
 
@@ -208,8 +224,10 @@ def synthetic(first_charge, second_charge, input_charge, load=0.039e-12, vdd=1.2
     ground = [a + b + c for a, b, c in zip(pulse(times, *fall, first_charge + swing), source,
                                            pulse(times, *rise, second_charge))]
     source = [a + b for a, b in zip(source, pulse(times, *rise, coupled * swing))]
+    charge = [b - a for a, b in zip(pulse(times, *fall, swing), pulse(times, *rise, swing))]
     wave = {"time": times, "v(out_y)": output, "i(vvdd)": [-value for value in supply],
-            "i(vvss)": ground, "i(v_a)": [-value for value in source], "i(v_b)": [0.0] * len(times)}
+            "i(vvss)": ground, "i(v_a)": [-value for value in source], "i(v_b)": [0.0] * len(times),
+            "@c_y[i]": charge}
     return run, wave
 
 
@@ -310,9 +328,10 @@ def passing(supplied, handed, extra=1e-15, load=0.039e-12, vdd=1.2):
     into_a = [a - b for a, b in zip(pulse(times, *first_edge, handed), pulse(times, *second_edge, left))]
     into_n = [a - b for a, b in zip(pulse(times, *second_edge, handed), pulse(times, *first_edge, left))]
     zero = [0.0] * len(times)
+    charge = [a - b for a, b in zip(pulse(times, *first_edge, load * vdd), pulse(times, *second_edge, load * vdd))]
     wave = {"time": times, "v(out_x)": rising, "v(out_y)": falling, "i(vvdd)": [-value for value in supply],
             "i(vvss)": zero, "i(v_a)": [-value for value in into_a], "i(v_a_n)": [-value for value in into_n],
-            "i(v_b)": zero, "i(v_b_n)": zero}
+            "i(v_b)": zero, "i(v_b_n)": zero, "@c_x[i]": charge, "@c_y[i]": [-value for value in charge]}
     return run, wave
 
 
@@ -340,19 +359,11 @@ def test_input_handing_more_than_the_rising_load_takes_no_load_off():
 # Current through the cell and input wiring
 # ----------------------------------------------------------------------
 
-def test_slopes_of_a_ramp():
-    assert measure.slopes(TIMES, RAMP) == pytest.approx([0.0, 0.5, 0.5, -0.5, -1.0])
-    with pytest.raises(measure.MeasureError):
-        measure.slopes([0.0], [1.0])
-    with pytest.raises(measure.MeasureError):
-        measure.slopes([0.0, 1.0, 1.0], [0.0, 1.0, 2.0])
-
-
 @pytest.mark.parametrize("direction", ["rise", "fall"])
 def test_load_current_of_a_switching_output(direction):
-    # a load of 2 moving by one unit a second
-    values = [0.0, 1.0, 2.0, 3.0, 4.0] if direction == "rise" else [4.0, 3.0, 2.0, 1.0, 0.0]
-    charging, discharging = measure.loads(TIMES, [(2.0, values, direction)])
+    # 2 units into a rising load, 2 out of a falling one
+    current = [2.0] * 5 if direction == "rise" else [-2.0] * 5
+    charging, discharging = measure.loads(5, [(current, direction)])
     moving, still = (charging, discharging) if direction == "rise" else (discharging, charging)
     assert moving == pytest.approx([2.0] * 5) and still == pytest.approx([0.0] * 5)
 
@@ -381,10 +392,10 @@ def test_load_charged_by_an_input_leaves_no_through_current():
     assert measure.through([0.5] * 5, [0.0] * 5, [2.0] * 5, [0.0] * 5, []) == pytest.approx([0.0] * 5)
 
 
-@pytest.mark.parametrize("outputs", [[(1.0, [0.0] * 5, "up")], [(1.0, [0.0] * 4, "rise")]])
+@pytest.mark.parametrize("outputs", [[([0.0] * 5, "up")], [([0.0] * 4, "rise")]])
 def test_garbled_load_fails(outputs):
     with pytest.raises(measure.MeasureError):
-        measure.loads(TIMES, outputs)
+        measure.loads(5, outputs)
 
 
 @pytest.mark.parametrize("inputs", [[(1.01, [0.0] * 5)], [(-0.01, [0.0] * 5)], [(0.5, [0.0] * 4)]])

@@ -14,10 +14,10 @@ module axs_and2_dcvsl_1 (A, A_N, B, B_N, X, Y);
 
   specify
     // cell_rise and cell_fall of axstil_typ_1p20V_25C at 0.174 ns and 0.039 pF
-    (A => X) = (2.372, 0.419);
-    (B => X) = (2.359, 0.419);
-    (A => Y) = (1.640, 0.768);
-    (B => Y) = (1.642, 0.752);
+    (A => X) = (2.371, 0.419);
+    (B => X) = (2.358, 0.419);
+    (A => Y) = (1.641, 0.768);
+    (B => Y) = (1.644, 0.752);
   endspecify
 endmodule
 `endcelldefine

@@ -16,7 +16,7 @@ module axs_and2_ppcl_1 (A, A_N, B, B_N, X, Y);
     // cell_rise and cell_fall of axstil_typ_1p20V_25C at 0.174 ns and 0.039 pF
     (A => X) = (1.315, 0.399);
     (B => X) = (1.313, 0.400);
-    (A => Y) = (0.852, 0.668);
+    (A => Y) = (0.852, 0.667);
     (B => Y) = (0.860, 0.657);
   endspecify
 endmodule

@@ -13,11 +13,11 @@ module axs_fa_pseudo_1 (A, B, CI, S, CO);
 
   specify
     // cell_rise and cell_fall of axstil_typ_1p20V_25C at 0.174 ns and 0.039 pF
-    (A => S) = (4.053, 4.834);
-    (B => S) = (4.080, 4.840);
-    (CI => S) = (3.491, 4.059);
-    (A => CO) = (3.268, 1.475);
-    (B => CO) = (3.274, 1.502);
+    (A => S) = (4.053, 4.832);
+    (B => S) = (4.079, 4.838);
+    (CI => S) = (3.490, 4.060);
+    (A => CO) = (3.266, 1.476);
+    (B => CO) = (3.272, 1.503);
     (CI => CO) = (2.494, 0.914);
   endspecify
 endmodule

@@ -17,8 +17,8 @@ module axs_fa_scmos_1 (A, B, CI, S, CO);
     (B => S) = (1.215, 1.143);
     (CI => S) = (1.042, 1.010);
     (A => CO) = (0.486, 0.774);
-    (B => CO) = (0.488, 0.769);
-    (CI => CO) = (0.355, 0.596);
+    (B => CO) = (0.489, 0.769);
+    (CI => CO) = (0.356, 0.596);
   endspecify
 endmodule
 `endcelldefine

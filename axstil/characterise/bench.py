@@ -190,7 +190,16 @@ def transient_deck(cell, corner, runs, settles, steps=cfg.STEPS_PER_RUN):
     vectors = [f"v(in_{name.lower()})" for name in switching]
     vectors += [f"v(out_{name.lower()})" for name in cell.outputs]
     vectors += ["i(vvdd)", "i(vvss)"] + [f"i(v_{name.lower()})" for name in cell.info.inputs]
-    lines += [f".options {cfg.OPTIONS}", ".control"]
+
+    # The load currents are the capacitors' own, solved at the same time
+    # points as the supplies and with the same integration error. A load
+    # current taken from the output's slope moved the NAND2's heavy-load
+    # energies by up to 9% at a 500th of the run. A 0 V source in series
+    # with the load gives the same current, but its branch stopped a run at
+    # a 4000th with "timestep too small" on the first input breakpoint.
+    loads = [f"@c_{name.lower()}[i]" for name in cell.outputs]
+    vectors += loads
+    lines += [f".options {cfg.OPTIONS}", ".control", f"save all {' '.join(loads)}"]
     for index, (run, settle) in enumerate(zip(runs, settles)):
         rising, falling, stop = waveforms(run, settle, vdd)
         step = stop / steps
@@ -228,7 +237,7 @@ def session(cell, corner, runs, folder, standby, settles, steps=cfg.STEPS_PER_RU
 
 
 def first_guess(run):
-    return cfg.SETTLE_NS + cfg.SETTLE_NS_PER_PF * run.load
+    return cfg.PROBE_NS + cfg.PROBE_NS_PER_PF * run.load
 
 
 def simulate(cell, corner, run, folder, standby, settle=None, growth=2):
@@ -346,9 +355,8 @@ def halves(cell, corner, run, settle, wave, standby):
         # (a load current grows only as its output falls, and a heavy load
         # starves the pull-down of a slow input), so no more static charge
         # is taken out than went from VDD through to VSS in this half.
-        outputs = [(run.load_of(name) * 1e-12, wave[f"v(out_{name.lower()})"], found[0])
-                   for name, found in edges.items()]
-        charging, discharging = measure.loads(times, outputs)
+        outputs = [(wave[f"@c_{name.lower()}[i]"], found[0]) for name, found in edges.items()]
+        charging, discharging = measure.loads(len(times), outputs)
         inputs = [(share, sources[name]) for name, share in cell.shares.items()]
         current = measure.through(supply, ground, charging, discharging, inputs)
         static = standby.currents[old] * (moment - begin) + standby.currents[new] * (end - moment)

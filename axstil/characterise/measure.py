@@ -98,12 +98,22 @@ def settled(times, values, vdd, expected, moment, tolerance=0.1, level=None):
 
 
 def settling(times, values, vdd, expected, start, end, tolerance, level=None):
-    """Time after start at which the output last enters its band around the rail, or around level if given."""
+    """Time after start at which the output last enters its band around the rail, or around level if given.
+
+    The entry is interpolated between the last sample outside the band and
+    the next one, so a coarse probe does not stretch the runs sized from it.
+    """
     target = level if level is not None else vdd if expected else 0.0
+    band = tolerance * vdd
     last = start
-    for moment, level in zip(times, values):
-        if start <= moment <= end and abs(level - target) > tolerance * vdd:
-            last = moment
+    for index, (moment, value) in enumerate(zip(times, values)):
+        if not start <= moment <= end or abs(value - target) <= band:
+            continue
+        last = moment
+        if index + 1 < len(times) and times[index + 1] <= end:
+            outside, inside = abs(value - target), abs(values[index + 1] - target)
+            if inside <= band:
+                last = moment + (outside - band) / (outside - inside) * (times[index + 1] - moment)
     return last - start
 
 
@@ -127,32 +137,21 @@ def fewest(groups):
                 return list(chosen)
 
 
-def slopes(times, values):
-    """Time derivative at every sample: central differences inside, one-sided at the two ends."""
-    if len(times) < 2 or len(values) != len(times):
-        raise MeasureError("a slope needs two samples and a value at each")
-    found = []
-    for index in range(len(times)):
-        low, high = max(index - 1, 0), min(index + 1, len(times) - 1)
-        if times[high] <= times[low]:
-            raise MeasureError(f"time does not rise at sample {index}")
-        found.append((values[high] - values[low]) / (times[high] - times[low]))
-    return found
-
-
-def loads(times, outputs):
+def loads(count, outputs):
     """Current into the rising loads and out of the falling loads at every sample.
 
-    outputs holds (load in F, waveform, "rise" or "fall") of each output
-    that switches.
+    outputs holds (current into the load capacitor, "rise" or "fall") of
+    each output that switches.
     """
-    charging, discharging = [0.0] * len(times), [0.0] * len(times)
-    for load, values, direction in outputs:
+    charging, discharging = [0.0] * count, [0.0] * count
+    for current, direction in outputs:
         if direction not in ("rise", "fall"):
             raise MeasureError(f"direction must be rise or fall, not {direction}")
+        if len(current) != count:
+            raise MeasureError(f"a load current holds {len(current)} samples, expected {count}")
         flow, sign = (charging, 1.0) if direction == "rise" else (discharging, -1.0)
-        for index, slope in enumerate(slopes(times, values)):
-            flow[index] += sign * load * slope
+        for index, value in enumerate(current):
+            flow[index] += sign * value
     return charging, discharging
 
 

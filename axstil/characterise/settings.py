@@ -19,16 +19,20 @@ SLEW_LOW_PCT = 20
 SLEW_HIGH_PCT = 80
 
 # The settling time of a run is taken from a coarse probe of its own pin
-# and side state. A probe starts from SETTLE_NS plus SETTLE_NS_PER_PF of
-# the load and is lengthened PROBE_GROWTH times over, up to RETRIES times,
-# until every output has settled within SETTLED of its rail. Measured runs
-# get SETTLE_MARGIN times the settling time that the probes found.
-SETTLE_NS = 0.5
-SETTLE_NS_PER_PF = 60.0
+# and side state. A probe starts from PROBE_NS plus PROBE_NS_PER_PF of the
+# load and is lengthened PROBE_GROWTH times over, up to RETRIES times, until
+# every output has settled within SETTLED of its rail. The first guess is
+# long, because a probe's steps are set by its edges and hardly grow in
+# number with its length, while a retry costs a process. Measured runs get
+# SETTLE_MARGIN times the settling time that the probes found, and never
+# less than SETTLE_NS.
+PROBE_NS = 4.0
+PROBE_NS_PER_PF = 250.0
 PROBE_GROWTH = 4
 RETRIES = 4
 SETTLED = 0.01
 SETTLE_MARGIN = 1.5
+SETTLE_NS = 0.5
 START_NS = 0.05
 
 # Side states whose probe delays lie within TIED of the slowest count as
@@ -38,13 +42,19 @@ TIED = 0.01
 
 # Runs of one side state share an ngspice process up to about this many
 # transistors times runs, so that the jobs of a pool come out even
-RUNS_PER_JOB = 200
+RUNS_PER_JOB = 500
 
-# Gear, with the step held to a thousandth of the run; a probe only looks
-# for the settling time, so a hundredth will do
-STEPS_PER_RUN = 1000
+# Gear, with the step held to a 250th of the run and a charge tolerance
+# below the charge of the smallest load. At the default chgtol of 1e-14 C
+# the truncation error of every capacitor under about 10 fF is ignored, and
+# the step limit alone set the accuracy: at a thousandth of the run one slew
+# of the SCMOS adder still lay 19% from a run at a 4000th. At 1e-16 C the
+# step follows the fast edges, and a 250th comes within 1.4% of the 4000th
+# (README, characterisation). A probe only looks for the settling time and
+# ranks side states, so a hundredth will do.
+STEPS_PER_RUN = 250
 STEPS_PER_PROBE = 100
-OPTIONS = "method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7"
+OPTIONS = "method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-16"
 
 
 def grid(height):

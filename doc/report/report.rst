@@ -1,4 +1,4 @@
-.. Written by axstil study (inputs baeae28b3c7c); do not edit.
+.. Written by axstil study (inputs ed58248a6c53); do not edit.
 
 =================
 Logic-style study
@@ -37,12 +37,12 @@ The ripple delay of each chain is given in ps in the table below, with ideal wir
 ===========  ======  =======  =======  =============  ==============  =============  ==============
 style        rising  falling  ripple   routed rising  routed falling  routed ripple  routed / ideal
 ===========  ======  =======  =======  =============  ==============  =============  ==============
-SCMOS        1226.8  2023.5   2023.5   1277.7         2143.8          2143.8         1.059
-DCVSL        8740.3  9152.2   9152.2   9038.9         9440.5          9440.5         1.032
-DCVSPG       9313.0  11294.7  11294.7  10379.7        13130.7         13130.7        1.163
-PPCL         5546.2  6157.8   6157.8   5671.8         6304.7          6304.7         1.024
-pseudo-NMOS  8053.8  2927.0   8053.8   8557.9         3061.4          8557.9         1.063
-reference    724.0   854.5    854.5    806.4          954.2           954.2          1.117
+SCMOS        1226.8  2023.5   2023.5   1263.3         2112.5          2112.5         1.044
+DCVSL        8740.3  9152.2   9152.2   8964.5         9370.6          9370.6         1.024
+DCVSPG       9313.0  11294.7  11294.7  9978.9         12097.6         12097.6        1.071
+PPCL         5546.2  6157.8   6157.8   5710.6         6336.7          6336.7         1.029
+pseudo-NMOS  8053.8  2927.0   8053.8   8573.9         3064.8          8573.9         1.065
+reference    724.0   854.5    854.5    813.0          961.4           961.4          1.125
 ===========  ======  =======  =======  =============  ==============  =============  ==============
 
 3. Supply sweep
@@ -305,9 +305,9 @@ Each kind of figure that the sign-off does not simulate again is compared once w
 ==========================================================  =================  =================  =======  =====  =======
 check                                                       figure             against            error    limit  verdict
 ==========================================================  =================  =================  =======  =====  =======
-routed SCMOS chain against write_path_spice                 878.8 / 1205.9 ps  865.5 / 1202.4 ps  +1.54%   5%     pass
+routed SCMOS chain against write_path_spice                 862.8 / 1171.9 ps  849.9 / 1168.3 ps  +1.51%   5%     pass
 SCMOS chain power against C V^2 f                           4.542 uW           4.926 uW           -7.81%   30%    pass
-OpenSTA power of the DCVSL adder against its supply energy  3.137 uW           3.718 uW           -15.62%  30%    pass
+OpenSTA power of the DCVSL adder against its supply energy  3.132 uW           3.718 uW           -15.77%  30%    pass
 power ratio SCMOS/DCVSL against energy ratio at 1.20 V      0.2677             0.2676             +0.04%   1%     pass
 ==========================================================  =================  =================  =======  =====  =======
 
@@ -315,4 +315,4 @@ The hand calculation takes every net whose ``.op`` voltage differs between the t
 
 .. include:: standby.rst
 
-Figures from ``axstil study``, input digest baeae28b3c7c.
+Figures from ``axstil study``, input digest ed58248a6c53.

@@ -60,3 +60,15 @@ export PLACE_DENSITY = 0.60
 
 # Decap cells are left out because they break the kit's DRC rule M1.b.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# ----------------------------------------------------------------------
+# Routing
+# ----------------------------------------------------------------------
+
+export MAKE_TRACKS = $(BLOCK_HOME)/make_tracks.tcl
+
+# Global routing has already found the pin access, so the detailed router
+# takes it from 5_1_grt.odb instead of repeating it. These are the arguments
+# ORFS passes by default, plus -no_pin_access. An antenna diode inserted
+# after detailed routing would have no access point and stops the run.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
