@@ -180,6 +180,21 @@ def test_cell_energy_is_shared_once_among_switching_outputs():
     assert x["fall"][2][0][0] + y["rise"][2][0][0] == pytest.approx(6e-3)
 
 
+@pytest.mark.parametrize("energy, written", [(0.99e-18, 0.0), (-0.99e-18, 0.0), (1.01e-18, 1.01e-6),
+                                             (-1.01e-18, -1.01e-6)])
+def test_energy_under_the_floor_is_written_as_zero(energy, written):
+    # one output, so the whole half goes to it
+    run = bench.Run("A", (("B", 1),), 0.174, 0.039)
+    half = bench.Half({"Y": ("fall", 1e-10, 2e-10, 1.2, 0.0)}, energy, {})
+    other = bench.Half({"Y": ("rise", 1e-10, 2e-10, 0.0, 1.2)}, 5e-15, {})
+    result = plan.Result("axs_nand2_scmos_1", spice.corners()[0], [0.174], [0.039], [], {run: [half, other]},
+                         {}, {}, {})
+    tables = writer.arc_tables(result, plan.Arc("A", "Y", "negative_unate", {"rise": [run.side], "fall": [run.side]}))
+    assert cfg.ENERGY_FLOOR == 1e-18
+    assert tables["fall"][2][0][0] == pytest.approx(written, abs=1e-12)
+    assert tables["rise"][2][0][0] == pytest.approx(5e-3)
+
+
 # ----------------------------------------------------------------------
 # Energy of each edge
 # ----------------------------------------------------------------------

@@ -52,7 +52,7 @@ def arc_tables(result, arc):
                     raise measure.MeasureError(f"{result.cell} {arc.pin} to {arc.output}: no {direction} edge")
                 delay_row.append(best[0] * 1e9)
                 slew_row.append(best[1] * 1e9)
-                energy_row.append(best[2] * 1e12)
+                energy_row.append(0.0 if abs(best[2]) < cfg.ENERGY_FLOOR else best[2] * 1e12)
             delays.append(delay_row)
             slews.append(slew_row)
             energies.append(energy_row)

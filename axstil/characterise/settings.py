@@ -36,22 +36,30 @@ SETTLE_NS = 0.5
 START_NS = 0.05
 
 # Side states whose probe delays lie within TIED of the slowest count as
-# tied, because a probe is no closer than that to a measured run. The fewest
-# side states that hold one of every tie are swept.
+# tied, and the fewest side states that hold one of every tie are swept. A
+# probe lies up to 1.7% from a measured run, so a swept state can stand for
+# a tied one that is slower by that much more. A wider window lets a faster
+# state stand for more: at 2% one B to CO_N table of the DCVSL adder fell by
+# 2.1%.
 TIED = 0.01
+
+# Edge energies under ENERGY_FLOOR (J) are written as 0. They are what is
+# left of supply and load charges a million times larger, and their last
+# digits changed between runs in different folders.
+ENERGY_FLOOR = 1e-18
 
 # Runs of one side state share an ngspice process up to about this many
 # transistors times runs, so that the jobs of a pool come out even
 RUNS_PER_JOB = 500
 
 # Gear, with the step held to a 250th of the run and a charge tolerance
-# below the charge of the smallest load. At the default chgtol of 1e-14 C
-# the truncation error of every capacitor under about 10 fF is ignored, and
-# the step limit alone set the accuracy: at a thousandth of the run one slew
-# of the SCMOS adder still lay 19% from a run at a 4000th. At 1e-16 C the
-# step follows the fast edges, and a 250th comes within 1.4% of the 4000th
-# (README, characterisation). A probe only looks for the settling time and
-# ranks side states, so a hundredth will do.
+# below the charge of the smallest load. At the default chgtol of 1e-14 C a
+# capacitor holding less than that charge adds little to the truncation
+# error, so the step limit alone set the accuracy of the fast edges. At
+# 1e-16 C the step follows them, and a 250th of the run keeps every delay
+# within 1.1%, every slew within 2.3% and every energy within 7.1% of a run
+# at a 4000th (README, characterisation). A probe only looks for the
+# settling time and ranks side states, so a hundredth will do.
 STEPS_PER_RUN = 250
 STEPS_PER_PROBE = 100
 OPTIONS = "method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-16"

@@ -1,4 +1,4 @@
-.. Written by axstil study (inputs ed58248a6c53); do not edit.
+.. Written by axstil study (inputs 62addf322e46); do not edit.
 
 =================
 Logic-style study
@@ -315,4 +315,4 @@ The hand calculation takes every net whose ``.op`` voltage differs between the t
 
 .. include:: standby.rst
 
-Figures from ``axstil study``, input digest ed58248a6c53.
+Figures from ``axstil study``, input digest 62addf322e46.

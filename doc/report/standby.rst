@@ -1,4 +1,4 @@
-.. Written by axstil standby (inputs 8383c87de781); do not edit.
+.. Written by axstil standby (inputs 6ff0a1b4e067); do not edit.
 
 Standby current
 ===============
@@ -99,4 +99,4 @@ simulated (uA)   10.3764
 difference (%)   +10.41
 ===============  =============
 
-Figures from ``axstil standby``, input digest 8383c87de781.
+Figures from ``axstil standby``, input digest 6ff0a1b4e067.

@@ -155,22 +155,23 @@ between the gates until the crossings fit. The ports of an adder are its
 gates' Metal1 pins together with the Metal2 and Metal3 that join them.
 
 `axstil tracks` gives, for each cell, its Metal2 columns and Metal3 rows and
-the platform tracks they touch (Metal2 at 0.42 um pitch, Metal3 at 0.48 um
-pitch, fewest and most over every placement of the cell on the track grid).
+the block's routing tracks they touch (Metal2 at 0.48 um pitch, Metal3 at
+0.42 um pitch as in the kit's tech LEF, fewest and most over every placement
+of the cell on the track grid).
 The table below was printed by `axstil tracks --lef lef`.
 
 | cell | Metal2 columns | Metal2 tracks touched | Metal3 rows | Metal3 tracks touched |
 |---|---|---|---|---|
-| axs_nand2_scmos_1 | 0 | 0 of 5 | 0 | 0 of 8 |
-| axs_and2_dcvsl_1 | 0 | 0 of 9 | 0 | 0 of 8 |
-| axs_fa_scmos_1 | 20 | 26 to 27 of 27 | 11 | 11 to 15 of 16 |
-| axs_fa_dcvsl_1 | 29 | 37 to 38 of 38 | 15 | 14 to 16 of 16 |
-| axs_and2_dcvspg_1 | 0 | 0 of 10 | 0 | 0 of 8 |
-| axs_fa_dcvspg_1 | 30 | 41 to 42 of 42 | 15 | 14 to 16 of 16 |
-| axs_and2_ppcl_1 | 0 | 0 of 15 | 0 | 0 of 8 |
-| axs_fa_ppcl_1 | 32 | 46 to 51 of 60 | 14 | 13 to 16 of 16 |
-| axs_nand2_pseudo_1 | 0 | 0 of 6 | 0 | 0 of 8 |
-| axs_fa_pseudo_1 | 21 | 30 to 32 of 35 | 10 | 10 to 14 of 16 |
+| axs_nand2_scmos_1 | 0 | 0 of 5 | 0 | 0 of 10 |
+| axs_and2_dcvsl_1 | 0 | 0 of 8 | 0 | 0 of 10 |
+| axs_fa_scmos_1 | 20 | 22 to 23 of 24 | 11 | 13 to 15 of 19 |
+| axs_fa_dcvsl_1 | 29 | 32 to 33 of 34 | 15 | 15 to 18 of 19 |
+| axs_and2_dcvspg_1 | 0 | 0 of 9 | 0 | 0 of 10 |
+| axs_fa_dcvspg_1 | 30 | 36 to 37 of 37 | 15 | 15 to 18 of 19 |
+| axs_and2_ppcl_1 | 0 | 0 of 14 | 0 | 0 of 10 |
+| axs_fa_ppcl_1 | 32 | 37 to 44 of 53 | 14 | 15 to 17 of 19 |
+| axs_nand2_pseudo_1 | 0 | 0 of 6 | 0 | 0 of 10 |
+| axs_fa_pseudo_1 | 21 | 25 to 28 of 31 | 10 | 12 to 14 of 19 |
 
 `axstil count` prints the transistors of every cell. The adders are printed
 beside the totals of Table 1 of the paper, for comparison only.
@@ -234,18 +235,28 @@ output that responds. An arc has no `when`, so its tables must be those of its
 slowest sensitising side state. Every sensitising side state is first probed
 at the fastest and the slowest slew with the smallest and the largest load. A
 probe holds its step to a hundredth of the run, which puts its delays within
-about 1% of a measured run, so side states within 1% of the slowest count as
-tied. The fewest side states that hold one of every tie at every probe point
-are kept for each input and swept over the whole grid, and where an arc keeps
-more than one, each point takes the one with the larger delay. Each swept run
-takes its settling time from the probes of its own side state, interpolated
-in slew and load and multiplied by 1.5. Every output must have settled within
-1% of VDD of its `.op` level (a rail, except in ratioed cells) before the next
-edge, or the run is repeated alone at twice the time.
+1.7% of a measured run (table of probe runs below). Side states within 1% of
+the slowest count as tied, so a kept state can stand for a tied one that is
+up to about 2.7% slower at that point. A probe first lasts 4 ns plus 250 ns
+per pF of load after each edge, and one whose outputs have not settled is run
+again four times longer. Its settling time is interpolated between the samples
+on either side of the band, so a long probe does not lengthen the runs sized
+from it. The fewest side states that hold one of every tie at every probe
+point are kept for each input and swept over the whole grid, and where an arc
+keeps more than one, each point takes the one with the larger delay. Each
+swept run takes its settling time from the probes of its own side state,
+interpolated in slew and load and multiplied by 1.5. Every output must have
+settled within 1% of VDD of its `.op` level (a rail, except in ratioed cells)
+before the next edge, or the run is repeated alone at twice the time.
 
-A measured run uses Gear with its step held to a thousandth of the run, one
-ngspice thread and its own folder under `build/char/`. Runs of one side state
-share an ngspice process, about 200 transistors times runs to a process, and
+A measured run uses Gear with its step held to a 250th of the run and a
+charge tolerance (chgtol) of 1e-16 C, so that the truncation error of the
+small internal and load capacitors sets the step on every fast edge. The
+load current that the energy takes off is the load capacitor's own current
+(`@c_y[i]`), solved at the same time points as the supplies. A run has
+one ngspice thread and its own folder under `build/char/`. Runs of one side
+state share an ngspice process, about 500 transistors times runs to a
+process, and
 a process pool as wide as `nproc` takes the jobs of every cell and corner in
 three rounds (standby, probes, sweeps), largest first. Results are written in
 a fixed order and are identical on a repeat.
@@ -264,7 +275,10 @@ than went from VDD through to VSS in that half, because the static current of
 a ratioed cell builds up only as its output falls and a heavy load starves
 the pull-down of a slow input. The rest is shared equally among the outputs
 that switched, so a power tool that adds the tables of every switching output
-counts it once. Leakage is the power of VDD and every input source from an
+counts it once. An edge energy under 1 aJ is written as 0. The entries found
+there lie below 0.002 aJ, what is left of supply and load energies of at least
+1 fJ, and their last digits changed between runs of the characteriser in
+different folders. Leakage is the power of VDD and every input source from an
 `.op` of each legal input state. Pin capacitance is the charge of the input
 source over the swing.
 
@@ -275,33 +289,74 @@ edge, so a pin carries its whole Miller charge and a pass-gate input the least
 of the load that it passes on.
 
 The cost of characterising the four cells of the first release at both
-corners on two cores is given in the table below. Both runs were made with
-`taskset -c 0,1` and a pool of 2 on the project machine while other jobs ran.
-The first is the characteriser as it stood before this method (straight
-ramps, one process per probe point, probes at both loads of the fastest and
-the slowest slew), and the second is `axstil characterise` with the method
-above. A probe run costs about a third of a measured run.
+corners on two cores is given in the table below. Each row is one run of
+`taskset -c 0,1 python3 -m axstil.cli characterise axs_nand2_scmos_1
+axs_and2_dcvsl_1 axs_fa_scmos_1 axs_fa_dcvsl_1` (a pool of 2) on the project
+machine while other jobs ran on its other cores. The first is the
+characteriser before the stated edge (straight ramps, one process per probe
+point), the second the stated edge with a thousandth of the run as the step
+and the default chgtol, and the third the method above.
 
 | characteriser | measured runs | probe runs | ngspice processes | time (s) |
 |---|---|---|---|---|
 | straight ramps, probes measured | 1497 | (in the measured runs) | 591 | 845 |
-| stated edge, coarse probes | 1042 | 349 | 277 | 644 |
+| stated edge, step of a thousandth | 1042 | 349 | 277 | 644 |
+| step of a 250th, chgtol 1e-16 C | 1042 | 233 | 142 | 509 |
 
-A measured run takes at least 1000 time points because of the step limit,
-about 1.1 s of one core for a full adder and 0.15 s for a gate. At that cost
-the four cells need 1269 s of core time, so the budget of 6 minutes on two
-cores is not met. The ten cells took 2530 measured runs and 984 probe runs
-in 771 ngspice processes, 466 s on 8 cores (`make lib`) and 1909 s on two
-cores in a CI run. A trial with the step held to a 250th of the run
-(axs_nand2_scmos_1, axs_and2_dcvsl_1 and axs_fa_dcvsl_1 at both corners)
-kept the median change of every table within 1.1%, but moved single slew
-entries by up to 24% and energy entries near zero by more, so the step limit
-stays at a thousandth.
+The budget of 6 minutes is still not met. A measured run of a full adder
+takes 0.8 to 2.2 s of one core and a probe about as much, because with the
+charge tolerance the truncation error, not the step limit, sets most of
+their time points. The ten cells took 2530 measured runs and 601 probe runs
+in 378 ngspice processes, 252 s on 8 cores in a `make -j3 views`, and 1198 s
+on 2 cores in the CI run of commit 274dfd8, against 1909 s before.
+
+The convergence of the method is given in the table below, as the largest
+difference of any delay (over 10 ps), slew or energy (over 1 fJ) entry from
+a run of the same points and windows at a 4000th of the run, over every
+kept side state at typ_1p20V_25C. It was printed by `python3 -m
+axstil.convergence steps typ_1p20V_25C CELL...`.
+
+| cell | delay (%) | slew (%) | energy (%) | run of the largest energy difference |
+|---|---|---|---|---|
+| axs_nand2_scmos_1 | 0.87 | 1.26 | 0.27 | A_B1_2.5074_0.0234 half 2 |
+| axs_and2_dcvsl_1 | 0.50 | 1.54 | 0.82 | A_B1_2.5074_0.001 half 1 |
+| axs_and2_dcvspg_1 | 1.09 | 1.34 | 3.23 | A_B1_0.0186_0.3 half 1 |
+| axs_and2_ppcl_1 | 0.28 | 1.07 | 0.60 | A_B1_0.0186_0.3 half 2 |
+| axs_nand2_pseudo_1 | 0.42 | 1.03 | 0.27 | A_B1_0.6408_0.039 half 2 |
+| axs_fa_scmos_1 | 0.24 | 2.14 | 0.28 | CI_A0B1_2.5074_0.3 half 2 |
+| axs_fa_dcvsl_1 | 0.38 | 1.90 | 0.52 | CI_A0B1_2.5074_0.001 half 2 |
+| axs_fa_dcvspg_1 | 0.24 | 2.17 | 0.59 | B_A1CI1_0.0186_0.3 half 1 |
+| axs_fa_ppcl_1 | 0.19 | 1.39 | 0.38 | CI_A0B1_0.174_0.3 half 1 |
+| axs_fa_pseudo_1 | 0.43 | 2.27 | 7.05 | A_B0CI0_2.5074_0.18 half 2 |
+
+The probes are compared in the same way with measured runs at the four probe
+points of every side state, by `python3 -m axstil.convergence probes`, in
+the table below.
+
+| cell | delay, typ_1p20V_25C (%) | delay, slow_1p08V_125C (%) | slew, typ / slow (%) |
+|---|---|---|---|
+| axs_nand2_scmos_1 | 0.98 | 0.70 | 1.38 / 1.29 |
+| axs_and2_dcvsl_1 | 0.30 | 0.42 | 0.96 / 1.21 |
+| axs_and2_dcvspg_1 | 0.27 | 0.15 | 0.71 / 0.61 |
+| axs_and2_ppcl_1 | 0.50 | 0.55 | 0.72 / 0.71 |
+| axs_nand2_pseudo_1 | 0.55 | 0.37 | 1.12 / 1.13 |
+| axs_fa_scmos_1 | 0.87 | 0.47 | 1.52 / 1.42 |
+| axs_fa_dcvsl_1 | 0.30 | 0.37 | 0.93 / 1.03 |
+| axs_fa_dcvspg_1 | 1.66 | 1.52 | 0.95 / 0.99 |
+| axs_fa_ppcl_1 | 0.11 | 0.17 | 0.82 / 1.06 |
+| axs_fa_pseudo_1 | 0.39 | 0.35 | 0.95 / 2.03 |
+
+The largest delay difference, 1.66% in the DCVSPG adder, lies at the fastest
+slew and the smallest load, where a probe's first guess is longest against
+the edge. A tie window of 2% was tried and let a faster side state stand for
+a slower one: a B to CO_N table of axs_fa_dcvsl_1 fell by 2.1% against the
+window of 1%, so the window stays at 1%.
 
 `tests/test_energy.py` simulates one grid point of a cell alone in a deck of
 its own, with the stated edge, integrates there what VDD, VSS and every input
 source deliver, and requires each edge of the table within 10%. The results
-of a run of `tests/test_energy.py` are given in the table below. The same tests
+of the same lone decks and characteriser points, printed from the helpers of
+`tests/test_energy.py` on the method above, are given in the table below. The same tests
 apply `tests/faults/energy_edge_swap.patch` (rise_power and fall_power
 exchanged), `tests/faults/energy_half_swap.patch` (the two halves of a run
 exchanged) and `tests/faults/capacitance_swap.patch` (rise and fall pin
@@ -309,26 +364,43 @@ capacitance exchanged) to a copy of the package, and each copy must fail.
 
 | cell | point (ns, pF) | figure | lone deck | table |
 |---|---|---|---|---|
-| axs_nand2_scmos_1, A to Y | 0.0186, 0.001 | fall_power (fJ) | 2.989 | 2.988 |
-| axs_nand2_scmos_1, A to Y | 0.0186, 0.001 | rise_power (fJ) | 2.338 | 2.335 |
-| axs_and2_dcvsl_1, A to X and Y | 0.0186, 0.0648 | X rise, Y fall (fJ) | 41.25 | 41.25 |
-| axs_and2_dcvsl_1, A to X and Y | 0.0186, 0.0648 | X fall, Y rise (fJ) | 27.04 | 27.04 |
-| axs_and2_dcvsl_1, A | 0.3294, 0.001 | rise_capacitance (fF) | 1.166 | 1.167 |
+| axs_nand2_scmos_1, A to Y | 0.0186, 0.001 | fall_power (fJ) | 3.137 | 3.136 |
+| axs_nand2_scmos_1, A to Y | 0.0186, 0.001 | rise_power (fJ) | 0.8962 | 0.8962 |
+| axs_and2_dcvsl_1, A to X and Y | 0.0186, 0.0648 | X rise, Y fall (fJ) | 41.04 | 40.95 |
+| axs_and2_dcvsl_1, A to X and Y | 0.0186, 0.0648 | X fall, Y rise (fJ) | 26.82 | 26.84 |
+| axs_and2_dcvsl_1, A | 0.3294, 0.001 | rise_capacitance (fF) | 1.166 | 1.168 |
 | axs_and2_dcvsl_1, A | 0.3294, 0.001 | fall_capacitance (fF) | 1.167 | 1.167 |
-| axs_and2_dcvspg_1, B_N | 0.3294, 0.001 | rise_capacitance (fF) | 3.209 | 3.210 |
+| axs_and2_dcvspg_1, B_N | 0.3294, 0.001 | rise_capacitance (fF) | 3.209 | 3.206 |
 | axs_and2_dcvspg_1, B_N | 0.3294, 0.001 | fall_capacitance (fF) | 1.473 | 1.475 |
 
 No energy entry of `lib/` is negative (none of 7936, against 163 of the 2976
-of the first-release cells with the previous characteriser). The
-median change of the delay tables (cell_rise and cell_fall) against the
-Liberty of the previous characteriser is given per cell in the table below.
+of the first-release cells with the characteriser before the stated edge). The
+change of every table against the Liberty of the previous method (step of a
+thousandth, default chgtol, load current from the output's slope) is given
+per cell in the table below, as the median and the largest change of the delay
+tables (cell_rise and cell_fall) and the median change of the transition and
+energy tables, in %, at typ_1p20V_25C and, after the slash, slow_1p08V_125C.
 
-| cell | typ_1p20V_25C | slow_1p08V_125C |
-|---|---|---|
-| axs_nand2_scmos_1 | +4.7% | +5.0% |
-| axs_and2_dcvsl_1 | +5.1% | +4.4% |
-| axs_fa_scmos_1 | +0.1% | +0.3% |
-| axs_fa_dcvsl_1 | +0.9% | +1.2% |
+| cell | delay, median | delay, largest | transition, median | energy, median |
+|---|---|---|---|---|
+| axs_nand2_scmos_1 | 0.03 / 0.02 | 0.78 / 1.05 | 0.19 / 0.20 | 0.11 / 0.08 |
+| axs_and2_dcvsl_1 | 0.05 / 0.06 | 0.38 / 0.45 | 0.14 / 0.15 | 0.12 / 0.13 |
+| axs_fa_scmos_1 | 0.03 / 0.04 | 0.44 / 0.38 | 0.08 / 0.07 | 0.16 / 0.17 |
+| axs_fa_dcvsl_1 | 0.08 / 0.11 | 0.57 / 0.63 | 0.23 / 0.27 | 0.18 / 0.23 |
+| axs_and2_dcvspg_1 | 0.05 / 0.05 | 1.03 / 1.41 | 0.12 / 0.10 | 0.29 / 0.35 |
+| axs_fa_dcvspg_1 | 0.03 / 0.04 | 0.26 / 0.24 | 0.07 / 0.07 | 0.10 / 0.12 |
+| axs_and2_ppcl_1 | 0.04 / 0.04 | 0.22 / 0.23 | 0.09 / 0.07 | 0.06 / 0.08 |
+| axs_fa_ppcl_1 | 0.09 / 0.10 | 0.29 / 0.36 | 0.10 / 0.10 | 0.11 / 0.14 |
+| axs_nand2_pseudo_1 | 0.02 / 0.02 | 4.32 / 7.96 | 0.20 / 0.20 | 100.00 / 100.00 |
+| axs_fa_pseudo_1 | 0.04 / 0.03 | 0.33 / 0.44 | 0.07 / 0.06 | 0.47 / 0.54 |
+
+In axs_nand2_pseudo_1, 117 of the 196 energy entries at typ_1p20V_25C and 110
+at slow_1p08V_125C fell from as much as 0.93 fJ to below 0.002 aJ, and are
+now written as 0. In those
+halves VDD delivers only the load's charge and the through current, which is
+taken out as static charge, and the earlier entries were the remainder of the
+slope-derived load current. The largest delay changes of that cell (4.3% and
+8.0%) are in its cell_rise entries of -7.6 and -2.7 ps.
 
 A whole `signoff run signoff/axstil.toml` on the views of the ten cells
 passes every item of these checks (arcs 858, liberty 118, logic 97).
@@ -403,26 +475,27 @@ doubled fails the OpenSTA check, and `chain_edge_swap.patch` fails the write_pat
 
 ### 6.2 Results
 
-The figures in the table below come from a run of `axstil study` (inputs baeae28b3c7c) on the
+The figures in the table below come from a run of `axstil study` (inputs 62addf322e46) on the
 routed block that `make block` built from the netlist of section 7.1 with all five styles.
 Delays are at 1.20 V.
 
 | style | ripple (ps) | routed (ps) | level floor (V) | speed floor (V) | lowest PDP (fJ) | at (V) | area (um2) |
 |---|---|---|---|---|---|---|---|
-| SCMOS | 2023.5 | 2143.8 | 0.40 or lower | 0.40 or lower | 9.191 | 1.20 | 83.46 |
-| DCVSL | 9152.2 | 9440.5 | 0.40 or lower | 0.65 (0.60 fails) | 155.3 | 1.20 | 119.75 |
-| DCVSPG | 11294.7 | 13130.7 | 0.40 or lower | 0.50 (0.45 fails) | 127.4 | 1.20 | 130.64 |
-| PPCL | 6157.8 | 6304.7 | 0.40 or lower | 0.45 (0.40 fails) | 71.72 | 1.20 | 188.70 |
-| pseudo-NMOS | 8053.8 | 8557.9 | 0.60 (0.55 fails) | 0.60 (0.55 fails) | 692.2 | 0.60 | 108.86 |
-| kit reference | 854.5 | 954.2 | 0.40 or lower | 0.40 or lower | 3.739 | 1.20 | 74.39 |
+| SCMOS | 2023.5 | 2112.5 | 0.40 or lower | 0.40 or lower | 9.191 | 1.20 | 83.46 |
+| DCVSL | 9152.2 | 9370.6 | 0.40 or lower | 0.65 (0.60 fails) | 155.3 | 1.20 | 119.75 |
+| DCVSPG | 11294.7 | 12097.6 | 0.40 or lower | 0.50 (0.45 fails) | 127.4 | 1.20 | 130.64 |
+| PPCL | 6157.8 | 6336.7 | 0.40 or lower | 0.45 (0.40 fails) | 71.72 | 1.20 | 188.70 |
+| pseudo-NMOS | 8053.8 | 8573.9 | 0.60 (0.55 fails) | 0.60 (0.55 fails) | 692.2 | 0.60 | 108.86 |
+| kit reference | 854.5 | 961.4 | 0.40 or lower | 0.40 or lower | 3.739 | 1.20 | 74.39 |
 
-In the same run the routed SCMOS chain agreed with write_path_spice within +1.54% (rising)
-and +0.29% (falling), the SCMOS chain power of 4.542 uW was 7.8% below the hand calculation
-of 4.926 uW, OpenSTA gave 3.137 uW for the DCVSL adder against 3.718 uW from its supply
-energy (-15.6%), and the SCMOS/DCVSL power ratio matched the energy ratio within 0.04%.
-Every floor agreed with its second method. The run took 3 min 53 s on 8 cores (`make study`).
-The ideal columns of the first four styles are those of the run before the PPCL style was
-added, to the tenth of a ps, and only the routed column moved with the new placement.
+In the same run the routed SCMOS chain agreed with write_path_spice within +1.51% (rising)
+and +0.31% (falling), the SCMOS chain power of 4.542 uW was 7.8% below the hand calculation
+of 4.926 uW, OpenSTA gave 3.132 uW for the DCVSL adder against 3.718 uW from its supply
+energy (-15.8%), and the SCMOS/DCVSL power ratio matched the energy ratio within 0.04%.
+Every floor agreed with its second method. The run was part of a `make -j3 views` that took
+12 min 34 s on 8 cores. The ideal columns are those of the run before the block took the
+kit's track pitches, to the tenth of a ps, and only the routed column moved with the new
+routing.
 
 ## 7. Routed block
 
@@ -470,6 +543,15 @@ else, or when there is none. Detailed placement improvement (ENABLE_DPO) moves
 the double-height adders without error and stays on. FILL_CELLS holds fill
 cells only, because the kit's decap cells break rule M1.b.
 
+The routing tracks are those of the kit's tech LEF (`flow/block/make_tracks.tcl`:
+Metal2 at 0.48 um, Metal1 and Metal3 at 0.42 um), where the platform file of
+the installed ORFS swaps the two pitches. On that grid a site is one Metal2
+track and a row nine Metal3 tracks, so every placement of a master has the
+same pin access, and the detailed router takes the pin access that global
+routing found (`-no_pin_access` in DETAILED_ROUTE_ARGS). Pin access of the
+block took 32 s, where the platform grid gave 167 unique instances and
+about 6 minutes, twice.
+
 The platform's PDN is used unchanged. Its ring lies in the 17.5 um core
 margin, and its TopMetal1 straps (2.2 um wide at a 75.6 um pitch) drop via
 stacks to the Metal1 rails. A core of 85 um holds one strap of each net, and the present core of 147 um
@@ -490,17 +572,17 @@ LEF and GDS of `build/` and the typical Liberty.
 |---|---|
 | die | 182.5 x 182.5 um |
 | core | 146.9 x 143.6 um, 21,098 um2 |
-| cell area | 13,833 um2, fill left out |
+| cell area | 13,822 um2, fill left out |
 | core utilisation | 66% |
-| Axstil cells under a TopMetal1 strap | 55 of 105 |
-| of which axs_fa_scmos_1 | 9 |
-| of which axs_fa_dcvsl_1 | 8 |
+| Axstil cells under a TopMetal1 strap | 52 of 105 |
+| of which axs_fa_scmos_1 | 8 |
+| of which axs_fa_dcvsl_1 | 9 |
 | of which axs_fa_dcvspg_1 | 12 |
 | of which axs_fa_ppcl_1 | 17 |
-| of which axs_fa_pseudo_1 | 9 |
-| routed wirelength | 22,759 um |
+| of which axs_fa_pseudo_1 | 6 |
+| routed wirelength | 22,386 um |
 | detailed-route iterations | 7 (0 violations after the last) |
-| flow wall time | 15 min 18 s, with three other flows on the same 8 cores |
+| flow wall time | 2 min 44 s, in `make -j3 views` on 8 cores |
 
 A cell counts as under a strap when its bounding box overlaps the x span of a
 TopMetal1 special wire. The count is made by
@@ -525,8 +607,9 @@ which the tables hold within 5%. `make balance` extracts the routed block with
 OpenROAD and checks the load ratio of every complementary pair of every
 DCVSL, DCVSPG and PPCL instance against that range. Pairs outside it fail
 unless `signoff/pending` lists them. In the block of section 7.3, 3 of the 8
-pairs of the DCVSL chain, 11 of the 32 of the DCVSL 16-bit adder, 6 of the 41
-PPCL pairs and 33 of the 41 DCVSPG pairs lie outside, all listed.
+pairs of the DCVSL chain, 16 of the 32 of the DCVSL 16-bit adder, the DCVSL
+gate's pair, 11 of the 41 PPCL pairs and 27 of the 41 DCVSPG pairs lie
+outside, all listed.
 
 ## 8. Kit files
 
