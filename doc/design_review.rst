@@ -44,7 +44,7 @@ The findings are listed in the table below.
      - 5 x 5 grid for double-height cells, one run per input pair, slowest
        side state found at one point and only it swept.
      - The characterisation of the four Release 1 cells at both corners took
-       509 s with ``taskset -c 0,1`` (1042 measured and 233 probe runs),
+       420 s with ``taskset -c 2,3`` (1042 measured and 233 probe runs),
        against 644 s with the step held to a thousandth and 845 s with
        straight ramps (README, section 4). The plan's 6 minutes are not met,
        open as ``axstil-spec:budget:characterisation``. The timed CI run on

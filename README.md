@@ -22,6 +22,24 @@ The two commands are:
 `build/` into the committed folders. The committed views must equal the built
 ones, so they are copied and committed after every change.
 
+`.ci/run` builds a virtual environment, runs `make test` and prints the wall
+time of every stage. The stage times of two runs on clean clones, with an
+empty HOME and held to two cores (`CI=true HOME=$(mktemp -d) taskset -c 0,1
+bash .ci/run`), are given in the table below in seconds. The run of 274dfd8
+failed only the rebuilt check, on the input digest of the study report.
+
+| stage | 274dfd8 | 8be9d3e |
+|---|---|---|
+| install | 19 | 17 |
+| layout, extraction, level benches | 75 | 74 |
+| sized variants | 217 | 237 |
+| characterisation | 1203 | 1083 |
+| routed block and balance | 220 | 200 |
+| study | 454 | 352 |
+| unit tests | 101 | 81 |
+| sign-off | 738 | 836 |
+| total | 3032 | 2885 |
+
 ## 2. Tools
 
 The tools below must be installed. `.ci/run` installs the Python packages into
@@ -289,26 +307,29 @@ edge, so a pin carries its whole Miller charge and a pass-gate input the least
 of the load that it passes on.
 
 The cost of characterising the four cells of the first release at both
-corners on two cores is given in the table below. Each row is one run of
-`taskset -c 0,1 python3 -m axstil.cli characterise axs_nand2_scmos_1
-axs_and2_dcvsl_1 axs_fa_scmos_1 axs_fa_dcvsl_1` (a pool of 2) on the project
-machine while other jobs ran on its other cores. The first is the
+corners on two cores is given in the table below. Each row is one run of the
+characteriser for axs_nand2_scmos_1, axs_and2_dcvsl_1, axs_fa_scmos_1 and
+axs_fa_dcvsl_1 with a pool of 2, held to two cores by `taskset`, on the
+project machine while other jobs ran on its other cores. The first is the
 characteriser before the stated edge (straight ramps, one process per probe
 point), the second the stated edge with a thousandth of the run as the step
-and the default chgtol, and the third the method above.
+and the default chgtol, and the third the method above at commit 8be9d3e
+(`axstil.characterise.__main__.run` with its Liberty written outside
+`build/`, beside a CI run and a sign-off run).
 
 | characteriser | measured runs | probe runs | ngspice processes | time (s) |
 |---|---|---|---|---|
 | straight ramps, probes measured | 1497 | (in the measured runs) | 591 | 845 |
 | stated edge, step of a thousandth | 1042 | 349 | 277 | 644 |
-| step of a 250th, chgtol 1e-16 C | 1042 | 233 | 142 | 509 |
+| step of a 250th, chgtol 1e-16 C | 1042 | 233 | 142 | 420 |
 
 The budget of 6 minutes is still not met. A measured run of a full adder
 takes 0.8 to 2.2 s of one core and a probe about as much, because with the
 charge tolerance the truncation error, not the step limit, sets most of
 their time points. The ten cells took 2530 measured runs and 601 probe runs
 in 378 ngspice processes, 252 s on 8 cores in a `make -j3 views`, and 1198 s
-on 2 cores in the CI run of commit 274dfd8, against 1909 s before.
+and 1079 s on 2 cores in the CI runs of 274dfd8 and 8be9d3e (section 1),
+against 1909 s before.
 
 The convergence of the method is given in the table below, as the largest
 difference of any delay (over 10 ps), slew or energy (over 1 fJ) entry from
