@@ -7,13 +7,11 @@ import sys
 from pathlib import Path
 
 from axstil import spice
-from axstil.characterise import bench, measure, plan
-from axstil.characterise import settings as cfg
+from axstil.characterise import bench, plan
 
 FINE_STEPS = 4000
 
-# Delays and energies this small are left out of the relative figures,
-# because a fraction of a picosecond or of an attojoule is a large share of them.
+# delays and energies left out of the relative figures
 SMALL_DELAY = 10e-12
 SMALL_ENERGY = 1e-15
 
