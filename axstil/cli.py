@@ -14,6 +14,7 @@ from axstil import lef as lef_writer
 from axstil import levels as level_bench
 from axstil import liberty as liberty_reader
 from axstil import spice
+from axstil.kitdrive import KitDriveError
 from axstil.characterise.measure import MeasureError
 from axstil.study.chain import ChainError
 from axstil.study.crosscheck import CrossCheckError
@@ -334,6 +335,24 @@ def command_study(arguments):
         raise ValueError("; ".join(evaluation.failures))
 
 
+def command_kitdrive(arguments):
+    from axstil import kitdrive
+    settings = kitdrive.setup(arguments.cell, arguments.corner, arguments.folder)
+    liberty = Path(arguments.liberty) if arguments.liberty else kitdrive.liberty_path(settings.corner.name)
+    lines, figures = [], {}
+    benches = [("error_pct", arguments.cell)] + ([("control_error_pct", kitdrive.CONTROL)] if arguments.control else [])
+    for role, cell in benches:
+        arcs, seconds = kitdrive.bench(cell, settings, settings.folder / cell, liberty)
+        lines += [f"{cell} at {settings.corner.name}, driven by two {kitdrive.INVERTER} "
+                  f"(ngspice {seconds:.1f} s, {liberty})", kitdrive.table(arcs), ""]
+        figures[role] = kitdrive.worst(arcs)
+    text = "\n".join(lines)
+    (settings.folder / "kitdrive.txt").write_text(text)
+    print(text, file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
+
+
 def command_tracks(arguments):
     from axstil import tracks
     paths = [Path(arguments.lef) / f"{name}.lef" for name in arguments.cells or LIBRARY]
@@ -428,6 +447,14 @@ def main(argv=None):
     study.add_argument("--processes", type=int, default=None, help="pool width (default: nproc)")
     study.set_defaults(run=command_study)
 
+    kitdrive = commands.add_parser("kitdrive", help="paths driven by kit inverters, OpenSTA against ngspice")
+    kitdrive.add_argument("cell")
+    kitdrive.add_argument("--corner", help="sign-off corner (default: SIGNOFF_CORNER, else the typical corner)")
+    kitdrive.add_argument("--folder", help="run folder (default: SIGNOFF_DIR, else build/kitdrive/CELL/CORNER)")
+    kitdrive.add_argument("--liberty", help="Liberty of the cell (default: the committed one of the corner)")
+    kitdrive.add_argument("--control", action="store_true", help=f"also run the control cell")
+    kitdrive.set_defaults(run=command_kitdrive)
+
     tracks = commands.add_parser("tracks", help="platform Metal2 and Metal3 tracks that each cell closes")
     tracks.add_argument("cells", nargs="*")
     tracks.add_argument("--lef", default="lef")
@@ -437,7 +464,7 @@ def main(argv=None):
     try:
         arguments.run(arguments)
     except (TrackError, tech.TechError, cdl.CdlError, LayoutError, lef_writer.LefError, level_bench.LevelError, spice.SpiceError, MeasureError, ChainError, CrossCheckError, BalanceError, ImbalanceError,
-            liberty_reader.LibertyError, input_digest.DigestError, datasheet_writer.DatasheetError,
+            liberty_reader.LibertyError, input_digest.DigestError, datasheet_writer.DatasheetError, KitDriveError,
             OSError, ValueError, KeyError) as error:
         print(f"axstil: {error}", file=sys.stderr)
         return 1

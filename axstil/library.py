@@ -38,6 +38,10 @@ INNER_FA = {
     "V": f"!({CARRY}) & (A | B | CI)", "V_N": f"!(!({CARRY}) & (A | B | CI))",
 }
 
+# input inverters of the DCVSPG cells, each the rail opposite to its pin
+INNER_DCVSPG = {"IA": "A", "IA_N": "!A", "IB": "B", "IB_N": "!B"}
+INNER_DCVSPG_FA = {**INNER_DCVSPG, "ICI": "CI", "ICI_N": "!CI", **INNER_FA}
+
 # gate outputs inside the single-ended full adders, for the level benches
 INNER_SINGLE_FA = {
     "P_N": "!(A & B)", "P": "A & B",
@@ -57,9 +61,9 @@ CELLS = [
     CellInfo("axs_fa_dcvsl_1", "DCVSL", 2, ["A", "A_N", "B", "B_N", "CI", "CI_N"], dict(ADDER),
              legal="(A ^ A_N) & (B ^ B_N) & (CI ^ CI_N)", inner=INNER_FA),
     CellInfo("axs_and2_dcvspg_1", "DCVSPG", 1, ["A", "A_N", "B", "B_N"],
-             {"X": "A & B", "Y": "!(A & B)"}, legal="(A ^ A_N) & (B ^ B_N)"),
+             {"X": "A & B", "Y": "!(A & B)"}, legal="(A ^ A_N) & (B ^ B_N)", inner=INNER_DCVSPG),
     CellInfo("axs_fa_dcvspg_1", "DCVSPG", 2, ["A", "A_N", "B", "B_N", "CI", "CI_N"], dict(ADDER),
-             legal="(A ^ A_N) & (B ^ B_N) & (CI ^ CI_N)", inner=INNER_FA),
+             legal="(A ^ A_N) & (B ^ B_N) & (CI ^ CI_N)", inner=INNER_DCVSPG_FA),
     CellInfo("axs_and2_ppcl_1", "PPCL", 1, ["A", "A_N", "B", "B_N"],
              {"X": "A & B", "Y": "!(A & B)"}, legal="(A ^ A_N) & (B ^ B_N)"),
     CellInfo("axs_fa_ppcl_1", "PPCL", 2, ["A", "A_N", "B", "B_N", "CI", "CI_N"], dict(ADDER),

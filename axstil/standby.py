@@ -51,7 +51,7 @@ KIT_STYLE = library.KIT[library.INVERTER].style
 TAILS = {
     "SCMOS":       ("axs_fa_scmos_1", "000", "100"),
     "DCVSL":       ("axs_fa_dcvsl_1", "101", "001"),
-    "DCVSPG":      ("axs_fa_dcvspg_1", "110", "010"),
+    "DCVSPG":      ("axs_fa_dcvspg_1", "010", "110"),
     "PPCL":        ("axs_fa_ppcl_1", "001", "000"),
     "pseudo-NMOS": ("axs_nand2_pseudo_1", "00", "10"),
 }

@@ -1,17 +1,19 @@
 * ----------------------------------------------------------------------
-* axs_and2_dcvspg_1.cdl    DCVSPG 2-input AND/NAND
+* axs_and2_dcvspg_1.cdl    DCVSPG 2-input AND/NAND with input inverters
 * ----------------------------------------------------------------------
 
-* B passes A to X and A_N to Y; B_N passes B to X and B_N to Y. The
-* cross-coupled loads restore the high level that an NMOS passes at a
-* threshold below VDD, and take L = 0.30 um, as in the DCVSL gate, so that
-* the pass devices win the contention at the slow corner.
+.include gates/axs_and2_dcvspg.cdl
+.include gates/axs_inv_scmos.cdl
+
+* The pass network draws its output charge from the nets at its sources.
+* Each pin therefore drives only an inverter, so that a pin is a plain gate
+* load and the cell's own inverters carry the output load, as its Liberty
+* assumes. An inverter makes the rail opposite to its pin (A_N gives IA).
 .SUBCKT axs_and2_dcvspg_1 A A_N B B_N X Y VDD VSS
 *.PININFO A:I A_N:I B:I B_N:I X:O Y:O VDD:B VSS:B
-MN0 X B A VSS sg13_lv_nmos W=0.30u L=0.13u
-MN1 X B_N B VSS sg13_lv_nmos W=0.30u L=0.13u
-MN2 Y B A_N VSS sg13_lv_nmos W=0.30u L=0.13u
-MN3 Y B_N B_N VSS sg13_lv_nmos W=0.30u L=0.13u
-MP0 X Y VDD VDD sg13_lv_pmos W=0.30u L=0.30u
-MP1 Y X VDD VDD sg13_lv_pmos W=0.30u L=0.30u
+XIA A_N IA VDD VSS axs_inv_scmos
+XIA_N A IA_N VDD VSS axs_inv_scmos
+XIB B_N IB VDD VSS axs_inv_scmos
+XIB_N B IB_N VDD VSS axs_inv_scmos
+XG IA IA_N IB IB_N X Y VDD VSS axs_and2_dcvspg
 .ENDS

@@ -2,17 +2,26 @@
 * axs_fa_dcvspg_1.cdl    DCVSPG full adder from eight AND/NAND gates
 * ----------------------------------------------------------------------
 
-.include axs_and2_dcvspg_1.cdl
+.include gates/axs_and2_dcvspg.cdl
+.include gates/axs_inv_scmos.cdl
 
-* OR is the AND/NAND gate on swapped rails, so each function is one gate
+* Each pin drives only an inverter, as in the DCVSPG gate, because the
+* pass networks draw their output charge from the nets at their sources.
+* OR is the AND/NAND gate on swapped rails, so each function is one gate.
 .SUBCKT axs_fa_dcvspg_1 A A_N B B_N CI CI_N S S_N CO CO_N VDD VSS
 *.PININFO A:I A_N:I B:I B_N:I CI:I CI_N:I S:O S_N:O CO:O CO_N:O VDD:B VSS:B
-XP A A_N B B_N P P_N VDD VSS axs_and2_dcvspg_1
-XQ A_N A B_N B Q_N Q VDD VSS axs_and2_dcvspg_1
-XR CI CI_N Q Q_N R R_N VDD VSS axs_and2_dcvspg_1
-XCO R_N R P_N P CO_N CO VDD VSS axs_and2_dcvspg_1
-XT CI CI_N P P_N T T_N VDD VSS axs_and2_dcvspg_1
-XU CI_N CI Q_N Q U_N U VDD VSS axs_and2_dcvspg_1
-XV CO_N CO U U_N V V_N VDD VSS axs_and2_dcvspg_1
-XS T_N T V_N V S_N S VDD VSS axs_and2_dcvspg_1
+XIA A_N IA VDD VSS axs_inv_scmos
+XIA_N A IA_N VDD VSS axs_inv_scmos
+XIB B_N IB VDD VSS axs_inv_scmos
+XIB_N B IB_N VDD VSS axs_inv_scmos
+XICI CI_N ICI VDD VSS axs_inv_scmos
+XICI_N CI ICI_N VDD VSS axs_inv_scmos
+XP IA IA_N IB IB_N P P_N VDD VSS axs_and2_dcvspg
+XQ IA_N IA IB_N IB Q_N Q VDD VSS axs_and2_dcvspg
+XR ICI ICI_N Q Q_N R R_N VDD VSS axs_and2_dcvspg
+XCO R_N R P_N P CO_N CO VDD VSS axs_and2_dcvspg
+XT ICI ICI_N P P_N T T_N VDD VSS axs_and2_dcvspg
+XU ICI_N ICI Q_N Q U_N U VDD VSS axs_and2_dcvspg
+XV CO_N CO U U_N V V_N VDD VSS axs_and2_dcvspg
+XS T_N T V_N V S_N S VDD VSS axs_and2_dcvspg
 .ENDS

@@ -41,7 +41,7 @@ each gate).
 2. Floorplan and power grid
 ===========================
 
-The core is sized for 63% utilisation, which comes to 66% once the core is
+The core is sized for 63% utilisation, which comes to 65% once the core is
 snapped to whole sites and rows, and PLACE_DENSITY is 0.60. The floorplan
 adds DoubleHeightSite rows (ADDITIONAL_SITES). Such a row has VSS on its
 outer rails only when it starts on an R0 CoreSite row, so
@@ -79,17 +79,17 @@ gives, under that report's input digest, on the netlist of section 1.
 ====================================  ==============================
 figure                                value
 ====================================  ==============================
-die                                   182.5 x 182.5 um
-core                                  146.9 x 143.6 um, 21,098 um2
-cell area, fill left out              13,822 um2
-core utilisation                      66%
-Axstil cells under a TopMetal1 strap  52 of 105
+die                                   187.3 x 187.3 um
+core                                  151.7 x 147.4 um, 22,361 um2
+cell area, fill left out              14,604 um2
+core utilisation                      65%
+Axstil cells under a TopMetal1 strap  57 of 105
 of which axs_fa_scmos_1               8
 of which axs_fa_dcvsl_1               9
 of which axs_fa_dcvspg_1              12
 of which axs_fa_ppcl_1                17
-of which axs_fa_pseudo_1              6
-routed wirelength                     22,341 um
+of which axs_fa_pseudo_1              11
+routed wirelength                     24,052 um
 detailed-route iterations             4 (0 violations after the last)
 ====================================  ==============================
 
@@ -110,8 +110,7 @@ which the tables hold within 5%. ``make balance`` extracts the routed block
 with OpenROAD and checks the load ratio of every complementary pair of every
 DCVSL, DCVSPG and PPCL instance against that range. Pairs outside it fail
 unless ``signoff/pending`` lists them. The router does not match
-complementary wires, and a DCVSPG input that feeds the sources of pass
-devices takes more charge than its complement, so in the block of section 3
-4 of the 8 pairs of the DCVSL chain, 14 of the 32 of the DCVSL 16-bit
-adder, 31 of the 40 DCVSPG adder pairs, 10 of the 40 PPCL adder pairs and
-the pair of each lone differential gate lie outside, all listed.
+complementary wires, so in the block of section 3 2 of the 8 pairs of the
+DCVSL chain, 15 of the 32 of the DCVSL 16-bit adder, 4 and 11 of the DCVSPG
+chain and 16-bit adder, and 3 and 5 of the PPCL chain and 16-bit adder lie
+outside, all listed. The pair of each lone differential gate lies inside.

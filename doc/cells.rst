@@ -42,12 +42,16 @@ The DCVSL gate stacks its input contacts, the GatPoly of one cross-coupled
 load and the contact of the other between the NMOS and the loads, so a wide
 NMOS leaves room for narrower loads only.
 
-The DCVSPG gate passes A and B to X, and A_N and B_N to Y, through NMOS gated
-by B and B_N, and restores the high level with the cross-coupled loads of the
-DCVSL gate. Its two pass pairs lie side by side, the gates of B and of B_N
-are joined in GatPoly, one join over the other, and every input reaches a
-diffusion column, so each input pin stands on its own column 0.51 um from
-the next. Five poly rows lie between the NMOS and the loads.
+The DCVSPG pass network passes A and B to X, and A_N and B_N to Y, through
+NMOS gated by B and B_N, and restores the high level with the cross-coupled
+loads of the DCVSL gate. Its two pass pairs lie side by side, the gates of B
+and of B_N are joined in GatPoly, one join over the other, and every input
+reaches a diffusion column 0.51 um from the next. Five poly rows lie between
+the NMOS and the loads. Because its inputs carry the output charge, the
+DCVSPG gate and full adder place one SCMOS inverter behind each pin, and the
+inverter of a pin drives the opposite rail of the network (A_N drives IA). The
+gate is one row of four inverters and the network, routed in Metal2 and
+Metal3 as an adder row is.
 
 The PPCL gate drives each output both ways through NMOS. A and B in series
 pass VDD to X and VSS to Y, and A_N and B_N in parallel pass VSS to X and VDD
@@ -69,13 +73,14 @@ at sf_1p08V_125C. The load's gate reaches VSS through a contact above the
 input contacts and Metal1 to an NMOS VSS strap.
 
 Each adder includes its gates' own CDL files (``cells/gates/`` holds the NOR2
-and inverter of the SCMOS and pseudo-NMOS adders), so a resized gate resizes
-its adder. It implements Cout = AB + BCi + ACi and Sum = ABCi +
+and inverter of the SCMOS and pseudo-NMOS adders and the DCVSPG pass network),
+so a resized gate resizes its adder. It implements Cout = AB + BCi + ACi and Sum = ABCi +
 not(Co)(A+B+Ci) through the eight functions P = AB, Q = A+B, R = Q Ci,
 CO = P+R, T = P Ci, U = Q+Ci, V = not(CO) U and S = T+V. The SCMOS and
 pseudo-NMOS adders make them from NAND2, NOR2 and inverters, and each
 differential adder from eight AND/NAND gates, OR being the same gate on
-swapped rails. The carry path from CI to CO is two gates in every style.
+swapped rails. The carry path from CI to CO is two gates in every style, behind the input
+inverter in DCVSPG.
 
 3. Size limits
 ==============
@@ -89,7 +94,7 @@ gate                limit                                                  cause
 ==================  =====================================================  ==================================
 axs_and2_dcvsl_1    loads up to 1.12 um wide at NMOS 0.40 um, 1.02 um at    three poly rows between NMOS and
                     0.50 um, 0.97 um at 0.60 um, 0.81 um at 0.74 um          loads
-axs_and2_dcvspg_1   loads up to 0.80 um wide at NMOS 0.30 um, 0.63 um at    five poly rows between NMOS and
+DCVSPG network      loads up to 0.80 um wide at NMOS 0.30 um, 0.63 um at    five poly rows between NMOS and
                     0.50 um, 0.57 um at 0.60 um, 0.39 um at 0.74 um          loads
 axs_and2_ppcl_1     NMOS up to 0.53 um                                     NWell cut around the upper strip
                                                                            (NW.d, NW.e)
@@ -129,8 +134,8 @@ axs_nand2_scmos_1   0               0 of 5                 0            0 of 10
 axs_and2_dcvsl_1    0               0 of 8                 0            0 of 10
 axs_fa_scmos_1      20              22 to 23 of 24         11           13 to 15 of 19
 axs_fa_dcvsl_1      29              32 to 33 of 34         15           15 to 18 of 19
-axs_and2_dcvspg_1   0               0 of 9                 0            0 of 10
-axs_fa_dcvspg_1     30              36 to 37 of 37         15           15 to 18 of 19
+axs_and2_dcvspg_1   8               10 to 15 of 21         2            3 to 4 of 10
+axs_fa_dcvspg_1     38              46 to 48 of 49         15           15 to 18 of 19
 axs_and2_ppcl_1     0               0 of 14                0            0 of 10
 axs_fa_ppcl_1       32              37 to 44 of 53         14           15 to 17 of 19
 axs_nand2_pseudo_1  0               0 of 6                 0            0 of 10
@@ -146,7 +151,7 @@ cell             NMOS  PMOS  total  paper, Table 1
 ===============  ====  ====  =====  ==============
 axs_fa_scmos_1   19    19    38     40
 axs_fa_dcvsl_1   32    16    48     54
-axs_fa_dcvspg_1  32    16    48     60
+axs_fa_dcvspg_1  38    22    60     60
 axs_fa_ppcl_1    64    16    80     92
 axs_fa_pseudo_1  19    11    30     29
 ===============  ====  ====  =====  ==============

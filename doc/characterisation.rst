@@ -100,8 +100,7 @@ Leakage is the power of VDD and every input source from an ``.op`` of each
 legal input state. Rise and fall pin capacitance are the charge that the
 input source delivers over its own rising and its own falling edge, over the
 swing, at the middle slew and the smallest load, where the outputs move
-within the input edge. A pin thus carries its whole Miller charge, and a
-pass-gate input the least of the load that it passes on.
+within the input edge. A pin thus carries its whole Miller charge.
 
 5. Cost
 =======
@@ -133,8 +132,9 @@ DCVSPG delay at the slowest slew then lay 4.4% from a run at a 4000th,
 against 1.8% with the PWL edge, because the pass-gate output follows the slow
 input edge and the step grew across it.
 
-The ten cells took 2530 measured runs and 601 probe runs in 198 ngspice
-processes, 404 s on 8 cores in ``make views``.
+The ten cells took 2455 measured runs and 607 probe runs in 202 ngspice
+processes, 805 s with 8 processes in ``make all``, which shared the machine
+with other runs.
 
 6. Convergence
 ==============
@@ -151,24 +151,30 @@ cell                delay (%)  slew (%)  energy (%)  run of the largest energy c
 ==================  =========  ========  ==========  =================================
 axs_nand2_scmos_1   1.04       1.27      0.86        A_B1_2.5074_0.3 half 2
 axs_and2_dcvsl_1    0.48       1.82      0.74        A_B1_2.5074_0.001 half 1
-axs_and2_dcvspg_1   0.97       1.62      0.89        B_A1_2.5074_0.001 half 1
+axs_and2_dcvspg_1   1.42       1.20      1.12        B_A1_0.0186_0.3 half 2
 axs_and2_ppcl_1     0.39       1.07      0.95        A_B1_0.0186_0.3 half 1
 axs_nand2_pseudo_1  0.31       1.27      0.40        A_B1_0.6408_0.039 half 2
 axs_fa_scmos_1      0.29       2.07      0.27        CI_A0B0_2.5074_0.039 half 1
 axs_fa_dcvsl_1      0.38       1.84      0.52        CI_A0B1_2.5074_0.001 half 2
-axs_fa_dcvspg_1     0.48       2.14      0.42        CI_A0B0_0.0186_0.3 half 1
+axs_fa_dcvspg_1     0.62       74.58     0.54        CI_A0B0_0.0186_0.3 half 1
 axs_fa_ppcl_1       0.19       1.49      0.37        CI_A0B1_1.263_0.18 half 1
 axs_fa_pseudo_1     0.45       2.50      7.22        A_B0CI0_2.5074_0.18 half 2
 ==================  =========  ========  ==========  =================================
 
 The energy of the pseudo-NMOS adder converges only to 7.2%, at one entry of
-the slowest slew. At slow_1p08V_125C the DCVSPG gate, run in the same way,
-lay within 1.87% in delay, at the slowest slew and the smallest load.
+the slowest slew. The slew of the DCVSPG adder differs by 74.6% at one entry,
+B to CO with A = 0 and CI = 1 at the slowest slew and the smallest load,
+where CO rests near 0.24 V, 20% of VDD, for about 0.7 ns on its way up. The
+run at a 125th stays above that level and takes the first 20% crossing
+(1375 ps), while the run at a 4000th dips below it and takes the last
+(787 ps), and the delay of that entry agrees within 0.01%. The run of the
+DCVSPG gate at slow_1p08V_125C stopped early at a 4000th (its A run ended
+at 1.20 of 1.56 ns), so no slow figure is given.
 
 The probes are compared in the same way with measured runs at the four probe
 points of every side state, by ``python3 -m axstil.convergence probes``, in
-the table below. Every probe delay lies within 1.64% of its measured run, so
-a kept state can stand for a tied one that is up to about 2.6% slower at a
+the table below. Every probe delay lies within 1.28% of its measured run, so
+a kept state can stand for a tied one that is up to about 2.3% slower at a
 probe point.
 
 ==================  ==============================  ==============================
@@ -176,12 +182,12 @@ cell                delay, typ / slow (%)           slew, typ / slow (%)
 ==================  ==============================  ==============================
 axs_nand2_scmos_1   0.95 / 0.54                     1.29 / 0.87
 axs_and2_dcvsl_1    0.24 / 0.29                     0.74 / 0.91
-axs_and2_dcvspg_1   0.10 / 0.09                     0.15 / 0.36
+axs_and2_dcvspg_1   0.06 / 0.24                     0.55 / 0.44
 axs_and2_ppcl_1     0.50 / 0.55                     0.49 / 0.38
 axs_nand2_pseudo_1  0.45 / 0.33                     0.97 / 1.26
 axs_fa_scmos_1      0.50 / 0.39                     1.09 / 1.03
 axs_fa_dcvsl_1      0.23 / 0.28                     0.82 / 0.81
-axs_fa_dcvspg_1     1.64 / 1.49                     0.54 / 0.58
+axs_fa_dcvspg_1     0.55 / 1.28                     0.26 / 0.41
 axs_fa_ppcl_1       0.07 / 0.05                     0.45 / 0.86
 axs_fa_pseudo_1     0.36 / 0.27                     0.89 / 1.86
 ==================  ==============================  ==============================
@@ -196,9 +202,13 @@ table within 10%. The same tests apply ``tests/faults/energy_edge_swap.patch``
 (rise_power and fall_power exchanged), ``tests/faults/energy_half_swap.patch``
 (the two halves of a run exchanged) and ``tests/faults/capacitance_swap.patch``
 (rise and fall pin capacitance exchanged) to a copy of the package, and each
-copy must fail. The lone decks and the characteriser's own figures at the
-same points, printed from the helpers of ``tests/test_energy.py`` with the
-method above, are given in the table below.
+copy must fail. The exchange of pin capacitance is tried on the DCVSPG pass
+network alone, taken from its schematic under the gate's name, because its
+pass-gate control B_N differs by more than 20% between its edges, while every
+pin of a library cell drives gates whose two edges differ by far less. The
+lone decks and the characteriser's own figures at the same points, printed
+from the helpers of ``tests/test_energy.py`` with the method above, are given
+in the table below.
 
 ===========================  ==============  =====================  =========  =====
 cell and arc                 point (ns, pF)  figure                 lone deck  table
@@ -209,8 +219,10 @@ axs_and2_dcvsl_1, A to X, Y  0.0186, 0.0648  X rise, Y fall (fJ)    41.04      4
 axs_and2_dcvsl_1, A to X, Y  0.0186, 0.0648  X fall, Y rise (fJ)    26.82      26.85
 axs_and2_dcvsl_1, A          0.3294, 0.001   rise_capacitance (fF)  1.166      1.168
 axs_and2_dcvsl_1, A          0.3294, 0.001   fall_capacitance (fF)  1.167      1.167
-axs_and2_dcvspg_1, B_N       0.3294, 0.001   rise_capacitance (fF)  3.209      3.207
-axs_and2_dcvspg_1, B_N       0.3294, 0.001   fall_capacitance (fF)  1.473      1.476
+DCVSPG network, B_N          0.3294, 0.001   rise_capacitance (fF)  2.415      2.414
+DCVSPG network, B_N          0.3294, 0.001   fall_capacitance (fF)  0.9934     0.9939
+axs_and2_dcvspg_1, B_N       0.3294, 0.001   rise_capacitance (fF)  2.707      2.707
+axs_and2_dcvspg_1, B_N       0.3294, 0.001   fall_capacitance (fF)  2.705      2.707
 ===========================  ==============  =====================  =========  =====
 
 8. Change against the previous Liberty
@@ -223,7 +235,8 @@ after the slash, slow_1p08V_125C. It is the median and the largest change of
 the delay tables (cell_rise and cell_fall) and the median change of the
 transition and energy tables, energies under 1 fJ left out. The largest
 delay change of axs_nand2_pseudo_1 at slow_1p08V_125C, 4.59%, is in a
-cell_rise entry of -2.9 ps that became -3.0 ps.
+cell_rise entry of -2.9 ps that became -3.0 ps. The DCVSPG cells are left
+out, because their circuit has changed since that Liberty.
 
 ==================  =============  ==============  ==================  ==============
 cell                delay, median  delay, largest  transition, median  energy, median
@@ -232,8 +245,6 @@ axs_nand2_scmos_1   0.02 / 0.02    0.37 / 0.38     0.13 / 0.13         0.05 / 0.
 axs_and2_dcvsl_1    0.03 / 0.03    0.19 / 0.57     0.13 / 0.12         0.03 / 0.03
 axs_fa_scmos_1      0.01 / 0.01    0.20 / 0.18     0.02 / 0.04         0.02 / 0.03
 axs_fa_dcvsl_1      0.02 / 0.03    0.15 / 0.35     0.07 / 0.08         0.02 / 0.03
-axs_and2_dcvspg_1   0.01 / 0.02    0.32 / 0.48     0.05 / 0.07         0.25 / 0.24
-axs_fa_dcvspg_1     0.01 / 0.02    0.30 / 0.32     0.03 / 0.04         0.07 / 0.08
 axs_and2_ppcl_1     0.01 / 0.02    0.19 / 0.26     0.06 / 0.07         0.02 / 0.04
 axs_fa_ppcl_1       0.00 / 0.01    0.05 / 0.12     0.02 / 0.04         0.01 / 0.02
 axs_nand2_pseudo_1  0.04 / 0.03    0.33 / 4.59     0.13 / 0.12         0.01 / 0.02

@@ -13,8 +13,9 @@ The plan was broken on concrete cases before design work started, and was
 changed as each row states. Rows DR-1 to DR-10 come from the first review of
 the plan, rows R2-1 to R2-4 from a second one, and rows DR-11 to DR-18 from
 the probes of Release 1 and the review of the revised plan, rows DR-19 to
-DR-23 from the review of the plan for Release 3 and later work, and rows
-DR-24 to DR-27 from the probes of Release 2. A covering test
+DR-23 from the review of the plan for Release 3 and later work, rows
+DR-24 to DR-27 from the probes of Release 2, and later rows from faults
+found in the released views. A covering test
 named "not built yet" belongs to a part that is open in ``signoff/pending``.
 
 The findings are listed in the table below.
@@ -156,8 +157,9 @@ The findings are listed in the table below.
        every input source from one ``.op`` per state, and ``signoff run``,
        check arcs, agrees with it. ``axstil standby`` reports the power of
        VDD and every input source per state, and ``tests/test_standby.py``
-       holds the DCVSPG state with A = 1, B = 0, whose inputs deliver 41.9% of
-       its power at typ_1p20V_25C. Liberty switching energy counts VDD only,
+       holds the DCVSPG pass network alone, from its schematic, in the state
+       A = 1, B = 0, whose inputs deliver 41.3% of its power at
+       typ_1p20V_25C (the library gate has an inverter behind every pin). Liberty switching energy counts VDD only,
        a change to the plan in section 2, because an input source's energy
        reaches its driver through this cell's pin capacitance.
    * - R2-3
@@ -391,6 +393,13 @@ The findings are listed in the table below.
        at one other parameter set, checks the shapes per layer and one size
        that follows a parameter, fails when a produce method draws nothing,
        and fails when a registered PCell has no case.
+   * - DR-28
+     - high
+     - DCVSPG pins fed pass sources, so kit-driven paths ran up to 32% longer
+       than OpenSTA timed them.
+     - An inverter behind every DCVSPG pin.
+     - ``signoff run``, rows dcvspg_kitdrive and dcvspg_fa_kitdrive, within
+       4.2% at both corners.
 
 2. Changes to the plan
 ======================

@@ -113,3 +113,38 @@ def test_subcircuit_defined_twice_fails(tmp_path):
     top.write_text(".include t_inv.cdl\n" + INVERTER)
     with pytest.raises(CdlError, match="t_inv is defined twice"):
         cdl.read(top)
+
+
+# ----------------------------------------------------------------------
+# DCVSPG pins
+# ----------------------------------------------------------------------
+
+def gate_loads(circuits, name, net, path=""):
+    """Every device terminal that a net of a subcircuit reaches, as (path, device, terminal)."""
+    circuit, found = circuits[name], []
+    for device in circuit.devices.values():
+        for terminal in ("drain", "gate", "source"):
+            if getattr(device, terminal) == net:
+                found.append((path, device.name, terminal))
+    for instance, subckt, nets in circuit.instances:
+        for port, inner in zip(circuits[subckt].ports, nets):
+            if inner == net:
+                found += gate_loads(circuits, subckt, port, f"{path}/{instance}")
+    return found
+
+
+@pytest.mark.parametrize("name", ["axs_and2_dcvspg_1", "axs_fa_dcvspg_1"])
+def test_dcvspg_pins_drive_gates_alone(name):
+    # a pin that reaches a pass device's source carries the output load
+    path = NAND2.parent / f"{name}.cdl"
+    circuits = cdl.read(path)
+    inputs = [pin for pin, direction in circuits[name].directions.items() if direction == "I"]
+    assert len(inputs) == (4 if "and2" in name else 6)
+    for pin in inputs:
+        reached = gate_loads(circuits, name, pin)
+        assert reached and all(terminal == "gate" for _, _, terminal in reached), (pin, reached)
+
+
+def test_pass_network_pins_reach_sources():
+    circuits = cdl.read(NAND2.parent / "gates" / "axs_and2_dcvspg.cdl")
+    assert ("", "MN0", "source") in gate_loads(circuits, "axs_and2_dcvspg", "A")

@@ -2,6 +2,7 @@
 # test_characterise.py    Measurements of the characteriser
 # ----------------------------------------------------------------------
 
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -364,10 +365,14 @@ def passing(supplied, handed, extra=1e-15, load=0.039e-12, vdd=1.2):
     return run, wave
 
 
+# the DCVSPG pass network alone, whose inputs reach the sources of its pass devices
+PASS_NETWORK = replace(library.get("axs_and2_dcvspg_1"), name="axs_and2_dcvspg")
+
+
 @pytest.mark.parametrize("supplied, handed", [(0.039e-12 * 1.2, 0.0), (0.7 * 0.039e-12 * 1.2, 0.3 * 0.039e-12 * 1.2),
                                               (0.0, 0.039e-12 * 1.2)])
 def test_load_charge_that_an_input_hands_on_is_left_to_its_driver(supplied, handed):
-    cell = bench.Cell(library.get("axs_and2_dcvspg_1"), "cells/axs_and2_dcvspg_1.cdl", NETLIST)
+    cell = bench.Cell(PASS_NETWORK, "cells/gates/axs_and2_dcvspg.cdl", NETLIST)
     corner = spice.corners()[0]
     run, wave = passing(supplied, handed)
     levels = {"01": {"X": 0.0, "Y": 1.2}, "11": {"X": 1.2, "Y": 0.0}}
@@ -376,7 +381,7 @@ def test_load_charge_that_an_input_hands_on_is_left_to_its_driver(supplied, hand
 
 
 def test_input_handing_more_than_the_rising_load_takes_no_load_off():
-    cell = bench.Cell(library.get("axs_and2_dcvspg_1"), "cells/axs_and2_dcvspg_1.cdl", NETLIST)
+    cell = bench.Cell(PASS_NETWORK, "cells/gates/axs_and2_dcvspg.cdl", NETLIST)
     corner = spice.corners()[0]
     run, wave = passing(0.0, 1.5 * 0.039e-12 * 1.2)
     levels = {"01": {"X": 0.0, "Y": 1.2}, "11": {"X": 1.2, "Y": 0.0}}
@@ -441,11 +446,14 @@ def test_through_current_with_a_missing_sample_fails():
 @pytest.mark.parametrize("name, channels, shares", [
     ("axs_nand2_scmos_1", [], {"A": 0.75, "B": 0.75}),
     ("axs_nand2_pseudo_1", [], {"A": 0.0, "B": 0.0}),
-    ("axs_and2_dcvspg_1", ["A", "A_N", "B", "B_N"], {}),
-    ("axs_fa_dcvspg_1", ["A", "A_N", "B", "B_N", "CI", "CI_N"], {}),
+    ("axs_and2_dcvspg_1", [], dict.fromkeys(["A", "A_N", "B", "B_N"], 0.75)),
+    ("axs_fa_dcvspg_1", [], dict.fromkeys(["A", "A_N", "B", "B_N", "CI", "CI_N"], 0.75)),
+    ("gates/axs_and2_dcvspg", ["A", "A_N", "B", "B_N"], {}),
 ])
 def test_inputs_that_reach_a_channel_and_the_pmos_share_of_the_rest(name, channels, shares):
-    found = bench.wiring(f"cells/{name}.cdl", name, library.get(name).inputs)
+    subckt = name.split("/")[-1]
+    inputs = library.get(subckt).inputs if subckt in library.names() else PASS_NETWORK.inputs
+    found = bench.wiring(f"cells/{name}.cdl", subckt, inputs)
     assert found[0] == channels
     assert found[1] == pytest.approx(shares)
 

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from axstil import spice
+from axstil import cdl, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
@@ -30,12 +30,17 @@ ENERGY_CASES = {
 }
 
 # The middle slew at the smallest load, where Liberty takes pin
-# capacitance. The pass-gate control B_N of the DCVSPG gate is a pin whose
-# rise and fall capacitance differ by more than 20%.
+# capacitance. The pass-gate control B_N of the DCVSPG pass network is a pin
+# whose rise and fall capacitance differ by more than 20%.
 CAPACITANCE_CASES = {
     "axs_and2_dcvsl_1": ("A", {"B": 1}, 0.3294, 0.001, None),
     "axs_and2_dcvspg_1": ("B", {"A": 1}, 0.3294, 0.001, "B_N"),
 }
+
+# The DCVSPG gate puts an inverter behind every pin, which evens out rise and
+# fall capacitance. Its pass network is therefore characterised alone, from
+# its schematic, in a tree of its own under the gate's name and pins.
+NETWORK = {"axs_and2_dcvspg_1": "axs_and2_dcvspg"}
 
 # The characteriser at one grid point, run in the copy of the code that
 # PYTHONPATH names; prints per output and edge the Liberty energy in J,
@@ -64,9 +69,9 @@ print(json.dumps({"energy": energy, "capacitance": result.capacitance}))
 """
 
 
-def characterised(code, name, pin, side, slew, load, folder):
+def characterised(code, name, pin, side, slew, load, folder, root=ROOT):
     """Liberty energy and capacitance at one grid point, from the characteriser in code."""
-    arguments = json.dumps([name, pin, side, slew, load, str(ROOT), str(folder)])
+    arguments = json.dumps([name, pin, side, slew, load, str(root), str(folder)])
     done = subprocess.run([sys.executable, "-c", POINT, arguments], cwd=code, capture_output=True, text=True,
                           env=dict(os.environ, PYTHONPATH=str(code)))
     assert done.returncode == 0, done.stderr[-2000:]
@@ -82,11 +87,30 @@ def patched(tmp_path, patch):
     return copy
 
 
-def netlist(name):
-    path = ROOT / "build" / "extracted" / f"{name}.spice"
+def netlist(name, root=ROOT):
+    path = root / "build" / "extracted" / f"{name}.spice"
     if not path.is_file():
         pytest.fail(f"{path} is missing: run make extract first")
     return path
+
+
+def network_root(folder, name):
+    """A tree whose schematic and netlist of name hold only the gate's pass network."""
+    gate = NETWORK[name]
+    circuit = cdl.cell(ROOT / "cells" / "gates" / f"{gate}.cdl", gate)
+    ports = " ".join(circuit.ports)
+    pins = " ".join(f"{port}:{direction}" for port, direction in circuit.directions.items())
+    sizes = [(device, f"{device.drain} {device.gate} {device.source} {device.bulk} {device.model}")
+             for device in circuit.devices.values()]
+    schematic = ([f".SUBCKT {name} {ports}", f"*.PININFO {pins}"]
+                 + [f"{device.name} {nets} W={device.w:g}u L={device.l:g}u" for device, nets in sizes] + [".ENDS"])
+    spice_lines = ([f".subckt {name} {ports}"]
+                   + [f"X{device.name} {nets} w={device.w:g}u l={device.l:g}u" for device, nets in sizes] + [".ends"])
+    (folder / "cells").mkdir(parents=True, exist_ok=True)
+    (folder / "build" / "extracted").mkdir(parents=True, exist_ok=True)
+    (folder / "cells" / f"{name}.cdl").write_text("\n".join(schematic) + "\n")
+    (folder / "build" / "extracted" / f"{name}.spice").write_text("\n".join(spice_lines) + "\n")
+    return folder
 
 
 # ----------------------------------------------------------------------
@@ -106,10 +130,10 @@ def edge_times(slew):
     return [(time - times[0]) * scale for time in times], shares
 
 
-def gate_shares(name):
+def gate_shares(name, root=ROOT):
     """Per input of a flat schematic, the PMOS share of the gate area it drives."""
     area = {}
-    for line in (ROOT / "cells" / f"{name}.cdl").read_text().splitlines():
+    for line in (root / "cells" / f"{name}.cdl").read_text().splitlines():
         fields = line.split()
         if not fields or not fields[0].upper().startswith("M"):
             continue
@@ -120,7 +144,7 @@ def gate_shares(name):
     return {net: totals["p"] / (totals["n"] + totals["p"]) for net, totals in area.items()}
 
 
-def lone(name, pin, side, slew, load, folder):
+def lone(name, pin, side, slew, load, folder, root=ROOT):
     """One rising and one falling edge on pin, each in its own long window.
 
     Returns per half what VDD delivers, the charge that each input source
@@ -130,7 +154,7 @@ def lone(name, pin, side, slew, load, folder):
     .op is taken out.
     """
     vdd = CORNER.vdd
-    path = netlist(name)
+    path = netlist(name, root)
     ports = re.search(rf"^\.subckt\s+{name}\s+(.*)$", path.read_text(), re.M | re.I).group(1).split()
     offsets, shares = edge_times(slew)
     half = 4 * slew * 4 + 0.6e3 * load + 5.0
@@ -188,16 +212,16 @@ def lone(name, pin, side, slew, load, folder):
     return found, inputs, outputs
 
 
-def lone_tables(name, pin, side, slew, load, edges, folder):
+def lone_tables(name, pin, side, slew, load, edges, folder, root=ROOT):
     """Per output and edge, the energy that the lone deck gives it; per input, (rise, fall) capacitance.
 
     The energy of a half is what VDD delivers, plus the PMOS share of the
     charge that each input delivers, less VDD times the charge of every
     rising load, shared equally among the outputs that switched.
     """
-    found, inputs, outputs = lone(name, pin, side, slew, load, folder)
+    found, inputs, outputs = lone(name, pin, side, slew, load, folder, root)
     vdd = CORNER.vdd
-    shares = gate_shares(name)
+    shares = gate_shares(name, root)
     energy = {}
     for index in (0, 1):
         total = found[f"up_{index}"]
@@ -221,11 +245,18 @@ def misses(table, reference):
 
 
 @pytest.fixture(scope="module")
-def references(tmp_path_factory):
+def roots(tmp_path_factory):
+    return {name: network_root(tmp_path_factory.mktemp(f"{name}_network"), name) if name in NETWORK else ROOT
+            for name in set(ENERGY_CASES) | set(CAPACITANCE_CASES)}
+
+
+@pytest.fixture(scope="module")
+def references(tmp_path_factory, roots):
     folder = tmp_path_factory.mktemp("lone")
-    found = {name: lone_tables(name, *case, folder / name)[0] for name, case in ENERGY_CASES.items()}
+    found = {name: lone_tables(name, *case, folder / name, roots[name])[0] for name, case in ENERGY_CASES.items()}
     for name, (pin, side, slew, load, _) in CAPACITANCE_CASES.items():
-        found[("capacitance", name)] = lone_tables(name, pin, side, slew, load, {}, folder / f"{name}_pin")[1]
+        found[("capacitance", name)] = lone_tables(name, pin, side, slew, load, {}, folder / f"{name}_pin",
+                                                   roots[name])[1]
     return found
 
 
@@ -261,9 +292,9 @@ def by_edge(capacitance):
 
 
 @pytest.mark.parametrize("name", sorted(CAPACITANCE_CASES))
-def test_pin_capacitance_agrees_with_a_lone_deck(tmp_path, references, name):
+def test_pin_capacitance_agrees_with_a_lone_deck(tmp_path, references, roots, name):
     pin, side, slew, load, unequal = CAPACITANCE_CASES[name]
-    found = characterised(ROOT, name, pin, side, slew, load, tmp_path)["capacitance"]
+    found = characterised(ROOT, name, pin, side, slew, load, tmp_path, roots[name])["capacitance"]
     reference = references[("capacitance", name)]
     assert set(found) == set(reference)
     assert not misses(by_edge(found), by_edge(reference))
@@ -272,10 +303,10 @@ def test_pin_capacitance_agrees_with_a_lone_deck(tmp_path, references, name):
         assert abs(rise - fall) > 0.2 * min(rise, fall)
 
 
-def test_exchanged_capacitance_fails(tmp_path, references):
+def test_exchanged_capacitance_fails(tmp_path, references, roots):
     name = "axs_and2_dcvspg_1"
     pin, side, slew, load, unequal = CAPACITANCE_CASES[name]
     found = characterised(patched(tmp_path, "capacitance_swap.patch"), name, pin, side, slew, load,
-                          tmp_path / "run")["capacitance"]
+                          tmp_path / "run", roots[name])["capacitance"]
     wrong = misses(by_edge(found), by_edge(references[("capacitance", name)]))
     assert unequal in {key for key, _, _, _ in wrong}

@@ -5,11 +5,14 @@
 import math
 import os
 import shutil
+from pathlib import Path
 
 import pytest
 
 from axstil import spice
 from axstil.study import findings, sweep
+
+ROOT = Path(__file__).resolve().parents[1]
 
 STEPS = sweep.supplies()
 
@@ -328,6 +331,15 @@ def test_library_widths_flatten_instances(tmp_path):
     assert (found.nmos, found.pmos) == (2, 3)
     assert (found.nmos_width, found.pmos_width) == (0.6, 2.1)
     assert found.pmos_sizes == ((0.3, 1.0), (0.9, 0.13))
+    assert found.load_sizes == ()
+
+
+def test_loads_are_the_cross_coupled_pmos_alone():
+    # the input inverters of the DCVSPG adder are PMOS too, but hold no output
+    path = ROOT / "cells" / "axs_fa_dcvspg_1.cdl"
+    found = findings.library_devices(path, "axs_fa_dcvspg_1")
+    assert found.load_sizes == ((0.3, 0.3),)
+    assert (0.9, 0.13) in found.pmos_sizes
 
 
 def test_kit_widths_count_multipliers_and_skip_diodes(tmp_path):

@@ -21,12 +21,16 @@ ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 
 
+# cells whose devices sit in a gate's schematic
+SOURCES = {"axs_and2_dcvspg_1": "gates/axs_and2_dcvspg"}
+
+
 def resized(tmp_path, name, devices, width=None, length=None):
     """A copy of a cell's schematic folder with W or L of the named devices replaced."""
     folder = tmp_path / "cells"
     if not folder.exists():
         shutil.copytree(CELLS, folder)
-    resize(folder / f"{name}.cdl", devices, width, length)
+    resize(folder / f"{SOURCES.get(name, name)}.cdl", devices, width, length)
     return folder
 
 
@@ -91,7 +95,8 @@ def test_size_past_a_range_end_is_refused(tmp_path, capsys, name, devices, width
     folder = resized(tmp_path, name, devices, width, length)
     status, stale = draw(tmp_path, name, folder)
     assert status == 1
-    assert re.search(f"{name}\\.cdl: ({'|'.join(devices)}) .*{message}.* \\(cell {name}\\)$",
+    source = re.escape(SOURCES.get(name, name))
+    assert re.search(f"{source}\\.cdl: ({'|'.join(devices)}) .*{message}.* \\(cell {name}(, instance \\w+)?\\)$",
                      capsys.readouterr().err, re.M)
     assert not stale.exists()
 
@@ -188,21 +193,26 @@ def left(out):
     return sorted(path.stem for path in out.glob("*.gds"))
 
 
-@pytest.mark.parametrize("gate, adder, devices, width, length, message", [
-    ("axs_nand2_scmos_1", "axs_fa_scmos_1", ["MN0", "MN1"], 0.75, None, "W = 0.75 um is outside 0.3 to 0.74 um"),
-    ("axs_nand2_pseudo_1", "axs_fa_pseudo_1", ["MP0"], None, 1.01, "L = 1.01 um is outside 0.13 to 1 um"),
+@pytest.mark.parametrize("gate, adder, devices, width, length, message, instances", [
+    ("axs_nand2_scmos_1", "axs_fa_scmos_1", ["MN0", "MN1"], 0.75, None, "W = 0.75 um is outside 0.3 to 0.74 um",
+     ("", ", instance XPN")),
+    ("axs_nand2_pseudo_1", "axs_fa_pseudo_1", ["MP0"], None, 1.01, "L = 1.01 um is outside 0.13 to 1 um",
+     ("", ", instance XPN")),
+    ("axs_and2_dcvspg_1", "axs_fa_dcvspg_1", ["MN0", "MN1", "MN2", "MN3"], 0.75, None,
+     "W = 0.75 um is outside 0.3 to 0.74 um", (", instance XG", ", instance XP")),
 ])
 @pytest.mark.parametrize("first", ["gate", "adder"])
 def test_refusal_clears_the_gate_and_its_adder(tmp_path, capsys, gate, adder, devices, width, length, message,
-                                               first):
+                                               instances, first):
     folder = resized(tmp_path, gate, devices, width, length)
     out = tmp_path / "gds"
     earlier_build(out, LIBRARY + ["nokit_nand2_1"])
-    name, instance = (gate, "") if first == "gate" else (adder, ", instance XPN")
+    name, instance = (gate, instances[0]) if first == "gate" else (adder, instances[1])
 
     assert cli.main(["gds", name, "--cdl", str(folder), "--out", str(out)]) == 1
     assert left(out) == sorted(set(LIBRARY + ["nokit_nand2_1"]) - {gate, adder})
-    pattern = (f"^axstil: {re.escape(str(folder / gate))}\\.cdl: ({'|'.join(devices)}) {message}, "
+    source = folder / SOURCES.get(gate, gate)
+    pattern = (f"^axstil: {re.escape(str(source))}\\.cdl: ({'|'.join(devices)}) {message}, "
                f"[^(]*\\(cell {name}{instance}\\)$")
     assert re.search(pattern, capsys.readouterr().err, re.M)
 
@@ -215,7 +225,9 @@ def test_refusal_clears_the_gate_and_its_adder(tmp_path, capsys, gate, adder, de
     ("gates/axs_nor2_scmos_n074p112.cdl", ["MN0", "MN1"], "axs_fa_scmos_1_n074p112",
      ["axs_fa_scmos_1_n074p112"], ", instance XQN"),
     ("../../../cells/gates/axs_inv_scmos.cdl", ["MN0"], "axs_fa_scmos_1_n045",
-     ["axs_fa_scmos_1_n045"], ", instance XQ"),
+     ["axs_fa_scmos_1_n045", "axs_fa_dcvspg_1_n050"] + [f"axs_and2_dcvspg_1_{tag}" for tag in
+                                                        ("n030l013", "n030p080l100", "n050", "n074p039l100")],
+     ", instance XQ"),
 ])
 def test_refusal_clears_the_sized_variants_built_from_the_schematic(tmp_path, edited, devices, name, cleared,
                                                                     instance):
@@ -238,11 +250,15 @@ def test_refusal_clears_the_sized_variants_built_from_the_schematic(tmp_path, ed
     assert re.search(pattern, run.stderr, re.M)
 
 
+# every cell that shares a schematic with the SCMOS adder: the DCVSPG cells take its inverter
+SHARING = ["axs_fa_scmos_1", "axs_nand2_scmos_1", "axs_and2_dcvspg_1", "axs_fa_dcvspg_1"]
+
+
 @pytest.mark.parametrize("message, cleared", [
     # no subcircuit named: any file the adder includes may be at fault
-    ("Mos width 0.2 um is below Act.a", ["axs_fa_scmos_1", "axs_nand2_scmos_1"]),
-    ("axs_fa_scmos_1/XNONE: MN0 W = 0.75 um is outside 0.3 to 0.74 um", ["axs_fa_scmos_1", "axs_nand2_scmos_1"]),
-    ("axs_other_1: MN0 W = 0.75 um is outside 0.3 to 0.74 um", ["axs_fa_scmos_1", "axs_nand2_scmos_1"]),
+    ("Mos width 0.2 um is below Act.a", SHARING),
+    ("axs_fa_scmos_1/XNONE: MN0 W = 0.75 um is outside 0.3 to 0.74 um", SHARING),
+    ("axs_other_1: MN0 W = 0.75 um is outside 0.3 to 0.74 um", SHARING),
     # the adder's own placement: its gates stand alone
     ("axs_fa_scmos_1: no placement routes with up to 8 spare sites", ["axs_fa_scmos_1"]),
 ])

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_route.py    Router inside double-height cells
+# test_route.py    Router inside the rows of a cell
 # ----------------------------------------------------------------------
 
 import pytest
@@ -56,6 +56,27 @@ def test_pins_a_drop_apart_route():
     row = route.Row(4.8)
     row.route_all(terminals(P=[1.0, 3.0], Q=[1.455, 3.9]))
     assert len(row.metal3) == 2
+
+
+def via_gaps(row, layer):
+    """Centre distances of the cuts of one layer, each pair once."""
+    places = [(x, y) for _, kind, x, y in row.vias if kind == layer]
+    return [max(abs(x1 - x2), abs(y1 - y2)) for index, (x1, y1) in enumerate(places)
+            for x2, y2 in places[index + 1:]]
+
+
+@pytest.mark.parametrize("second, routes", [(1.02, True), (1.20, False), (1.30, False), (1.41, True)])
+def test_columns_of_one_net_share_their_vias_or_keep_the_via_space(second, routes):
+    # two pins of one net 0.02 um apart once left two Via2 merged 0.21 um wide
+    row = route.Row(4.8)
+    nets = {"P": [route.Terminal("P", bar(1.0)), route.Terminal("P", bar(second))]}
+    if not routes:
+        with pytest.raises(route.RouteError, match="within 0.41 um of its own net's"):
+            row.route_all(nets)
+        return
+    row.route_all(nets)
+    for layer in ("Via1", "Via2"):
+        assert all(gap < 1e-9 or gap >= route.CUT + route.CUT_SPACE - 1e-9 for gap in via_gaps(row, layer))
 
 
 # ----------------------------------------------------------------------

@@ -7,12 +7,13 @@ import os
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 from xml.etree import ElementTree
 
 import pytest
 
-from axstil import library, spice, standby
+from axstil import cdl, library, spice, standby
 from axstil.standby import Extremes, Hand, State, StandbyError, Tail
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -195,10 +196,23 @@ def test_load_off_vdd_fails():
         standby.loads(devices, ("A",), "case")
 
 
+def pass_network(folder):
+    """The DCVSPG pass network alone, its devices taken from its CDL."""
+    name = "axs_and2_dcvspg"
+    circuit = cdl.cell(ROOT / "cells" / "gates" / f"{name}.cdl", name)
+    lines = [f".subckt {name} {' '.join(circuit.ports)}"]
+    for device in circuit.devices.values():
+        lines.append(f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} "
+                     f"w={device.w:g}u l={device.l:g}u")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.spice").write_text("\n".join(lines + [".ends", ""]))
+    return replace(library.get("axs_and2_dcvspg_1"), name=name)
+
+
 def test_pass_gate_input_share(tmp_path):
     """R2-2: with A = 1 and B = 0 the off pass device is fed by the source on A."""
-    unit = standby.unit(library.get("axs_and2_dcvspg_1"), netlists())
-    found = {each.label: each for each in standby.operate(unit, TYPICAL, tmp_path)}["10"]
+    unit = standby.unit(pass_network(tmp_path / "netlist"), tmp_path / "netlist")
+    found = {each.label: each for each in standby.operate(unit, TYPICAL, tmp_path / "op")}["10"]
     inputs = found.power - TYPICAL.vdd * found.supply
     assert inputs > 0.25 * found.power
     assert found.inputs["A"] > 0 and found.inputs["B_N"] > 0
@@ -220,7 +234,7 @@ def test_tail_agrees_with_op(tmp_path, style):
 DOUBLED = """
 import sys
 from pathlib import Path
-from axstil import library, spice, standby
+from axstil import cdl, library, spice, standby
 cell, label, neighbour, extracted, folder = sys.argv[1:]
 corner = spice.corners()[0]
 unit = standby.unit(library.get(cell), extracted)

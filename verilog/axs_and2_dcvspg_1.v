@@ -17,10 +17,10 @@ module axs_and2_dcvspg_1 (A, A_N, B, B_N, X, Y);
 
   specify
     // cell_rise and cell_fall of axstil_typ_1p20V_25C at 0.174 ns and 0.039 pF
-    (A => X) = (0.741, 0.397);
-    (B => X) = (0.806, 0.480);
-    (A => Y) = (0.742, 0.398);
-    (B => Y) = (0.871, 0.388);
+    (A => X) = (1.008, 0.620);
+    (B => X) = (1.006, 0.717);
+    (A => Y) = (1.010, 0.621);
+    (B => Y) = (1.160, 0.600);
   endspecify
 endmodule
 `endcelldefine

@@ -7,7 +7,7 @@ from axstil.cells import adders, dcvsl, dcvspg, ppcl, pseudo, scmos
 GENERATORS = {}
 GATES = {}
 for family in (scmos, dcvsl, dcvspg, ppcl, pseudo, adders):
-    GENERATORS.update(family.GENERATORS)
+    GENERATORS.update(getattr(family, "GENERATORS", {}))
     GATES.update(getattr(family, "GATES", {}))
 
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# adders.py    Double-height full adders built from each style's gates
+# adders.py    Cells built from rows of each style's gates
 # ----------------------------------------------------------------------
 
 import klayout.db as db
@@ -16,7 +16,9 @@ SCMOS = (["XPN", "XQN", "XQ", "XP", "XRN", "XCO"],
          ["XTN", "XUN", "XVN", "XV", "XS"])
 DCVSL = (["XP", "XQ", "XR", "XCO"],
          ["XT", "XU", "XV", "XS"])
-DCVSPG = DCVSL
+DCVSPG = (["XP", "XQ", "XIA", "XR", "XIA_N", "XIB_N", "XCO"],
+          ["XT", "XIB", "XICI", "XICI_N", "XU", "XS", "XV"])
+DCVSPG_GATE = (["XIA", "XIB", "XG", "XIB_N", "XIA_N"],)
 PPCL = DCVSL
 PSEUDO = SCMOS
 
@@ -43,7 +45,7 @@ def build(name, schematic, rows):
 
 
 def attempt(name, schematic, rows, extra):
-    cell = Builder(name, schematic, height=2)
+    cell = Builder(name, schematic, height=len(rows))
 
     # gates, with spare sites spread over the gaps of both rows
     ends = []
@@ -67,11 +69,13 @@ def attempt(name, schematic, rows, extra):
             terminals[row].setdefault(net, []).append(route.Terminal(net, boxes))
 
     # crossings for the nets in both rows
+    chosen = {}
     crossing = [net for net in terminals[0] if net in terminals[1]]
-    spans = {net: [span(terminals[row][net]) for row in (0, 1)] for net in crossing}
-    landings = [(net, landing[0], landing[1]) for row in (0, 1) for net, found in terminals[row].items()
-                for terminal in found for landing in terminal.landings]
-    chosen = route.assign(spans, route.places(free(cell, width)), landings, PITCH)
+    if crossing:
+        spans = {net: [span(terminals[row][net]) for row in (0, 1)] for net in crossing}
+        landings = [(net, landing[0], landing[1]) for row in (0, 1) for net, found in terminals[row].items()
+                    for terminal in found for landing in terminal.landings]
+        chosen = route.assign(spans, route.places(free(cell, width)), landings, PITCH)
     for net, x in chosen.items():
         for row in (0, 1):
             pad = (x - PAD[0] / 2, HEAD_Y - PAD[1] / 2, x + PAD[0] / 2, HEAD_Y + PAD[1] / 2)
@@ -79,7 +83,7 @@ def attempt(name, schematic, rows, extra):
 
     # Metal2 and Metal3 of each row
     routers = []
-    for row in (0, 1):
+    for row in range(len(rows)):
         router = route.Row(width)
         router.route_all({net: found for net, found in terminals[row].items() if len(found) > 1})
         routers.append(router)
@@ -237,6 +241,10 @@ def full_adder_pseudo(name, schematic):
     return build(name, schematic, PSEUDO)
 
 
+def gate_dcvspg(name, schematic):
+    return build(name, schematic, DCVSPG_GATE)
+
+
 GENERATORS = {"axs_fa_scmos_1": full_adder_scmos, "axs_fa_dcvsl_1": full_adder_dcvsl,
               "axs_fa_dcvspg_1": full_adder_dcvspg, "axs_fa_ppcl_1": full_adder_ppcl,
-              "axs_fa_pseudo_1": full_adder_pseudo}
+              "axs_fa_pseudo_1": full_adder_pseudo, "axs_and2_dcvspg_1": gate_dcvspg}

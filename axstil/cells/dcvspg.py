@@ -6,7 +6,7 @@ from axstil import template as tp
 from axstil.cells import common
 from axstil.cells.common import LOAD, NMOS, Channel
 from axstil.cells.route import DROP
-from axstil.cells.scmos import PIN, single
+from axstil.cells.scmos import PIN
 from axstil.pcells import shapes
 
 
@@ -90,5 +90,5 @@ def draw_and2(cell):
     return common.sites(max(right.right, loads.right, jog[2]))
 
 
-GENERATORS = {"axs_and2_dcvspg_1": single(draw_and2)}
-GATES = {"axs_and2_dcvspg_1": draw_and2}
+# the library cell is this gate behind input inverters (adders.py)
+GATES = {"axs_and2_dcvspg": draw_and2}

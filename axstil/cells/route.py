@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# route.py    Metal2 and Metal3 router inside a double-height cell
+# route.py    Metal2 and Metal3 router inside a cell's rows
 # ----------------------------------------------------------------------
 
 from dataclasses import dataclass, field
@@ -7,13 +7,14 @@ from dataclasses import dataclass, field
 from axstil import template as tp
 from axstil.pcells import shapes
 
-CUT     = 0.19      # Via1 and Via2
-WIDTH   = 0.20      # Metal2 and Metal3 (Mn.a)
-SPACE   = 0.21      # Metal2 and Metal3 (Mn.b)
-ENDCAP  = 0.05      # metal past a via at a wire end (V1.c1, Vn.c1)
-SIDE    = 0.01      # Metal1 beside a Via1 across its landing (V1.c)
-LENGTH  = 0.73      # Metal2 and Metal3 of 0.20 um pass Mn.d (0.144 um2) after snapping
-EDGE    = 0.105     # metal from the cell edge, half of Mn.b for the neighbour
+CUT       = 0.19      # Via1 and Via2
+CUT_SPACE = 0.22      # Via1 and Via2 (V1.b, Vn.b)
+WIDTH     = 0.20      # Metal2 and Metal3 (Mn.a)
+SPACE     = 0.21      # Metal2 and Metal3 (Mn.b)
+ENDCAP    = 0.05      # metal past a via at a wire end (V1.c1, Vn.c1)
+SIDE      = 0.01      # Metal1 beside a Via1 across its landing (V1.c)
+LENGTH    = 0.73      # Metal2 and Metal3 of 0.20 um pass Mn.d (0.144 um2) after snapping
+EDGE      = 0.105     # metal from the cell edge, half of Mn.b for the neighbour
 
 # Every row keeps Metal2 and Metal3 off its rails, where the power grid of a
 # block drops via stacks (Metal2 pad 0.29 um, Metal3 pad 0.20 um tall).
@@ -133,11 +134,22 @@ class Row:
         pins.sort(key=lambda pin: (sum(landing[1] - landing[0] for landing in pin[2].landings), pin[0], pin[1]))
         for net, index, terminal in pins:
             taken = [x for (other, _), (x, _) in picked.items() if other != net]
-            options = sorted({x for x, _ in terminal.choices(0.0)})
-            good = [x for x in options if all(abs(x - other) >= DROP - 1e-9 for other in taken)]
-            if not good:
+            own = [x for (other, _), (x, _) in picked.items() if other == net]
+            shared = {x for x in own if any(left - 1e-9 <= x <= right + 1e-9 for left, right, _, _ in terminal.landings)}
+            options = sorted({x for x, _ in terminal.choices(0.0)} | shared)
+
+            # Two columns of one net either share their vias or keep the
+            # via space, because vias that partly overlap merge into a cut
+            # of the wrong size (Vn.a).
+            apart = [x for x in options if all(abs(x - other) >= DROP - 1e-9 for other in taken)]
+            good = [x for x in apart
+                    if all(abs(x - other) < 1e-9 or abs(x - other) >= CUT + CUT_SPACE - 1e-9 for other in own)]
+            if not apart:
                 raise RouteError(f"net {net}: every Via1 place of a pin at x {terminal.span[0]:.3f} um "
                                  f"lies within {DROP} um of another net's")
+            if not good:
+                raise RouteError(f"net {net}: every Via1 place of a pin at x {terminal.span[0]:.3f} um "
+                                 f"lies within {CUT + CUT_SPACE:.2f} um of its own net's, with no place to share")
             middle = sum(terminal.span) / 2
             x = min(good, key=lambda value: (abs(value - middle), value))
             reach = [(bottom, top) for left, right, bottom, top in terminal.landings if left - 1e-9 <= x <= right + 1e-9]

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from axstil import cdl, spice
@@ -176,6 +176,7 @@ class Devices:
     pmos_width: float
     nmos_sizes: tuple           # distinct (W, L) in um
     pmos_sizes: tuple
+    load_sizes: tuple = ()      # cross-coupled PMOS loads
 
 
 def tally(devices):
@@ -191,21 +192,38 @@ def tally(devices):
                    tuple(sorted(sizes["n"])), tuple(sorted(sizes["p"])))
 
 
-def flattened(circuits, name, source, path=()):
+def visited(circuits, name, source, path):
+    """The subcircuit name, refused when missing or when it instantiates itself."""
     if name in path:
         raise FindingsError(f"{source}: subcircuit {name} instantiates itself")
     if name not in circuits:
         raise FindingsError(f"{source}: no subcircuit {name}")
-    circuit = circuits[name]
+    return circuits[name]
+
+
+def flattened(circuits, name, source, path=()):
+    circuit = visited(circuits, name, source, path)
     found = [(device.type, device.w, device.l, 1) for device in circuit.devices.values()]
     for _, master, _ in circuit.instances:
         found += flattened(circuits, master, source, path + (name,))
     return found
 
 
+def cross_coupled(circuits, name, source, path=()):
+    """(W, L) of every PMOS pair in which each gate is the other's drain, at any depth."""
+    circuit = visited(circuits, name, source, path)
+    pmos = [device for device in circuit.devices.values() if device.type == "p"]
+    found = {(first.w, first.l) for first in pmos for second in pmos
+             if first is not second and first.gate == second.drain and second.gate == first.drain}
+    for _, master, _ in circuit.instances:
+        found |= set(cross_coupled(circuits, master, source, path + (name,)))
+    return tuple(sorted(found))
+
+
 def library_devices(path, cell):
     """Counts and widths of a library cell from its schematic, instances flattened."""
-    return tally(flattened(cdl.read(path), cell, path))
+    circuits = cdl.read(path)
+    return replace(tally(flattened(circuits, cell, path)), load_sizes=cross_coupled(circuits, cell, path))
 
 
 def kit_subcircuits(path, names):
@@ -446,7 +464,7 @@ def little_distinction(table, devices=None):
 
 def pull_up_reason(devices):
     """The loads of the differential adders against the SCMOS PMOS, here and in Table 1 of the paper."""
-    loads = sorted({size for name in ("DCVSPG", "PPCL") for size in devices[name].pmos_sizes})
+    loads = sorted({size for name in ("DCVSPG", "PPCL") for size in devices[name].load_sizes})
     scmos = devices["SCMOS"].pmos_sizes
     if len(scmos) != 1 or not loads:
         return ""

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------
-* axs_inv_scmos.cdl    SCMOS inverter, a gate of the full adder
+* axs_inv_scmos.cdl    SCMOS inverter, a gate of the adders and DCVSPG cells
 * ----------------------------------------------------------------------
 
 .SUBCKT axs_inv_scmos A Y VDD VSS

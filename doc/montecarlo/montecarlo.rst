@@ -1,4 +1,4 @@
-.. Written by axstil montecarlo --samples 200 (inputs cc369c951f9b); do not edit.
+.. Written by axstil montecarlo --samples 200 (inputs d3e65c85f06f); do not edit.
 .. ----------------------------------------------------------------------
 .. montecarlo.rst    Monte Carlo spread of standby current
 .. ----------------------------------------------------------------------
@@ -21,7 +21,7 @@ local slow_1p08V_125C  slow_1p08V_125C  mos_ss_mismatch  mos_ss
 global typ_1p20V_25C   typ_1p20V_25C    mos_tt_stat      mos_tt
 =====================  ===============  ===============  ===============
 
-Each set holds 200 samples of every style. Sample k of every style is drawn with seed k (``setseed k`` before a ``reset``, which parses the deck again and draws anew), so the styles of one sample in the global set share one process draw, as on one die. Every sample's ``.op`` starts from the nominal solution of the same deck, given as a ``.nodeset`` of every node, with the options of the nominal standby run (reltol=1e-6 abstol=1e-15 gmin=1e-15 gminsteps=0). A sample whose ``.op`` does not converge, or whose outputs leave their logic levels, is counted and named in Section 5, and more than 1% of them in any set and style fails the run, as does a repeated sample. The run that made these figures took 378 s on 6 worker processes, one ngspice thread each. Every sample is listed in ``samples.csv``, the nominal ``.op`` as sample 0.
+Each set holds 200 samples of every style. Sample k of every style is drawn with seed k (``setseed k`` before a ``reset``, which parses the deck again and draws anew), so the styles of one sample in the global set share one process draw, as on one die. Every sample's ``.op`` starts from the nominal solution of the same deck, given as a ``.nodeset`` of every node, with the options of the nominal standby run (reltol=1e-6 abstol=1e-15 gmin=1e-15 gminsteps=0). A sample whose ``.op`` does not converge, or whose outputs leave their logic levels, is counted and named in Section 5, and more than 1% of them in any set and style fails the run, as does a repeated sample. The run that made these figures took 354 s on 8 worker processes, one ngspice thread each. Every sample is listed in ``samples.csv``, the nominal ``.op`` as sample 0.
 
 The mean, the standard deviation of the natural logarithm (sd ln) and the 5th and 95th percentiles (linear between order statistics) are taken over the converged samples. A share is given with its 95% Wilson score interval.
 
@@ -39,9 +39,9 @@ SCMOS      park   010     374.18   382.54  0.047  356.85  412.32
 DCVSL      worst  101     162.85   170.12  0.055  157.13  186.94
 DCVSL      best   100     157.24   164.26  0.053  150.74  180.43
 DCVSL      park   100     157.24   164.26  0.053  150.74  180.43
-DCVSPG     worst  110     148.30   155.87  0.058  140.80  171.45
-DCVSPG     best   000     114.48   117.03  0.046  109.47  126.69
-DCVSPG     park   000     114.48   117.03  0.046  109.47  126.69
+DCVSPG     worst  010     328.36   340.69  0.048  313.97  369.10
+DCVSPG     best   000     289.98   296.45  0.049  274.80  320.42
+DCVSPG     park   000     289.98   296.45  0.049  274.80  320.42
 PPCL       worst  001     220.43   237.04  0.061  215.09  263.34
 PPCL       best   111     206.10   218.35  0.059  199.37  240.98
 PPCL       park   111     206.10   218.35  0.059  199.37  240.98
@@ -61,9 +61,9 @@ SCMOS      park   001     2392.04  2426.38  0.043  2273.76  2618.59
 DCVSL      worst  001     984.42   1025.00  0.059  928.14   1130.45
 DCVSL      best   111     944.99   980.23   0.060  895.72   1083.41
 DCVSL      park   111     944.99   980.23   0.060  895.72   1083.41
-DCVSPG     worst  110     950.39   988.82   0.053  904.49   1081.79
-DCVSPG     best   000     711.36   724.23   0.049  670.40   791.24
-DCVSPG     park   000     711.36   724.23   0.049  670.40   791.24
+DCVSPG     worst  110     2156.15  2220.88  0.043  2057.37  2371.79
+DCVSPG     best   000     1883.08  1912.87  0.042  1785.67  2047.98
+DCVSPG     park   000     1883.08  1912.87  0.042  1785.67  2047.98
 PPCL       worst  001     1343.03  1420.07  0.057  1304.33  1557.41
 PPCL       best   111     1250.15  1308.58  0.057  1200.32  1430.81
 PPCL       park   111     1250.15  1308.58  0.057  1200.32  1430.81
@@ -83,9 +83,9 @@ SCMOS      park   010     374.18   433.94  0.324  252.57  685.83
 DCVSL      worst  101     162.85   210.40  0.405  112.88  400.29
 DCVSL      best   100     157.24   203.96  0.410  109.12  391.74
 DCVSL      park   100     157.24   203.96  0.410  109.12  391.74
-DCVSPG     worst  110     148.30   194.32  0.425  103.86  381.35
-DCVSPG     best   000     114.48   132.38  0.256  89.92   195.99
-DCVSPG     park   000     114.48   132.38  0.256  89.92   195.99
+DCVSPG     worst  010     328.36   406.79  0.360  224.54  703.42
+DCVSPG     best   000     289.98   336.30  0.286  209.74  516.45
+DCVSPG     park   000     289.98   336.30  0.286  209.74  516.45
 PPCL       worst  001     220.43   312.83  0.541  132.79  713.02
 PPCL       best   111     206.10   287.03  0.512  128.30  630.01
 PPCL       park   111     206.10   287.03  0.512  128.30  630.01
@@ -139,69 +139,69 @@ global typ_1p20V_25C   pseudo-NMOS  park   000     229.53   280.14  0.382  150.4
 
 The styles are ranked by the leakage of their nominal worst state, from least to most. For every pair of styles the share of samples in which the nominal order of their worst states holds is given below. Adjacent pairs in the ranking are marked.
 
-In the local typ_1p20V_25C set the nominal ranking is DCVSPG, DCVSL, PPCL, pseudo-NMOS, SCMOS, reference. The shares are given in percent in the table below.
+In the local typ_1p20V_25C set the nominal ranking is DCVSL, PPCL, pseudo-NMOS, DCVSPG, SCMOS, reference. The shares are given in percent in the table below.
 
 ===========  ===========  ========  ==========  =====  =============
 lower        higher       adjacent  samples     share  95% interval
 ===========  ===========  ========  ==========  =====  =============
-DCVSPG       DCVSL        yes       185 of 200  92.5   88.0 to 95.4
-DCVSPG       PPCL                   200 of 200  100.0  98.1 to 100.0
-DCVSPG       pseudo-NMOS            200 of 200  100.0  98.1 to 100.0
-DCVSPG       SCMOS                  200 of 200  100.0  98.1 to 100.0
-DCVSPG       reference              200 of 200  100.0  98.1 to 100.0
 DCVSL        PPCL         yes       200 of 200  100.0  98.1 to 100.0
 DCVSL        pseudo-NMOS            200 of 200  100.0  98.1 to 100.0
+DCVSL        DCVSPG                 200 of 200  100.0  98.1 to 100.0
 DCVSL        SCMOS                  200 of 200  100.0  98.1 to 100.0
 DCVSL        reference              200 of 200  100.0  98.1 to 100.0
 PPCL         pseudo-NMOS  yes       180 of 200  90.0   85.1 to 93.4
+PPCL         DCVSPG                 200 of 200  100.0  98.1 to 100.0
 PPCL         SCMOS                  200 of 200  100.0  98.1 to 100.0
 PPCL         reference              200 of 200  100.0  98.1 to 100.0
-pseudo-NMOS  SCMOS        yes       200 of 200  100.0  98.1 to 100.0
+pseudo-NMOS  DCVSPG       yes       200 of 200  100.0  98.1 to 100.0
+pseudo-NMOS  SCMOS                  200 of 200  100.0  98.1 to 100.0
 pseudo-NMOS  reference              200 of 200  100.0  98.1 to 100.0
+DCVSPG       SCMOS        yes       200 of 200  100.0  98.1 to 100.0
+DCVSPG       reference              200 of 200  100.0  98.1 to 100.0
 SCMOS        reference    yes       200 of 200  100.0  98.1 to 100.0
 ===========  ===========  ========  ==========  =====  =============
 
-In the local slow_1p08V_125C set the nominal ranking is pseudo-NMOS, DCVSPG, DCVSL, PPCL, SCMOS, reference. The shares are given in percent in the table below.
+In the local slow_1p08V_125C set the nominal ranking is pseudo-NMOS, DCVSL, PPCL, DCVSPG, SCMOS, reference. The shares are given in percent in the table below.
 
 ===========  =========  ========  ==========  =====  =============
 lower        higher     adjacent  samples     share  95% interval
 ===========  =========  ========  ==========  =====  =============
-pseudo-NMOS  DCVSPG     yes       200 of 200  100.0  98.1 to 100.0
-pseudo-NMOS  DCVSL                200 of 200  100.0  98.1 to 100.0
+pseudo-NMOS  DCVSL      yes       200 of 200  100.0  98.1 to 100.0
 pseudo-NMOS  PPCL                 200 of 200  100.0  98.1 to 100.0
+pseudo-NMOS  DCVSPG               200 of 200  100.0  98.1 to 100.0
 pseudo-NMOS  SCMOS                200 of 200  100.0  98.1 to 100.0
 pseudo-NMOS  reference            200 of 200  100.0  98.1 to 100.0
-DCVSPG       DCVSL      yes       144 of 200  72.0   65.4 to 77.8
-DCVSPG       PPCL                 200 of 200  100.0  98.1 to 100.0
-DCVSPG       SCMOS                200 of 200  100.0  98.1 to 100.0
-DCVSPG       reference            200 of 200  100.0  98.1 to 100.0
 DCVSL        PPCL       yes       200 of 200  100.0  98.1 to 100.0
+DCVSL        DCVSPG               200 of 200  100.0  98.1 to 100.0
 DCVSL        SCMOS                200 of 200  100.0  98.1 to 100.0
 DCVSL        reference            200 of 200  100.0  98.1 to 100.0
-PPCL         SCMOS      yes       200 of 200  100.0  98.1 to 100.0
+PPCL         DCVSPG     yes       200 of 200  100.0  98.1 to 100.0
+PPCL         SCMOS                200 of 200  100.0  98.1 to 100.0
 PPCL         reference            200 of 200  100.0  98.1 to 100.0
+DCVSPG       SCMOS      yes       200 of 200  100.0  98.1 to 100.0
+DCVSPG       reference            200 of 200  100.0  98.1 to 100.0
 SCMOS        reference  yes       200 of 200  100.0  98.1 to 100.0
 ===========  =========  ========  ==========  =====  =============
 
-In the global typ_1p20V_25C set the nominal ranking is DCVSPG, DCVSL, PPCL, pseudo-NMOS, SCMOS, reference. The shares are given in percent in the table below.
+In the global typ_1p20V_25C set the nominal ranking is DCVSL, PPCL, pseudo-NMOS, DCVSPG, SCMOS, reference. The shares are given in percent in the table below.
 
 ===========  ===========  ========  ==========  =====  =============
 lower        higher       adjacent  samples     share  95% interval
 ===========  ===========  ========  ==========  =====  =============
-DCVSPG       DCVSL        yes       200 of 200  100.0  98.1 to 100.0
-DCVSPG       PPCL                   200 of 200  100.0  98.1 to 100.0
-DCVSPG       pseudo-NMOS            200 of 200  100.0  98.1 to 100.0
-DCVSPG       SCMOS                  197 of 200  98.5   95.7 to 99.5
-DCVSPG       reference              200 of 200  100.0  98.1 to 100.0
 DCVSL        PPCL         yes       200 of 200  100.0  98.1 to 100.0
 DCVSL        pseudo-NMOS            198 of 200  99.0   96.4 to 99.7
+DCVSL        DCVSPG                 200 of 200  100.0  98.1 to 100.0
 DCVSL        SCMOS                  196 of 200  98.0   95.0 to 99.2
 DCVSL        reference              200 of 200  100.0  98.1 to 100.0
 PPCL         pseudo-NMOS  yes       131 of 200  65.5   58.7 to 71.7
+PPCL         DCVSPG                 177 of 200  88.5   83.3 to 92.2
 PPCL         SCMOS                  178 of 200  89.0   83.9 to 92.6
 PPCL         reference              199 of 200  99.5   97.2 to 99.9
-pseudo-NMOS  SCMOS        yes       187 of 200  93.5   89.2 to 96.2
+pseudo-NMOS  DCVSPG       yes       179 of 200  89.5   84.5 to 93.0
+pseudo-NMOS  SCMOS                  187 of 200  93.5   89.2 to 96.2
 pseudo-NMOS  reference              200 of 200  100.0  98.1 to 100.0
+DCVSPG       SCMOS        yes       180 of 200  90.0   85.1 to 93.4
+DCVSPG       reference              200 of 200  100.0  98.1 to 100.0
 SCMOS        reference    yes       200 of 200  100.0  98.1 to 100.0
 ===========  ===========  ========  ==========  =====  =============
 
@@ -215,13 +215,13 @@ set                    style        state  samples     share  95% interval   ext
 =====================  ===========  =====  ==========  =====  =============  ==========
 local typ_1p20V_25C    SCMOS        010    198 of 200  99.0   96.4 to 99.7   7.4
 local typ_1p20V_25C    DCVSL        100    131 of 200  65.5   58.7 to 71.7   7.8
-local typ_1p20V_25C    DCVSPG       000    200 of 200  100.0  98.1 to 100.0  none
+local typ_1p20V_25C    DCVSPG       000    195 of 200  97.5   94.3 to 98.9   11.4
 local typ_1p20V_25C    PPCL         111    170 of 200  85.0   79.4 to 89.3   11.0
 local typ_1p20V_25C    pseudo-NMOS  000    91 of 200   45.5   38.7 to 52.4   409927.8
 local typ_1p20V_25C    reference    001    198 of 200  99.0   96.4 to 99.7   9.7
 local slow_1p08V_125C  SCMOS        001    200 of 200  100.0  98.1 to 100.0  none
 local slow_1p08V_125C  DCVSL        111    141 of 200  70.5   63.8 to 76.4   60.3
-local slow_1p08V_125C  DCVSPG       000    200 of 200  100.0  98.1 to 100.0  none
+local slow_1p08V_125C  DCVSPG       000    199 of 200  99.5   97.2 to 99.9   0.4
 local slow_1p08V_125C  PPCL         111    173 of 200  86.5   81.1 to 90.6   63.2
 local slow_1p08V_125C  pseudo-NMOS  000    105 of 200  52.5   45.6 to 59.3   243915.6
 local slow_1p08V_125C  reference    010    200 of 200  100.0  98.1 to 100.0  none
@@ -238,4 +238,4 @@ global typ_1p20V_25C   reference    001    169 of 200  84.5   78.8 to 88.9   136
 
 Every sample converged.
 
-Figures from ``axstil montecarlo --samples 200``, input digest cc369c951f9b.
+Figures from ``axstil montecarlo --samples 200``, input digest d3e65c85f06f.

@@ -1,4 +1,4 @@
-.. Written by axstil parking (inputs 3c14dc6e3b49); do not edit.
+.. Written by axstil parking (inputs fcaeaac26e0e); do not edit.
 .. ----------------------------------------------------------------------
 .. parking.rst    Parking vectors of the 16-bit adders
 .. ----------------------------------------------------------------------
@@ -18,13 +18,13 @@ corner           style        parking vector            power     worst vector  
 ===============  ===========  ========================  ========  ========================  ========  ========  =========  =========
 typ_1p20V_25C    SCMOS        A=0x0000, B=0xFFFF, CI=0  7.385 nW  A=0x0000, B=0x0000, CI=0  8.8 nW    8.087 nW  8.7        0
 typ_1p20V_25C    DCVSL        A=0x0000, B=0x0000, CI=0  5.011 nW  A=0xFFFF, B=0xFFFF, CI=1  6.376 nW  5.54 nW   9.5        33
-typ_1p20V_25C    DCVSPG       A=0x0000, B=0x0000, CI=0  3.647 nW  A=0xFFFF, B=0xFFFF, CI=1  5.186 nW  4.877 nW  25.2       33
+typ_1p20V_25C    DCVSPG       A=0x0000, B=0x0000, CI=0  7.125 nW  A=0xFFFF, B=0xFFFF, CI=1  8.663 nW  8.354 nW  14.7       33
 typ_1p20V_25C    PPCL         A=0x0000, B=0x0000, CI=0  6.068 nW  A=0xFFFF, B=0xFFFF, CI=1  7.228 nW  6.66 nW   8.9        33
 typ_1p20V_25C    pseudo-NMOS  A=0x0000, B=0x0000, CI=0  996.5 uW  A=0x0000, B=0xFFFF, CI=1  1.196 mW  1.071 mW  7.0        0
 typ_1p20V_25C    reference    A=0xFFFE, B=0x0000, CI=1  12.24 nW  A=0xFFFF, B=0xFFFF, CI=1  14.08 nW  13.14 nW  6.8        0
 slow_1p08V_125C  SCMOS        A=0xFFFE, B=0x0000, CI=1  42.61 nW  A=0xFFFF, B=0xFFFF, CI=1  51.89 nW  46.88 nW  9.1        0
 slow_1p08V_125C  DCVSL        A=0x0000, B=0x0000, CI=0  21.33 nW  A=0xFFFF, B=0xFFFF, CI=1  32.12 nW  26.67 nW  20.0       33
-slow_1p08V_125C  DCVSPG       A=0x0000, B=0x0000, CI=0  16.71 nW  A=0xFFFF, B=0xFFFF, CI=1  29.22 nW  25.91 nW  35.5       33
+slow_1p08V_125C  DCVSPG       A=0x0000, B=0x0000, CI=0  36.95 nW  A=0xFFFF, B=0xFFFF, CI=1  49.46 nW  46.15 nW  19.9       33
 slow_1p08V_125C  PPCL         A=0x0000, B=0x0000, CI=0  27.31 nW  A=0xFFFF, B=0xFFFF, CI=1  37.4 nW   32.32 nW  15.5       33
 slow_1p08V_125C  pseudo-NMOS  A=0x0000, B=0x0000, CI=0  488.8 uW  A=0x0000, B=0xFFFF, CI=1  586.6 uW  525.5 uW  7.0        0
 slow_1p08V_125C  reference    A=0x0000, B=0xFFFF, CI=0  59.03 nW  A=0xFFFF, B=0xFFFF, CI=1  72.76 nW  66.09 nW  10.7       0
@@ -37,7 +37,7 @@ style        vector of typ_1p20V_25C   power at slow_1p08V_125C  own parking pow
 ===========  ========================  ========================  =================  ==========
 SCMOS        A=0x0000, B=0xFFFF, CI=0  44.63 nW                  42.61 nW           +4.73
 DCVSL        A=0x0000, B=0x0000, CI=0  21.33 nW                  21.33 nW           +0.00
-DCVSPG       A=0x0000, B=0x0000, CI=0  16.71 nW                  16.71 nW           +0.00
+DCVSPG       A=0x0000, B=0x0000, CI=0  36.95 nW                  36.95 nW           +0.00
 PPCL         A=0x0000, B=0x0000, CI=0  27.31 nW                  27.31 nW           +0.00
 pseudo-NMOS  A=0x0000, B=0x0000, CI=0  488.8 uW                  488.8 uW           +0.00
 reference    A=0xFFFE, B=0x0000, CI=1  61.21 nW                  59.03 nW           +3.70
@@ -55,13 +55,13 @@ corner           style        parking state  saved against the mean  round trip 
 ===============  ===========  =============  ======================  ==========  ==========
 typ_1p20V_25C    SCMOS        010            43.84 pW                155.2 fJ    3.54 ms
 typ_1p20V_25C    DCVSL        100            7.571 pW                624.5 fJ    82.49 ms
-typ_1p20V_25C    DCVSPG       000            34.54 pW                389 fJ      11.26 ms
+typ_1p20V_25C    DCVSPG       000            34.54 pW                395.4 fJ    11.45 ms
 typ_1p20V_25C    PPCL         111            6.813 pW                426.4 fJ    62.58 ms
 typ_1p20V_25C    pseudo-NMOS  000            4.677 uW                106.3 fJ    22.73 ns
 typ_1p20V_25C    reference    001            62.18 pW                130.1 fJ    2.092 ms
 slow_1p08V_125C  SCMOS        001            345.1 pW                124.3 fJ    360.3 us
 slow_1p08V_125C  DCVSL        111            12.86 pW                526.1 fJ    40.9 ms
-slow_1p08V_125C  DCVSPG       000            221.2 pW                308.6 fJ    1.395 ms
+slow_1p08V_125C  DCVSPG       000            221.2 pW                319.2 fJ    1.443 ms
 slow_1p08V_125C  PPCL         111            36.61 pW                342.1 fJ    9.343 ms
 slow_1p08V_125C  pseudo-NMOS  000            2.294 uW                85.16 fJ    37.13 ns
 slow_1p08V_125C  reference    010            441.1 pW                86.87 fJ    197 us

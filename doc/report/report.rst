@@ -1,4 +1,4 @@
-.. Written by axstil study (inputs 82a9e8124b96); do not edit.
+.. Written by axstil study (inputs af41eeeb0f04); do not edit.
 .. ----------------------------------------------------------------------
 .. report.rst    Logic-style study of the library's full adders
 .. ----------------------------------------------------------------------
@@ -37,16 +37,16 @@ Each supply runs at one bench period of the ladder, the shortest one at least 4 
 
 The ripple delay of each chain is given in ps in the table below, with ideal wiring and in the routed block. The routed chain is built from the block's netlist, the OpenRCX parasitics of the block and the extracted cells, with both rails of every stage. Its inputs are driven by the bench's sources at their driving pins, so the two columns differ by the routed wiring, and its carry is taken from the CI input port to the CO output port.
 
-===========  ======  =======  =======  =============  ==============  =============  ==============
-style        rising  falling  ripple   routed rising  routed falling  routed ripple  routed / ideal
-===========  ======  =======  =======  =============  ==============  =============  ==============
-SCMOS        1226.8  2023.5   2023.5   1263.4         2112.6          2112.6         1.044
-DCVSL        8740.3  9152.2   9152.2   8969.5         9370.3          9370.3         1.024
-DCVSPG       9313.0  11294.7  11294.7  9960.0         12085.7         12085.7        1.070
-PPCL         5546.2  6157.8   6157.8   5712.8         6344.9          6344.9         1.030
-pseudo-NMOS  8053.8  2927.0   8053.8   8544.5         3059.2          8544.5         1.061
-reference    724.0   854.5    854.5    838.0          989.9           989.9          1.158
-===========  ======  =======  =======  =============  ==============  =============  ==============
+===========  ======  =======  ======  =============  ==============  =============  ==============
+style        rising  falling  ripple  routed rising  routed falling  routed ripple  routed / ideal
+===========  ======  =======  ======  =============  ==============  =============  ==============
+SCMOS        1226.8  2023.5   2023.5  1254.8         2094.9          2094.9         1.035
+DCVSL        8740.3  9152.2   9152.2  9012.5         9361.5          9361.5         1.023
+DCVSPG       6461.5  5621.7   6461.5  7009.5         6022.4          7009.5         1.085
+PPCL         5546.2  6157.8   6157.8  5706.4         6347.2          6347.2         1.031
+pseudo-NMOS  8053.8  2927.0   8053.8  8700.2         3077.7          8700.2         1.080
+reference    724.0   854.5    854.5   808.2          957.2           957.2          1.120
+===========  ======  =======  ======  =============  ==============  =============  ==============
 
 3. Supply sweep
 ---------------
@@ -98,25 +98,26 @@ supply (V)  period (ns)  rising (ps)  falling (ps)  ripple (ps)  energy    stati
 
 The figures of the DCVSPG chain are given in the table below.
 
-==========  ===========  ===========  ============  ===========  =======  ======  =====  =====  =========
-supply (V)  period (ns)  rising (ps)  falling (ps)  ripple (ps)  energy   static  power  PDP    PDD2P
-==========  ===========  ===========  ============  ===========  =======  ======  =====  =====  =========
-1.20        40           9313.0       11294.7       11294.7      1128.30  0.971   11.28  127.4  1439
-1.15        80           10545.3      12416.5       12416.5      1028.76  0.829   10.29  127.7  1586
-1.10        80           12052.4      13846.2       13846.2      931.88   0.711   9.319  129    1787
-1.05        80           13934.7      15694.3       15694.3      841.97   0.613   8.42   132.2  2074
-1.00        80           16355.7      18129.7       18129.7      758.53   0.531   7.586  137.5  2493
-0.95        160          19535.4      21401.9       21401.9      681.40   0.462   6.814  145.8  3121
-0.90        160          23856.9      25922.2       25922.2      609.76   0.403   6.098  158.1  4098
-0.85        160          29924.8      32362.9       32362.9      543.26   0.352   5.433  175.8  5690
-0.80        320          38805.5      41891.8       41891.8      481.65   0.308   4.817  201.8  8453
-0.75        320          52465.2      56664.3       56664.3      424.69   0.269   4.247  240.7  1.364e+04
-0.70        320          74820.0      80997.2       80997.2      372.16   0.235   3.722  301.5  2.442e+04
-0.65        640          114130.9     123956.3      123956.3     323.65   0.205   3.237  401.2  4.973e+04
-0.60        1280         190538.6     207512.7      207512.7     279.31   0.178   2.793  579.6  1.203e+05
-0.55        2560         358201.0     390326.2      390326.2     238.71   0.153   2.387  931.8  3.637e+05
-0.50        5120         785573.2     854619.3      854619.3     201.65   0.131   2.017  1723   1.473e+06
-==========  ===========  ===========  ============  ===========  =======  ======  =====  =====  =========
+==========  ===========  ===========  ============  ===========  ======  ======  =====  =====  =========
+supply (V)  period (ns)  rising (ps)  falling (ps)  ripple (ps)  energy  static  power  PDP    PDD2P
+==========  ===========  ===========  ============  ===========  ======  ======  =====  =====  =========
+1.20        20           6461.5       5621.7        6461.5       991.01  1.89    9.912  64.05  413.8
+1.15        40           7237.4       6278.2        7237.4       902.94  1.64    9.031  65.36  473
+1.10        40           8194.7       7092.1        8194.7       820.98  1.43    8.211  67.29  551.4
+1.05        40           9394.7       8117.3        9394.7       744.96  1.25    7.451  70     657.6
+1.00        80           10928.2      9436.3        10928.2      673.12  1.09    6.732  73.57  804
+0.95        80           12930.6      11164.5       12930.6      606.47  0.958   6.066  78.43  1014
+0.90        80           15609.4      13488.2       15609.4      544.17  0.842   5.443  84.95  1326
+0.85        80           19313.9      16703.0       19313.9      486.46  0.74    4.865  93.97  1815
+0.80        160          24625.5      21322.2       24625.5      431.85  0.65    4.319  106.4  2619
+0.75        160          32602.9      28254.4       32602.9      381.34  0.57    3.814  124.3  4054
+0.70        320          45293.0      39265.0       45293.0      334.65  0.499   3.347  151.6  6866
+0.65        320          66981.8      58038.2       66981.8      291.42  0.436   2.915  195.2  1.308e+04
+0.60        640          107691.1     93163.7       107691.1     251.77  0.378   2.518  271.2  2.92e+04
+0.55        1280         194006.6     167145.7      194006.6     215.18  0.327   2.152  417.5  8.1e+04
+0.50        2560         407250.3     348880.8      407250.3     181.44  0.28    1.815  739    3.01e+05
+0.45        5120         1030633.8    877567.0      1030633.8    149.86  0.237   1.499  1545   1.592e+06
+==========  ===========  ===========  ============  ===========  ======  ======  =====  =====  =========
 
 The figures of the PPCL chain are given in the table below.
 
@@ -226,7 +227,7 @@ style        lowest PDP (fJ)  at (V)  lowest PDD2P (fJ ns)  at (V)
 ===========  ===============  ======  ====================  ======
 SCMOS        9.191            1.20    18.6                  1.20
 DCVSL        155.3            1.20    1421                  1.20
-DCVSPG       127.4            1.20    1439                  1.20
+DCVSPG       64.05            1.20    413.8                 1.20
 PPCL         71.72            1.20    441.6                 1.20
 pseudo-NMOS  692.2            0.60    1.789e+04             1.20
 reference    3.739            1.20    3.195                 1.20
@@ -242,7 +243,7 @@ style        level floor    fails at           speed floor    fails at
 ===========  =============  =================  =============  =================
 SCMOS        0.40 or lower  none down to 0.40  0.40 or lower  none down to 0.40
 DCVSL        0.40 or lower  none down to 0.40  0.65           0.60
-DCVSPG       0.40 or lower  none down to 0.40  0.50           0.45
+DCVSPG       0.40 or lower  none down to 0.40  0.45           0.40
 PPCL         0.40 or lower  none down to 0.40  0.45           0.40
 pseudo-NMOS  0.60           0.55               0.60           0.55
 reference    0.40 or lower  none down to 0.40  0.40 or lower  none down to 0.40
@@ -254,7 +255,7 @@ The reason each failing step fails is given in the table below.
 style        floor      step (V)  reason
 ===========  =========  ========  ===============================================================================================================================================
 DCVSL        speed      0.60      not settled within 5120 ns: v(s_0) at 100.0% of VDD, expected VSS; v(s_n_0) at 0.0% of VDD, expected VDD; v(ci_1) at -0.0% of VDD, expected VDD
-DCVSPG       speed      0.45      not settled within 5120 ns: v(s_n_2) at 16.2% of VDD, expected VSS; v(ci_3) at 12.8% of VDD, expected VSS; v(s_3) at -0.1% of VDD, expected VDD
+DCVSPG       speed      0.40      not settled within 5120 ns: v(s_2) at 91.0% of VDD, expected VSS; v(s_n_2) at 26.0% of VDD, expected VDD; v(s_3) at 100.0% of VDD, expected VSS
 PPCL         speed      0.40      not settled within 5120 ns: v(s_2) at 18.9% of VDD, expected VDD; v(s_n_2) at 45.7% of VDD, expected VSS; v(s_3) at -0.0% of VDD, expected VDD
 pseudo-NMOS  DC levels  0.55      ci_1 at 12.7% of VDD with CI low, expected VSS; ci_2 at 12.7% of VDD with CI low, expected VSS
 pseudo-NMOS  speed      0.55      DC levels invalid: ci_1 at 12.7% of VDD with CI low, expected VSS; ci_2 at 12.7% of VDD with CI low, expected VSS
@@ -271,8 +272,8 @@ DCVSL        ``axs_and2_dcvsl_1``    0.40        pass             pass
 DCVSL        chain at 5120 ns        0.65        pass             pass
 DCVSL        chain at 5120 ns        0.60        fail             fail
 DCVSPG       ``axs_and2_dcvspg_1``   0.40        pass             pass
-DCVSPG       chain at 5120 ns        0.50        pass             pass
-DCVSPG       chain at 5120 ns        0.45        fail             fail
+DCVSPG       chain at 5120 ns        0.45        pass             pass
+DCVSPG       chain at 5120 ns        0.40        fail             fail
 PPCL         ``axs_and2_ppcl_1``     0.40        pass             pass
 PPCL         chain at 5120 ns        0.45        pass             pass
 PPCL         chain at 5120 ns        0.40        fail             fail
@@ -294,7 +295,7 @@ style        cell                  area (um2)  area / reference  NMOS  PMOS  tra
 ===========  ====================  ==========  ================  ====  ====  ===========  =====
 SCMOS        ``axs_fa_scmos_1``    83.46       1.122             19    19    38           40
 DCVSL        ``axs_fa_dcvsl_1``    119.75      1.610             32    16    48           54
-DCVSPG       ``axs_fa_dcvspg_1``   130.64      1.756             32    16    48           60
+DCVSPG       ``axs_fa_dcvspg_1``   174.18      2.341             38    22    60           60
 PPCL         ``axs_fa_ppcl_1``     188.70      2.537             64    16    80           92
 pseudo-NMOS  ``axs_fa_pseudo_1``   108.86      1.463             19    11    30           29
 reference    ``axs_reference_fa``  74.39       1.000             19    19    38
@@ -302,16 +303,16 @@ reference    ``axs_reference_fa``  74.39       1.000             19    19    38
 
 The device counts and total widths of each adder, as in Table 1 of the paper, are given in the table below. The library adders are taken from their schematics and the kit reference from the kit's CDL of its cells, whose devices are wider. W/L gives every device size used, in um.
 
-===========  ====  ====  ===========  ===========  ============  =========  =========
+===========  ====  ====  ===========  ===========  ============  =========  =======================
 style        NMOS  PMOS  NMOS W (um)  PMOS W (um)  total W (um)  NMOS W/L   PMOS W/L
-===========  ====  ====  ===========  ===========  ============  =========  =========
+===========  ====  ====  ===========  ===========  ============  =========  =======================
 SCMOS        19    19    5.70         17.10        22.80         0.30/0.13  0.90/0.13
 DCVSL        32    16    9.60         4.80         14.40         0.30/0.13  0.30/0.30
-DCVSPG       32    16    9.60         4.80         14.40         0.30/0.13  0.30/0.30
+DCVSPG       38    22    11.40        10.20        21.60         0.30/0.13  0.30/0.30 and 0.90/0.13
 PPCL         64    16    19.20        4.80         24.00         0.30/0.13  0.30/0.30
 pseudo-NMOS  19    11    5.70         3.30         9.00          0.30/0.13  0.30/1.00
 reference    19    19    14.06        21.28        35.34         0.74/0.13  1.12/0.13
-===========  ====  ====  ===========  ===========  ============  =========  =========
+===========  ====  ====  ===========  ===========  ============  =========  =======================
 
 6. Cross-checks
 ---------------
@@ -321,7 +322,7 @@ Each kind of figure that the sign-off does not simulate again is compared once w
 ==========================================================  =================  =================  =======  =====  =======
 check                                                       figure             against            error    limit  verdict
 ==========================================================  =================  =================  =======  =====  =======
-routed SCMOS chain against write_path_spice                 862.8 / 1172.0 ps  861.5 / 1175.1 ps  -0.26%   5%     pass
+routed SCMOS chain against write_path_spice                 853.6 / 1153.4 ps  852.1 / 1156.4 ps  -0.25%   5%     pass
 SCMOS chain power against C V^2 f                           4.542 uW           4.926 uW           -7.81%   30%    pass
 OpenSTA power of the DCVSL adder against its supply energy  3.131 uW           3.718 uW           -15.78%  30%    pass
 power ratio SCMOS/DCVSL against energy ratio at 1.20 V      0.2677             0.2676             +0.04%   1%     pass
@@ -388,21 +389,21 @@ section  finding of the paper                                                 on
 
 Pseudo-NMOS draws the most power (Section 4.2 of the paper). This holds in part. At 1.20 V the most is drawn by pseudo-NMOS, 275.8 uW, 16.3 times DCVSL, the next (16.96 uW). Another style draws more than pseudo-NMOS at 0.70 V (DCVSL, 95.53 uW against 29.32 uW) and 0.65 V (DCVSL, 235.8 uW against 20.17 uW). There the power of DCVSL exceeds its own at 1.20 V, as its energy per cycle grows while the supply falls.
 
-DCVSPG, DCVSL and SCMOS draw the least power (Section 4.2 of the paper). This does not hold. SCMOS draws the least of the five at every supply, 1.20 to 0.45 V. The three lowest at 1.20 V are SCMOS (4.542 uW), DCVSPG (11.28 uW) and PPCL (11.65 uW). The paper's three, SCMOS, DCVSPG and DCVSL, are the three lowest at 0 of the 12 supplies at which all five work, 1.20 to 0.65 V. At 1.20 V DCVSL takes 1696 fJ per cycle against 454 fJ of SCMOS, 1128 fJ of DCVSPG and 1165 fJ of PPCL. Below 0.90 V its energy per cycle grows as the supply falls, to 23582 fJ at 0.65 V, which points at current through its loads while its pull-down trees fight them.
+DCVSPG, DCVSL and SCMOS draw the least power (Section 4.2 of the paper). This does not hold. SCMOS draws the least of the five at every supply, 1.20 to 0.45 V. The three lowest at 1.20 V are SCMOS (4.542 uW), DCVSPG (9.912 uW) and PPCL (11.65 uW). The paper's three, SCMOS, DCVSPG and DCVSL, are the three lowest at 0 of the 12 supplies at which all five work, 1.20 to 0.65 V. At 1.20 V DCVSL takes 1696 fJ per cycle against 454 fJ of SCMOS, 991 fJ of DCVSPG and 1165 fJ of PPCL. Below 0.90 V its energy per cycle grows as the supply falls, to 23582 fJ at 0.65 V, which points at current through its loads while its pull-down trees fight them.
 
 PPCL draws about twice the power of SCMOS (Section 4.2 of the paper). This does not hold. PPCL draws 2.56 to 3.03 times the power of SCMOS over 1.20 to 0.45 V, 2.56 at 1.20 V, and the ratio lies within 1.5 to 2.5 at 0 of the 16 supplies. The study does not split the energy of a cycle among the nets of the adder, so the difference cannot be traced from its figures.
 
-SCMOS, DCVSPG and PPCL differ little in speed (Section 4.1 of the paper). This does not hold. Over 1.20 to 0.50 V the slowest of the three takes 5.39 to 6.29 times the fastest. At 1.20 V DCVSPG takes 11294.7 ps and SCMOS 2023.5 ps, 5.58 times as long. The figures do not separate the causes, but the device table of Section 5 points at the pull-up. Every output of a DCVSPG or PPCL gate is held high by a cross-coupled load of W/L = 0.30/0.30 um, which has 0.14 times the W/L of an SCMOS PMOS (0.90/0.13 um). The PMOS of these adders in Table 1 of the paper are 1.2 to 2.4 um wide on average, against 1.8 um for an SCMOS PMOS.
+SCMOS, DCVSPG and PPCL differ little in speed (Section 4.1 of the paper). This does not hold. Over 1.20 to 0.45 V the slowest of the three takes 3.00 to 3.26 times the fastest. At 1.20 V DCVSPG takes 6461.5 ps and SCMOS 2023.5 ps, 3.19 times as long. The figures do not separate the causes, but the device table of Section 5 points at the pull-up. Every output of a DCVSPG or PPCL gate is held high by a cross-coupled load of W/L = 0.30/0.30 um, which has 0.14 times the W/L of an SCMOS PMOS (0.90/0.13 um). The PMOS of these adders in Table 1 of the paper are 1.2 to 2.4 um wide on average, against 1.8 um for an SCMOS PMOS.
 
 Pseudo-NMOS is the fastest style above some supply (Section 4.1 of the paper). This does not hold. Pseudo-NMOS is the fastest of the five at no supply of the sweep. At 1.20 V its ripple delay is 8053.8 ps, 3.98 times that of SCMOS. Even its faster carry edge, 2927.0 ps, is slower than the slower SCMOS edge, 2023.5 ps. Each carry edge passes one rising gate output per stage, and a pseudo-NMOS output rises only through its load of W/L = 0.30/1.00 um, which is sized for a valid low level at every corner.
 
 Pseudo-NMOS rises and falls at unequal speeds (Section 4.1 of the paper). This holds. The slower carry edge of the pseudo-NMOS chain takes 2.18 to 2.81 times the faster over 1.20 to 0.60 V, 2.75 at 1.20 V, and the slower edge is the rising carry. The ratio exceeds 1.5 at 13 of the 13 supplies. The SCMOS chain's ratio is 1.65 to 2.90, so unequal carry edges are not peculiar to pseudo-NMOS. Each carry edge passes one rising and one falling gate output per stage, so which gate edge is the slow one, the high-to-low edge in the paper, cannot be told from the chain's figures.
 
-The delay rises sharply near the sum of the threshold magnitudes (Section 4.1 of the paper). This does not hold. The threshold sum is 0.459 + 0.451 = 0.910 V. The knee lies at 0.80 V for DCVSL, at 0.70 V for DCVSPG and at 0.65 V for SCMOS, PPCL and the kit reference. The pseudo-NMOS chain reaches no knee above its last working supply, 0.60 V, its largest step being 1.33. Every one of the 4 knees of the library styles lies more than 0.10 V from the sum. From 0.90 V, the step nearest the sum, the SCMOS delay rises by only 24% in one step down. The sum marks where a gate's pull-up and pull-down can no longer conduct at once, which ends their short-circuit current but not the drive of the switching device, whose overdrive is VDD less its own threshold, and the knees lie between the single thresholds and their sum.
+The delay rises sharply near the sum of the threshold magnitudes (Section 4.1 of the paper). This does not hold. The threshold sum is 0.459 + 0.451 = 0.910 V. The knee lies at 0.80 V for DCVSL and at 0.65 V for SCMOS, DCVSPG, PPCL and the kit reference. The pseudo-NMOS chain reaches no knee above its last working supply, 0.60 V, its largest step being 1.33. Every one of the 4 knees of the library styles lies more than 0.10 V from the sum. From 0.90 V, the step nearest the sum, the SCMOS delay rises by only 24% in one step down. The sum marks where a gate's pull-up and pull-down can no longer conduct at once, which ends their short-circuit current but not the drive of the switching device, whose overdrive is VDD less its own threshold, and the knees lie between the single thresholds and their sum.
 
 PDP falls as the supply is lowered (Section 4.2 of the paper). This holds in part. PDP is least at 1.20 V for SCMOS, DCVSL, DCVSPG and PPCL and at 0.60 V for pseudo-NMOS. It falls at every step down for pseudo-NMOS only. From 1.20 to 1.15 V the SCMOS power falls to 0.915 of its value while the delay rises 1.112 times, so their product rises. The sweep starts at 1.32 times the threshold sum of SG13G2, where the paper's starts at 2.82 times its own, so the delay already climbs at the top of the sweep.
 
-PDD2P is nearly constant down to some supply and rises below it (Section 4.2 of the paper). This holds. PDD2P is least at 1.20 V for SCMOS, DCVSL, DCVSPG, PPCL and pseudo-NMOS. It stays within 1.25 times its 1.20 V value down to 1.15 V for SCMOS, DCVSL and PPCL, 1.10 V for DCVSPG and 0.90 V for pseudo-NMOS. Below that it rises at every step down for SCMOS, DCVSL, DCVSPG, PPCL and pseudo-NMOS. The paper's flat range ends at 1.5 V, 1.28 times its threshold sum, and the same multiple of the SG13G2 sum is 1.17 V.
+PDD2P is nearly constant down to some supply and rises below it (Section 4.2 of the paper). This holds. PDD2P is least at 1.20 V for SCMOS, DCVSL, DCVSPG, PPCL and pseudo-NMOS. It stays within 1.25 times its 1.20 V value down to 1.15 V for SCMOS, DCVSL, DCVSPG and PPCL and 0.90 V for pseudo-NMOS. Below that it rises at every step down for SCMOS, DCVSL, DCVSPG, PPCL and pseudo-NMOS. The paper's flat range ends at 1.5 V, 1.28 times its threshold sum, and the same multiple of the SG13G2 sum is 1.17 V.
 
 SCMOS has the best PDP and PDD2P almost everywhere (Section 4.2 of the paper). This holds. SCMOS has the least PDP of the five at 100% and the least PDD2P at 100% of the 16 supplies at which at least two of them work, 1.20 to 0.45 V. The kit reference is lower still, 3.739 fJ against 9.191 fJ at 1.20 V, with 2.47 times the NMOS width of the SCMOS adder.
 
@@ -416,4 +417,4 @@ Where the delay triples, the power falls by an order of magnitude (Section 5 of 
 
 .. include:: parking.rst
 
-Figures from ``axstil study``, input digest 82a9e8124b96.
+Figures from ``axstil study``, input digest af41eeeb0f04.

@@ -1,4 +1,4 @@
-.. Written by axstil standby (inputs 3c14dc6e3b49); do not edit.
+.. Written by axstil standby (inputs fcaeaac26e0e); do not edit.
 .. ----------------------------------------------------------------------
 .. standby.rst    Standby current of every cell and input state
 .. ----------------------------------------------------------------------
@@ -20,13 +20,13 @@ corner           style        worst state   pA       best state    pA       rati
 ===============  ===========  ============  =======  ============  =======  =====  ================
 typ_1p20V_25C    SCMOS        A=0 B=0 CI=0  458.34   A=0 B=1 CI=0  374.18   1.225
 typ_1p20V_25C    DCVSL        A=1 B=0 CI=1  162.85   A=1 B=0 CI=0  157.24   1.036
-typ_1p20V_25C    DCVSPG       A=1 B=1 CI=0  148.30   A=0 B=0 CI=0  114.48   1.295
+typ_1p20V_25C    DCVSPG       A=0 B=1 CI=0  328.36   A=0 B=0 CI=0  289.98   1.132
 typ_1p20V_25C    PPCL         A=0 B=0 CI=1  220.43   A=1 B=1 CI=1  206.10   1.070
 typ_1p20V_25C    pseudo-NMOS  A=1 B=1 CI=0  250.66   A=1 B=0 CI=1  228.13   1.099  51.902 to 62.288
 typ_1p20V_25C    reference    A=0 B=0 CI=0  732.23   A=1 B=1 CI=1  591.53   1.238
 slow_1p08V_125C  SCMOS        A=1 B=1 CI=1  2994.92  A=0 B=0 CI=1  2392.04  1.252
 slow_1p08V_125C  DCVSL        A=0 B=0 CI=1  984.42   A=1 B=1 CI=1  944.99   1.042
-slow_1p08V_125C  DCVSPG       A=1 B=1 CI=0  950.39   A=0 B=0 CI=0  711.36   1.336
+slow_1p08V_125C  DCVSPG       A=1 B=1 CI=0  2156.15  A=0 B=0 CI=0  1883.08  1.145
 slow_1p08V_125C  PPCL         A=0 B=0 CI=1  1343.03  A=1 B=1 CI=1  1250.15  1.074
 slow_1p08V_125C  pseudo-NMOS  A=0 B=0 CI=1  573.90   A=0 B=0 CI=0  444.25   1.292  28.288 to 33.948
 slow_1p08V_125C  reference    A=1 B=1 CI=1  4183.29  A=0 B=1 CI=0  3408.29  1.227
@@ -52,8 +52,8 @@ typ_1p20V_25C    axs_nand2_scmos_1   A=1 B=1       75.66    A=1 B=0       16.44 
 typ_1p20V_25C    axs_and2_dcvsl_1    A=1 B=1       19.03    A=0 B=0       10.38    1.834
 typ_1p20V_25C    axs_fa_scmos_1      A=0 B=0 CI=0  458.34   A=0 B=1 CI=0  374.18   1.225
 typ_1p20V_25C    axs_fa_dcvsl_1      A=1 B=0 CI=1  162.85   A=1 B=0 CI=0  157.24   1.036
-typ_1p20V_25C    axs_and2_dcvspg_1   A=0 B=1       14.00    A=0 B=0       9.20     1.522
-typ_1p20V_25C    axs_fa_dcvspg_1     A=1 B=1 CI=0  148.30   A=0 B=0 CI=0  114.48   1.295
+typ_1p20V_25C    axs_and2_dcvspg_1   A=0 B=1       133.71   A=1 B=1       124.12   1.077
+typ_1p20V_25C    axs_fa_dcvspg_1     A=0 B=1 CI=0  328.36   A=0 B=0 CI=0  289.98   1.132
 typ_1p20V_25C    axs_and2_ppcl_1     A=1 B=1       29.10    A=0 B=0       11.79    2.468
 typ_1p20V_25C    axs_fa_ppcl_1       A=0 B=0 CI=1  220.43   A=1 B=1 CI=1  206.10   1.070
 typ_1p20V_25C    axs_nand2_pseudo_1  A=0 B=1       26.31    A=1 B=1       5.99     4.390
@@ -62,8 +62,8 @@ slow_1p08V_125C  axs_nand2_scmos_1   A=1 B=1       701.91   A=0 B=0       17.52 
 slow_1p08V_125C  axs_and2_dcvsl_1    A=1 B=1       147.70   A=0 B=0       88.77    1.664
 slow_1p08V_125C  axs_fa_scmos_1      A=1 B=1 CI=1  2994.92  A=0 B=0 CI=1  2392.04  1.252
 slow_1p08V_125C  axs_fa_dcvsl_1      A=0 B=0 CI=1  984.42   A=1 B=1 CI=1  944.99   1.042
-slow_1p08V_125C  axs_and2_dcvspg_1   A=1 B=0       113.47   A=1 B=1       79.34    1.430
-slow_1p08V_125C  axs_fa_dcvspg_1     A=1 B=1 CI=0  950.39   A=0 B=0 CI=0  711.36   1.336
+slow_1p08V_125C  axs_and2_dcvspg_1   A=1 B=0       927.65   A=1 B=1       859.38   1.079
+slow_1p08V_125C  axs_fa_dcvspg_1     A=1 B=1 CI=0  2156.15  A=0 B=0 CI=0  1883.08  1.145
 slow_1p08V_125C  axs_and2_ppcl_1     A=1 B=1       217.28   A=0 B=0       99.31    2.188
 slow_1p08V_125C  axs_fa_ppcl_1       A=0 B=0 CI=1  1343.03  A=1 B=1 CI=1  1250.15  1.074
 slow_1p08V_125C  axs_nand2_pseudo_1  A=0 B=1       41.20    A=0 B=0       16.60    2.481
@@ -80,7 +80,7 @@ style        cell                corner         from  state  .op      tail     d
 ===========  ==================  =============  ====  =====  =======  =======  ==============
 SCMOS        axs_fa_scmos_1      typ_1p20V_25C  100   000    458.338  458.338  +0.0001
 DCVSL        axs_fa_dcvsl_1      typ_1p20V_25C  001   101    162.845  162.845  -0.0001
-DCVSPG       axs_fa_dcvspg_1     typ_1p20V_25C  010   110    148.297  148.297  -0.0000
+DCVSPG       axs_fa_dcvspg_1     typ_1p20V_25C  110   010    328.358  328.358  -0.0000
 PPCL         axs_fa_ppcl_1       typ_1p20V_25C  000   001    220.431  220.432  +0.0003
 pseudo-NMOS  axs_nand2_pseudo_1  typ_1p20V_25C  10    00     22.694   22.694   +0.0000
 ===========  ==================  =============  ====  =====  =======  =======  ==============
@@ -102,4 +102,4 @@ simulated (uA)   10.3764
 difference (%)   +10.41
 ===============  =============
 
-Figures from ``axstil standby``, input digest 3c14dc6e3b49.
+Figures from ``axstil standby``, input digest fcaeaac26e0e.

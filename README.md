@@ -21,17 +21,20 @@ The cells of the library are listed in the table below. The area is the
 |---|---|---|---|---|---|
 | axs_nand2_scmos_1 | SCMOS | 1 row | A B | Y = !(A&B) | 7.2576 |
 | axs_and2_dcvsl_1 | DCVSL | 1 row | A A_N B B_N | X = A&B, Y = !(A&B) | 12.701 |
-| axs_and2_dcvspg_1 | DCVSPG | 1 row | A A_N B B_N | X = A&B, Y = !(A&B) | 14.515 |
+| axs_and2_dcvspg_1 | DCVSPG | 1 row | A A_N B B_N | X = A&B, Y = !(A&B) | 36.288 |
 | axs_and2_ppcl_1 | PPCL | 1 row | A A_N B B_N | X = A&B, Y = !(A&B) | 23.587 |
 | axs_nand2_pseudo_1 | pseudo-NMOS | 1 row | A B | Y = !(A&B) | 9.072 |
 | axs_fa_scmos_1 | SCMOS | 2 rows | A B CI | S CO | 83.462 |
 | axs_fa_dcvsl_1 | DCVSL | 2 rows | A A_N B B_N CI CI_N | S S_N CO CO_N | 119.75 |
-| axs_fa_dcvspg_1 | DCVSPG | 2 rows | A A_N B B_N CI CI_N | S S_N CO CO_N | 130.64 |
+| axs_fa_dcvspg_1 | DCVSPG | 2 rows | A A_N B B_N CI CI_N | S S_N CO CO_N | 174.18 |
 | axs_fa_ppcl_1 | PPCL | 2 rows | A A_N B B_N CI CI_N | S S_N CO CO_N | 188.70 |
 | axs_fa_pseudo_1 | pseudo-NMOS | 2 rows | A B CI | S CO | 108.86 |
 
 A differential cell takes both rails of every input and gives both rails of
-every output, and its inputs must be complementary. Each full adder gives
+every output, and its inputs must be complementary. The DCVSPG pass networks
+draw their output charge from the nets at their sources, so each pin of a
+DCVSPG cell drives only one inverter of the cell, and a pin is a gate load
+as in every other style. Each full adder gives
 CO = AB + BCi + ACi and S = ABCi + !CO(A+B+Ci) from eight gates of its own
 style. The kit's reference adder, eight NAND2 or NOR2 and three inverters of
 sg13g2_stdcell, takes 74.39 um2.
@@ -49,7 +52,7 @@ tracks are described in `doc/cells.rst`.
 ## 2. Sizes
 
 Sizes live only in the CDL files (`cells/*.cdl`, and `cells/gates/` for the
-NOR2 and inverters that only the adders use). An adder includes its gates'
+NOR2, the inverters and the DCVSPG pass network that other cells include). An adder includes its gates'
 CDL files, so one edit resizes a gate and every adder built from it. At the
 default sizes every NMOS is 0.30 um wide and no PMOS is wider than 0.90 um,
 after the paper's rule, and the ratioed loads are 0.30 um wide, 0.30 um long
@@ -64,10 +67,10 @@ depend on two sizes at once.
 |---|---|---|---|
 | SCMOS NAND2, NOR2 and inverter | 0.30 to 0.74 | 0.30 to 1.12 | 0.13 |
 | axs_and2_dcvsl_1 | 0.30 to 0.74 | loads 0.30 to 1.12 | NMOS 0.13, loads 0.13 to 1.00 |
-| axs_and2_dcvspg_1 | 0.30 to 0.74 | loads 0.30 to 0.80 | NMOS 0.13, loads 0.13 to 1.00 |
+| DCVSPG pass network | 0.30 to 0.74 | loads 0.30 to 0.80 | NMOS 0.13, loads 0.13 to 1.00 |
 | axs_and2_ppcl_1 | 0.30 to 0.53 | loads 0.30 to 0.70 | NMOS 0.13, loads 0.13 to 1.00 |
 | pseudo-NMOS NAND2, NOR2 and inverter | 0.30 to 0.74 | load 0.30 to 1.12 | NMOS 0.13, load 0.13 to 1.00 |
-| every full adder | as its gates | as its gates | as its gates |
+| every full adder and the DCVSPG gate | as its gates | as its gates | as its gates |
 
 A size outside these ranges, or off the grid, stops `make gds` with the CDL
 file and the device named, then the cell that included it, and every layout
@@ -123,6 +126,7 @@ build as subcommands, listed in the table below.
 | `make montecarlo SAMPLES=N` | Monte Carlo samples of the standby current under mismatch and process spread, outside CI (`axstil montecarlo --check` in CI) |
 | `axstil study` | the supply sweep of every style and the study report |
 | `axstil balance` | load ratio of every complementary pair in the routed block |
+| `axstil kitdrive CELL` | a cell driven by two sg13g2_inv_1 at 20 and 100 fF, OpenSTA against ngspice (a sign-off `[[spec]]` row) |
 
 The PCells appear in KLayout's library browser as AXSTIL when KLayout starts
 with `KLAYOUT_PATH=$PWD/klayout KLAYOUT_PYTHONPATH=$PWD` from the repository.
