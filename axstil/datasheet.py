@@ -342,11 +342,15 @@ def text(name, libraries, schematic, lef, inputs_digest, results=None, parked=No
         lines += [f"The tables were measured with equal loads on {names}. The delays at "
                   f"{data['corner']} change with the load of the second output of each pair as the "
                   f"table below gives, at input slew {data['slew_ns']:g} ns and load {data['load_pf']:g} pF "
-                  f"on the first. The change is the largest over every arc and edge.", ""]
+                  f"on the first. The change is the largest over every arc and edge, each taken in its "
+                  f"slowest side state, as the tables are.", ""]
         lines += table(["load ratio", "delay change (%)"],
                        [[f"{ratio:g}", f"{change:.2f}"] for ratio, change in data["changes_pct"].items()])
-        lines += [f"The tables hold within {data['limit_pct']:g}% while the second output of a pair carries "
-                  f"between {low:g} and {high:g} times the load of the first. `axstil balance` checks this "
+        if low == high:
+            held = "only while both outputs of a pair carry equal loads"
+        else:
+            held = f"while the second output of a pair carries between {low:g} and {high:g} times the load of the first"
+        lines += [f"The tables hold within {data['limit_pct']:g}% {held}. `axstil balance` checks this "
                   f"range on the routed block.", ""]
 
     lines += [f"Figures from `make lib` and `axstil datasheet`, input digest {inputs_digest}.", ""]

@@ -89,7 +89,7 @@ of which axs_fa_dcvsl_1               9
 of which axs_fa_dcvspg_1              12
 of which axs_fa_ppcl_1                17
 of which axs_fa_pseudo_1              11
-routed wirelength                     24,052 um
+routed wirelength                     23,813 um
 detailed-route iterations             4 (0 violations after the last)
 ====================================  ==============================
 
@@ -111,6 +111,8 @@ with OpenROAD and checks the load ratio of every complementary pair of every
 DCVSL, DCVSPG and PPCL instance against that range. Pairs outside it fail
 unless ``signoff/pending`` lists them. The router does not match
 complementary wires, so in the block of section 3 2 of the 8 pairs of the
-DCVSL chain, 15 of the 32 of the DCVSL 16-bit adder, 4 and 11 of the DCVSPG
-chain and 16-bit adder, and 3 and 5 of the PPCL chain and 16-bit adder lie
-outside, all listed. The pair of each lone differential gate lies inside.
+DCVSL chain, 18 of the 32 of the DCVSL 16-bit adder, and 6 and 19 of the
+PPCL chain and 16-bit adder lie outside their range of 0.9 to 1.1. The
+DCVSPG adder's tables hold within 5% only at equal loads, so all 40 of its
+pairs lie outside. Every such pair is listed. The pair of each lone
+differential gate lies inside.

@@ -174,11 +174,11 @@ The findings are listed in the table below.
      - ``axstil characterise`` loads every output of a run with the same
        load (``tests/test_characterise.py``), and ``signoff run``, check arcs,
        passes the DCVSL gate and adder. It also measures the delays with the
-       complement at 0.8 to 1.25 times the load: 20% more load on Y moved the
-       gate's delays by 11.2% at typ_1p20V_25C, so the datasheets state a
-       range of 0.9 to 1.1. ``axstil balance`` checks every pair of the routed
-       block against it. Two S pairs lie outside, open as
-       ``axstil-spec:balance:dcvsl_fa*/S``.
+       complement at 0.8 to 1.25 times the load in every sensitising side
+       state: 25% more load on Y moved the gate's delays by 10.9% at
+       typ_1p20V_25C, so the datasheets state a range of 0.9 to 1.1.
+       ``axstil balance`` checks every pair of the routed block against it,
+       and the pairs outside are open as ``axstil-spec:balance`` rows.
    * - R2-4
      - high
      - The supply charge of a DCVSL gate switching X and Y belongs to the
@@ -400,6 +400,12 @@ The findings are listed in the table below.
      - An inverter behind every DCVSPG pin.
      - ``signoff run``, rows dcvspg_kitdrive and dcvspg_fa_kitdrive, within
        4.2% at both corners.
+   * - DR-29
+     - medium
+     - The chain's DC sweep at the default gmin read DCVSL static power 22%
+       high, and one side state per pin hid an 8.8% adder imbalance.
+     - gmin of 1e-15 S; every sensitising side state.
+     - ``tests/test_chain.py`` and ``tests/test_balance.py``.
 
 2. Changes to the plan
 ======================

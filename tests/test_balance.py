@@ -3,11 +3,14 @@
 # ----------------------------------------------------------------------
 
 import json
+from pathlib import Path
 
 import pytest
 
-from axstil import balance
-from axstil.characterise import imbalance
+from axstil import balance, library, spice
+from axstil.characterise import bench, imbalance
+
+ROOT = Path(__file__).resolve().parents[1]
 
 REPORT = """pin dcvsl_fa0 axs_fa_dcvsl_1 S
 Net s_dcvsl[0]
@@ -40,6 +43,56 @@ def test_changes_take_the_largest_of_every_edge():
     delays = {(1.0, "X", "A rise"): 1.0, (1.0, "X", "A fall"): 2.0,
               (1.1, "X", "A rise"): 1.02, (1.1, "X", "A fall"): 2.2}
     assert imbalance.changes(delays)[1.1] == pytest.approx(10.0)
+
+
+def halves_of(delay):
+    """A run's measured halves, with S falling after the stated delay."""
+    return [bench.Half({"S": ("fall", delay)}, 0.0, {})]
+
+
+@pytest.mark.parametrize("order", ["slow state first", "slow state last"])
+def test_summary_takes_the_slowest_side_state(order):
+    # the slow state moves by 9% at 0.8, the fast one by 2%
+    states = [(("A", 0), ("B", 0)), (("A", 0), ("B", 1))]
+    delays = {states[0]: (10.0, 10.2), states[1]: (13.7, 12.47)}
+    if order == "slow state last":
+        states.reverse()
+    done = {}
+    for side in states:
+        for ratio, delay in zip((1.0, 0.8), delays[side]):
+            done[bench.Run("CI", side, 0.6408, 0.108, ratio, (("S", "S_N"),))] = halves_of(delay)
+    found = imbalance.summary("axs_fa_dcvsl_1", spice.corners()[0], done)
+    assert found["changes_pct"]["0.8"] == pytest.approx(100 * (1 - 12.47 / 13.7), abs=1e-3)
+
+
+def test_runs_cover_every_side_state_that_moves_an_output():
+    name = "axs_fa_dcvsl_1"
+    cell = bench.Cell(library.get(name), ROOT / "cells" / f"{name}.cdl", ROOT / "build/extracted" / f"{name}.spice")
+    found = imbalance.runs(cell)
+    assert {pin: len({run.side for run in runs}) for pin, runs in found.items()} == {"A": 4, "B": 4, "CI": 4}
+    assert all(len(runs) == 4 * len(imbalance.RATIOS) for runs in found.values())
+
+
+def test_fa_dcvsl_imbalance_holds_over_every_side_state(tmp_path):
+    # the slowest state of CI moves S by more than 5% at 0.8, where the first state alone gave 4.9%
+    name, ratio = "axs_fa_dcvsl_1", 0.8
+    corner = spice.corners()[0]
+    recorded = imbalance.read(ROOT / imbalance.path(name, corner.name))["changes_pct"][ratio]
+    cell = bench.Cell(library.get(name), ROOT / "cells" / f"{name}.cdl", ROOT / "build/extracted" / f"{name}.spice")
+    runs = [run for run in imbalance.runs(cell)["CI"] if run.ratio in (ratio, 1.0)]
+    standby = bench.standby(cell, corner, tmp_path / "standby")
+    _, needs = bench.probe(cell, corner, runs, tmp_path / "probe", standby)
+    done, _ = bench.measured(cell, corner, runs, tmp_path / "runs", standby, [bench.window(needs[run]) for run in runs])
+    slowest = {}
+    for run, halves in done.items():
+        for half in halves:
+            for output, (edge, delay, *_) in half.edges.items():
+                key = (run.ratio, output, edge)
+                slowest[key] = max(slowest.get(key, 0.0), delay)
+    worst = max(100 * abs(delay / slowest[(1.0, output, edge)] - 1)
+                for (each, output, edge), delay in slowest.items() if each == ratio)
+    assert worst > imbalance.LIMIT_PCT
+    assert recorded >= worst - 0.5, (recorded, worst)
 
 
 def test_change_without_equal_loads_fails():

@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from axstil import liberty as liberty_reader
-from axstil import spice
+from axstil import spice, standby
 from axstil.characterise import measure
 from axstil.spice import LIMITS, corner_names
 from axstil.study import chain, crosscheck
@@ -132,3 +132,55 @@ def test_crosscheck_without_the_scmos_chain_fails(tmp_path):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert "--style must name SCMOS" in result.stderr
+
+
+# ----------------------------------------------------------------------
+# Static power of the chain against a transient tail
+# ----------------------------------------------------------------------
+
+TAIL_LIMIT = 0.05
+
+# A tenth of the standby tail: the DCVSL chain is then within 0.5% of its
+# power at 1 ms.
+TAIL_STOP = 1e-4
+TAIL_WINDOW = 1e-5
+
+
+def tail_power(style, supply, carry, folder):
+    """Power of every source of the chain over the last tail window after CI moves to carry."""
+    levels = chain.source_levels(supply, carry)
+    before = chain.source_levels(supply, 1 - carry)
+    lines = []
+    for source, node in chain.sources(style):
+        first, last = before[node], levels[node]
+        edge, ramp = standby.TAIL_EDGE, standby.TAIL_RAMP
+        lines.append(f"{source} {node} 0 pwl(0 {first:g} {edge:g} {first:g} {edge + ramp:g} {last:g})")
+    for stage in range(chain.STAGES):
+        nets = chain.stage_nets(stage)
+        ports = style.inputs + style.outputs + ("VDD", "VSS")
+        lines.append(f"X{stage} {' '.join(nets[port] for port in ports)} {style.cell}")
+    names = [source for source, _ in chain.sources(style)]
+    lines += [f".options {standby.TAIL_OPTIONS}", ".control",
+              f"tran {standby.TAIL_STEP:g} {TAIL_STOP:g} 0 {TAIL_WINDOW / 20:g}",
+              f"wrdata tail.txt {' '.join(f'i({name})' for name in names)}", ".endc", ".end"]
+    corner = spice.Corner("tt_25C", "tt", supply, 25.0)
+    text = spice.deck(f"carry chain {style.name}, CI to {carry}, tail", corner,
+                      chain.netlists(style, ROOT / "build" / "extracted", folder), "\n".join(lines))
+    spice.run(text, folder)
+    wave = measure.read_wrdata((Path(folder) / "tail.txt").read_text(), [f"i({name})" for name in names])
+    times = wave["time"]
+    if TAIL_STOP - times[-1] > 1e-6 * TAIL_STOP:
+        raise AssertionError(f"{folder}: the run ended at {times[-1]:.6g} s")
+    start = times[-1] - TAIL_WINDOW
+    return sum(-levels[node] * measure.integral(times, wave[f"i({source})"], start, times[-1])
+               for source, node in chain.sources(style)) / TAIL_WINDOW
+
+
+def test_chain_static_power_agrees_with_a_transient_tail(tmp_path):
+    # the DC sweep's own gmin once read the DCVSL chain 22% high at 1.20 V
+    style = chain.STYLES["DCVSL"]
+    found = chain.operating_points("DCVSL", [1.20], tmp_path / "dc", ROOT / "build" / "extracted")[1.20]
+    for carry in (0, 1):
+        tail = tail_power(style, 1.20, carry, tmp_path / f"tail_{carry}")
+        assert tail > 0
+        assert abs(found.static[carry] / tail - 1) <= TAIL_LIMIT, (carry, found.static[carry], tail)

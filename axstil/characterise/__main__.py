@@ -19,11 +19,10 @@ def imbalance_jobs(each, work):
     """Runs of the complement load ratios at the middle grid point, one process per pin."""
     jobs = []
     for pin, runs in imbalance.runs(each.cell).items():
-        first = runs[0]
-        settle = each.settle(pin, first.side, first.slew, first.load * max(imbalance.RATIOS))
+        settles = [each.settle(pin, run.side, run.slew, run.load * max(imbalance.RATIOS)) for run in runs]
         folder = Path(work) / each.name / f"imbalance_{each.corner.name}" / pin
         jobs.append((("imbalance", each.name, pin), bench.measured,
-                     (each.cell, each.corner, runs, folder, each.standby, [settle] * len(runs)),
+                     (each.cell, each.corner, runs, folder, each.standby, settles),
                      len(runs) * each.weight))
     return jobs
 

@@ -69,13 +69,14 @@ def middle(info):
 
 
 def runs(cell):
-    """Per free pin, its runs at the middle grid point with the complements loaded at each ratio."""
+    """Per free pin, its runs at the middle grid point in every side state that moves an output,
+    with the complements loaded at each ratio. The summary keeps the slowest state, as Liberty does."""
     wanted = tuple(pairs(cell.info))
     slew, load = middle(cell.info)
     found = {}
     for pin in cell.free:
-        side = next(side for side in cell.sides(pin) if cell.responses(pin, side))
-        found[pin] = [bench.Run(pin, side, slew, load, ratio, wanted) for ratio in RATIOS]
+        found[pin] = [bench.Run(pin, side, slew, load, ratio, wanted)
+                      for side in cell.sides(pin) if cell.responses(pin, side) for ratio in RATIOS]
     return found
 
 
