@@ -253,7 +253,10 @@ def text(name, libraries, schematic, lef, inputs_digest, results=None, parked=No
                    [[output, literal(function)] for output, function in info.functions.items()])
     if info.legal:
         lines += [f"Only input states in which {literal(info.legal)} is true are legal. "
-                  f"Every input must be driven together with its complement.", ""]
+                  "Every input must be driven together with its complement. The timing arcs start at the true "
+                  "input and hold when its complement crosses 50% of VDD at the same moment. A complement that "
+                  "lags, for example one made by an inverter, delays each output that it switches by that lag, "
+                  "which a timing tool does not add.", ""]
 
     # ports
     lines += section(2, "Ports")

@@ -15,7 +15,11 @@ writes, at typ_1p20V_25C and slow_1p08V_125C, with the kit's thresholds
 the kit's 7 x 7 grid and double-height cells a 5 x 5 subset (slew 0.0186,
 0.174, 0.6408, 1.263 and 2.5074 ns, load 0.001, 0.039, 0.108, 0.18 and
 0.3 pF). A differential pair (A with A_N) switches in one run with opposite
-edges, and every output of the cell carries the same load in that run.
+edges, and every output of the cell carries the same load in that run. The
+timing arcs therefore start at the true input and hold when its complement
+crosses 50% of VDD at the same moment. A complement that lags, for example
+one made by an inverter, delays each output that it switches by that lag,
+which a timing tool does not add.
 
 One run toggles an input up and down at one grid point and measures every
 output that responds. An arc has no ``when``, so its tables must be those of
