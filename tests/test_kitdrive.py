@@ -2,8 +2,6 @@
 # test_kitdrive.py    Kit-driven path bench, judge and readers
 # ----------------------------------------------------------------------
 
-import os
-import shutil
 from pathlib import Path
 
 import pytest
@@ -162,9 +160,6 @@ def test_missing_crossing_fails():
 # Control bench
 # ----------------------------------------------------------------------
 
-@pytest.mark.skipif(not (shutil.which("ngspice") and shutil.which("sta") and os.environ.get("PDK_ROOT")
-                         and (ROOT / "build" / "extracted" / f"{CONTROL}.spice").is_file()),
-                    reason="needs ngspice, OpenSTA, the kit and build/extracted")
 def test_control_bench_runs(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     for name in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
