@@ -1,10 +1,10 @@
 # ----------------------------------------------------------------------
-# builders.py    Synthetic characteriser results for the unit tests
+# builders.py    Shared inputs of the unit tests
 # ----------------------------------------------------------------------
 
 from pathlib import Path
 
-from axstil import spice
+from axstil import cdl, spice
 from axstil.characterise import bench, plan
 from axstil.characterise import liberty as writer
 from axstil.characterise import settings as cfg
@@ -28,3 +28,18 @@ def nand2_library(slews=None, loads=None):
     result = plan.Result(NAND2, corner, slews, loads, arcs, runs, {}, power,
                          {"A": (2e-15, 3e-15), "B": (3e-15, 2e-15)})
     return writer.write([result], {NAND2: 7.2576})
+
+
+def pass_network(name):
+    """The DCVSPG pass network's devices, under name, as CDL and as SPICE subcircuit lines."""
+    gate = "axs_and2_dcvspg"
+    circuit = cdl.cell(ROOT / "cells" / "gates" / f"{gate}.cdl", gate)
+    ports = " ".join(circuit.ports)
+    pins = " ".join(f"{port}:{direction}" for port, direction in circuit.directions.items())
+    devices = [(device, f"{device.drain} {device.gate} {device.source} {device.bulk} {device.model}")
+               for device in circuit.devices.values()]
+    schematic = ([f".SUBCKT {name} {ports}", f"*.PININFO {pins}"]
+                 + [f"{device.name} {nets} W={device.w:g}u L={device.l:g}u" for device, nets in devices] + [".ENDS"])
+    netlist = ([f".subckt {name} {ports}"]
+               + [f"X{device.name} {nets} w={device.w:g}u l={device.l:g}u" for device, nets in devices] + [".ends"])
+    return "\n".join(schematic) + "\n", "\n".join(netlist) + "\n"

@@ -13,7 +13,8 @@ from pathlib import Path
 
 import pytest
 
-from axstil import cdl, spice
+from axstil import spice
+import builders
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
@@ -40,7 +41,7 @@ CAPACITANCE_CASES = {
 # The DCVSPG gate puts an inverter behind every pin, which evens out rise and
 # fall capacitance. Its pass network is therefore characterised alone, from
 # its schematic, in a tree of its own under the gate's name and pins.
-NETWORK = {"axs_and2_dcvspg_1": "axs_and2_dcvspg"}
+NETWORK = {"axs_and2_dcvspg_1"}
 
 # The characteriser at one grid point, run in the copy of the code that
 # PYTHONPATH names; prints per output and edge the Liberty energy in J,
@@ -96,20 +97,11 @@ def netlist(name, root=ROOT):
 
 def network_root(folder, name):
     """A tree whose schematic and netlist of name hold only the gate's pass network."""
-    gate = NETWORK[name]
-    circuit = cdl.cell(ROOT / "cells" / "gates" / f"{gate}.cdl", gate)
-    ports = " ".join(circuit.ports)
-    pins = " ".join(f"{port}:{direction}" for port, direction in circuit.directions.items())
-    sizes = [(device, f"{device.drain} {device.gate} {device.source} {device.bulk} {device.model}")
-             for device in circuit.devices.values()]
-    schematic = ([f".SUBCKT {name} {ports}", f"*.PININFO {pins}"]
-                 + [f"{device.name} {nets} W={device.w:g}u L={device.l:g}u" for device, nets in sizes] + [".ENDS"])
-    spice_lines = ([f".subckt {name} {ports}"]
-                   + [f"X{device.name} {nets} w={device.w:g}u l={device.l:g}u" for device, nets in sizes] + [".ends"])
+    schematic, netlist = builders.pass_network(name)
     (folder / "cells").mkdir(parents=True, exist_ok=True)
     (folder / "build" / "extracted").mkdir(parents=True, exist_ok=True)
-    (folder / "cells" / f"{name}.cdl").write_text("\n".join(schematic) + "\n")
-    (folder / "build" / "extracted" / f"{name}.spice").write_text("\n".join(spice_lines) + "\n")
+    (folder / "cells" / f"{name}.cdl").write_text(schematic)
+    (folder / "build" / "extracted" / f"{name}.spice").write_text(netlist)
     return folder
 
 

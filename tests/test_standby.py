@@ -13,8 +13,9 @@ from xml.etree import ElementTree
 
 import pytest
 
-from axstil import cdl, library, spice, standby
+from axstil import library, spice, standby
 from axstil.standby import Extremes, Hand, State, StandbyError, Tail
+import builders
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
@@ -199,13 +200,8 @@ def test_load_off_vdd_fails():
 def pass_network(folder):
     """The DCVSPG pass network alone, its devices taken from its CDL."""
     name = "axs_and2_dcvspg"
-    circuit = cdl.cell(ROOT / "cells" / "gates" / f"{name}.cdl", name)
-    lines = [f".subckt {name} {' '.join(circuit.ports)}"]
-    for device in circuit.devices.values():
-        lines.append(f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} "
-                     f"w={device.w:g}u l={device.l:g}u")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.spice").write_text("\n".join(lines + [".ends", ""]))
+    (folder / f"{name}.spice").write_text(builders.pass_network(name)[1])
     return replace(library.get("axs_and2_dcvspg_1"), name=name)
 
 
