@@ -137,7 +137,7 @@ against 1.8% with the PWL edge, because the pass-gate output follows the slow
 input edge and the step grew across it.
 
 The ten cells took 2590 measured runs and 607 probe runs in 202 ngspice
-processes, 373 s with 8 processes in ``make views``. The measured runs
+processes, 304 s with 8 processes in ``axstil characterise``. The measured runs
 include 60 for each differential adder and 10 for each differential gate at
 the middle grid point with unequal loads on complementary outputs, in every
 sensitising side state.

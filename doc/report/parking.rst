@@ -1,4 +1,4 @@
-.. Written by axstil parking (inputs fcaeaac26e0e); do not edit.
+.. Written by axstil parking (inputs 6115058a29e4); do not edit.
 .. ----------------------------------------------------------------------
 .. parking.rst    Parking vectors of the 16-bit adders
 .. ----------------------------------------------------------------------

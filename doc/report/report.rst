@@ -1,4 +1,4 @@
-.. Written by axstil study (inputs af41eeeb0f04); do not edit.
+.. Written by axstil study (inputs 9cb24a512ca2); do not edit.
 .. ----------------------------------------------------------------------
 .. report.rst    Logic-style study of the library's full adders
 .. ----------------------------------------------------------------------
@@ -82,18 +82,18 @@ The figures of the DCVSL chain are given in the table below.
 ==========  ===========  ===========  ============  ===========  ========  ======  =====  =========  =========
 supply (V)  period (ns)  rising (ps)  falling (ps)  ripple (ps)  energy    static  power  PDP        PDD2P
 ==========  ===========  ===========  ============  ===========  ========  ======  =====  =========  =========
-1.20        40           8740.3       9152.2        9152.2       1696.21   1.09    16.96  155.3      1421
-1.15        40           9631.2       10161.4       10161.4      1585.76   0.907   15.86  161.1      1637
-1.10        80           10721.7      11412.8       11412.8      1477.82   0.763   14.78  168.7      1925
-1.05        80           12092.3      13010.3       13010.3      1382.99   0.646   13.83  179.9      2341
-1.00        80           13849.0      15087.1       15087.1      1300.02   0.551   13     196.1      2959
-0.95        80           16185.3      17893.1       17893.1      1237.57   0.473   12.38  221.4      3962
-0.90        160          19384.3      21826.0       21826.0      1204.36   0.407   12.04  262.9      5737
-0.85        160          24110.2      27688.8       27688.8      1280.75   0.353   12.81  354.6      9819
-0.80        160          32296.0      37250.7       37250.7      1806.10   0.306   18.06  672.8      2.506e+04
-0.75        640          56386.0      55089.6       56386.0      3830.66   0.266   38.31  2160       1.218e+05
-0.70        2560         261728.5     103791.5      261728.5     9553.10   0.232   95.53  2.5e+04    6.544e+06
-0.65        5120         2074184.6    513888.6      2074184.6    23582.32  0.201   235.8  4.891e+05  1.015e+09
+1.20        40           8740.3       9152.2        9152.2       1696.22   0.89    16.96  155.2      1421
+1.15        40           9631.2       10161.4       10161.4      1585.76   0.727   15.86  161.1      1637
+1.10        80           10721.7      11412.8       11412.8      1477.83   0.598   14.78  168.7      1925
+1.05        80           12092.3      13010.3       13010.3      1383.01   0.496   13.83  179.9      2341
+1.00        80           13849.0      15087.1       15087.1      1300.03   0.415   13     196.1      2959
+0.95        80           16185.3      17893.1       17893.1      1237.58   0.35    12.38  221.4      3962
+0.90        160          19384.3      21826.0       21826.0      1204.38   0.297   12.04  262.9      5738
+0.85        160          24110.2      27688.8       27688.8      1280.76   0.254   12.81  354.6      9819
+0.80        160          32296.0      37250.7       37250.7      1806.12   0.219   18.06  672.8      2.506e+04
+0.75        640          56386.0      55089.6       56386.0      3830.70   0.19    38.31  2160       1.218e+05
+0.70        2560         261728.5     103791.5      261728.5     9553.27   0.165   95.53  2.5e+04    6.544e+06
+0.65        5120         2074184.6    513888.6      2074184.6    23582.61  0.144   235.8  4.891e+05  1.015e+09
 ==========  ===========  ===========  ============  ===========  ========  ======  =====  =========  =========
 
 The figures of the DCVSPG chain are given in the table below.
@@ -101,22 +101,22 @@ The figures of the DCVSPG chain are given in the table below.
 ==========  ===========  ===========  ============  ===========  ======  ======  =====  =====  =========
 supply (V)  period (ns)  rising (ps)  falling (ps)  ripple (ps)  energy  static  power  PDP    PDD2P
 ==========  ===========  ===========  ============  ===========  ======  ======  =====  =====  =========
-1.20        20           6461.5       5621.7        6461.5       991.01  1.89    9.912  64.05  413.8
-1.15        40           7237.4       6278.2        7237.4       902.94  1.64    9.031  65.36  473
-1.10        40           8194.7       7092.1        8194.7       820.98  1.43    8.211  67.29  551.4
-1.05        40           9394.7       8117.3        9394.7       744.96  1.25    7.451  70     657.6
-1.00        80           10928.2      9436.3        10928.2      673.12  1.09    6.732  73.57  804
-0.95        80           12930.6      11164.5       12930.6      606.47  0.958   6.066  78.43  1014
-0.90        80           15609.4      13488.2       15609.4      544.17  0.842   5.443  84.95  1326
-0.85        80           19313.9      16703.0       19313.9      486.46  0.74    4.865  93.97  1815
-0.80        160          24625.5      21322.2       24625.5      431.85  0.65    4.319  106.4  2619
-0.75        160          32602.9      28254.4       32602.9      381.34  0.57    3.814  124.3  4054
-0.70        320          45293.0      39265.0       45293.0      334.65  0.499   3.347  151.6  6866
-0.65        320          66981.8      58038.2       66981.8      291.42  0.436   2.915  195.2  1.308e+04
-0.60        640          107691.1     93163.7       107691.1     251.77  0.378   2.518  271.2  2.92e+04
-0.55        1280         194006.6     167145.7      194006.6     215.18  0.327   2.152  417.5  8.1e+04
-0.50        2560         407250.3     348880.8      407250.3     181.44  0.28    1.815  739    3.01e+05
-0.45        5120         1030633.8    877567.0      1030633.8    149.86  0.237   1.499  1545   1.592e+06
+1.20        20           6461.5       5621.7        6461.5       991.01  1.66    9.912  64.04  413.8
+1.15        40           7237.4       6278.2        7237.4       902.95  1.42    9.031  65.36  473
+1.10        40           8194.7       7092.1        8194.7       820.99  1.23    8.211  67.29  551.4
+1.05        40           9394.7       8117.3        9394.7       744.97  1.07    7.451  70     657.6
+1.00        80           10928.2      9436.3        10928.2      673.13  0.928   6.732  73.57  804
+0.95        80           12930.6      11164.5       12930.6      606.48  0.81    6.066  78.43  1014
+0.90        80           15609.4      13488.2       15609.4      544.18  0.709   5.443  84.95  1326
+0.85        80           19313.9      16703.0       19313.9      486.47  0.621   4.865  93.97  1815
+0.80        160          24625.5      21322.2       24625.5      431.87  0.545   4.319  106.4  2619
+0.75        160          32602.9      28254.4       32602.9      381.35  0.478   3.814  124.3  4054
+0.70        320          45293.0      39265.0       45293.0      334.68  0.419   3.347  151.6  6867
+0.65        320          66981.8      58038.2       66981.8      291.44  0.366   2.915  195.2  1.308e+04
+0.60        640          107691.1     93163.7       107691.1     251.81  0.319   2.518  271.2  2.921e+04
+0.55        1280         194006.6     167145.7      194006.6     215.24  0.277   2.153  417.6  8.102e+04
+0.50        2560         407250.3     348880.8      407250.3     181.54  0.239   1.816  739.4  3.011e+05
+0.45        5120         1030633.8    877567.0      1030633.8    150.03  0.204   1.501  1546   1.594e+06
 ==========  ===========  ===========  ============  ===========  ======  ======  =====  =====  =========
 
 The figures of the PPCL chain are given in the table below.
@@ -124,22 +124,22 @@ The figures of the PPCL chain are given in the table below.
 ==========  ===========  ===========  ============  ===========  =======  ======  =====  =====  =========
 supply (V)  period (ns)  rising (ps)  falling (ps)  ripple (ps)  energy   static  power  PDP    PDD2P
 ==========  ===========  ===========  ============  ===========  =======  ======  =====  =====  =========
-1.20        20           5546.2       6157.8        6157.8       1164.55  1.49    11.65  71.72  441.6
-1.15        40           6177.9       6869.9        6869.9       1069.67  1.27    10.7   73.49  504.9
-1.10        40           6944.4       7741.3        7741.3       978.26   1.08    9.784  75.74  586.3
-1.05        40           7884.1       8816.6        8816.6       891.03   0.934   8.911  78.57  692.7
-1.00        80           9073.0       10187.6       10187.6      808.35   0.808   8.084  82.36  839
-0.95        80           10594.8      11961.4       11961.4      729.84   0.703   7.299  87.31  1044
-0.90        80           12594.8      14317.2       14317.2      655.72   0.614   6.558  93.89  1344
-0.85        80           15291.9      17539.0       17539.0      585.94   0.538   5.86   102.8  1803
-0.80        160          19087.5      22144.8       22144.8      520.99   0.471   5.21   115.4  2555
-0.75        160          24612.4      28993.0       28993.0      460.29   0.413   4.603  133.5  3870
-0.70        160          33055.9      39711.7       39711.7      403.77   0.361   4.038  160.4  6368
-0.65        320          47040.9      58053.6       58053.6      352.62   0.315   3.526  204.7  1.189e+04
-0.60        640          71992.9      92167.5       92167.5      306.02   0.273   3.06   282.1  2.6e+04
-0.55        640          121957.0     164166.2      164166.2     264.03   0.235   2.641  433.5  7.117e+04
-0.50        1280         239272.5     344029.1      344029.1     226.93   0.201   2.27   780.8  2.686e+05
-0.45        5120         570862.2     881838.8      881838.8     192.73   0.169   1.927  1700   1.499e+06
+1.20        20           5546.2       6157.8        6157.8       1164.56  1.18    11.65  71.72  441.6
+1.15        40           6177.9       6869.9        6869.9       1069.68  0.981   10.7   73.49  504.9
+1.10        40           6944.4       7741.3        7741.3       978.27   0.823   9.784  75.74  586.3
+1.05        40           7884.1       8816.6        8816.6       891.04   0.696   8.911  78.57  692.7
+1.00        80           9073.0       10187.6       10187.6      808.36   0.593   8.084  82.36  839
+0.95        80           10594.8      11961.4       11961.4      729.85   0.509   7.299  87.31  1044
+0.90        80           12594.8      14317.2       14317.2      655.74   0.439   6.558  93.89  1344
+0.85        80           15291.9      17539.0       17539.0      585.95   0.382   5.86   102.8  1803
+0.80        160          19087.5      22144.8       22144.8      521.02   0.333   5.21   115.4  2555
+0.75        160          24612.4      28993.0       28993.0      460.31   0.292   4.603  133.5  3870
+0.70        160          33055.9      39711.7       39711.7      403.79   0.255   4.038  160.4  6368
+0.65        320          47040.9      58053.6       58053.6      352.65   0.224   3.527  204.7  1.189e+04
+0.60        640          71992.9      92167.5       92167.5      306.06   0.195   3.061  282.1  2.6e+04
+0.55        640          121957.0     164166.2      164166.2     264.08   0.17    2.641  433.6  7.117e+04
+0.50        1280         239272.5     344029.1      344029.1     227.00   0.147   2.27   781    2.687e+05
+0.45        5120         570862.2     881838.8      881838.8     192.95   0.126   1.93   1702   1.501e+06
 ==========  ===========  ===========  ============  ===========  =======  ======  =====  =====  =========
 
 The figures of the pseudo-NMOS chain are given in the table below.
@@ -226,8 +226,8 @@ The lowest PDP and PDD2P of each style over the sweep are given in the table bel
 style        lowest PDP (fJ)  at (V)  lowest PDD2P (fJ ns)  at (V)
 ===========  ===============  ======  ====================  ======
 SCMOS        9.191            1.20    18.6                  1.20
-DCVSL        155.3            1.20    1421                  1.20
-DCVSPG       64.05            1.20    413.8                 1.20
+DCVSL        155.2            1.20    1421                  1.20
+DCVSPG       64.04            1.20    413.8                 1.20
 PPCL         71.72            1.20    441.6                 1.20
 pseudo-NMOS  692.2            0.60    1.789e+04             1.20
 reference    3.739            1.20    3.195                 1.20
@@ -325,7 +325,7 @@ check                                                       figure             a
 routed SCMOS chain against write_path_spice                 853.6 / 1153.4 ps  852.1 / 1156.4 ps  -0.25%   5%     pass
 SCMOS chain power against C V^2 f                           4.542 uW           4.926 uW           -7.81%   30%    pass
 OpenSTA power of the DCVSL adder against its supply energy  3.131 uW           3.718 uW           -15.78%  30%    pass
-power ratio SCMOS/DCVSL against energy ratio at 1.20 V      0.2677             0.2676             +0.04%   1%     pass
+power ratio SCMOS/DCVSL against energy ratio at 1.20 V      0.2678             0.2676             +0.04%   1%     pass
 ==========================================================  =================  =================  =======  =====  =======
 
 The hand calculation takes every net whose ``.op`` voltage differs between the two carry states and charges, per cycle, the study's loads on it, the extracted capacitors to it weighted by their swing, the gate capacitance of the devices it drives (oxide and overlap) and the zero-bias junction capacitance of the diffusions on it, with the oxide and junction values of the kit's lv models. The DCVSL adder's supply energy is taken from one adder run at exactly 10 MHz, against OpenSTA's ``report_power`` of the typical Liberty with CI and CI_N toggling once each way per cycle. write_path_spice writes the SCMOS chain's path from the same SPEF, and the study's own routed deck of that chain is run without the bench loads for it.
@@ -389,7 +389,7 @@ section  finding of the paper                                                 on
 
 Pseudo-NMOS draws the most power (Section 4.2 of the paper). This holds in part. At 1.20 V the most is drawn by pseudo-NMOS, 275.8 uW, 16.3 times DCVSL, the next (16.96 uW). Another style draws more than pseudo-NMOS at 0.70 V (DCVSL, 95.53 uW against 29.32 uW) and 0.65 V (DCVSL, 235.8 uW against 20.17 uW). There the power of DCVSL exceeds its own at 1.20 V, as its energy per cycle grows while the supply falls.
 
-DCVSPG, DCVSL and SCMOS draw the least power (Section 4.2 of the paper). This does not hold. SCMOS draws the least of the five at every supply, 1.20 to 0.45 V. The three lowest at 1.20 V are SCMOS (4.542 uW), DCVSPG (9.912 uW) and PPCL (11.65 uW). The paper's three, SCMOS, DCVSPG and DCVSL, are the three lowest at 0 of the 12 supplies at which all five work, 1.20 to 0.65 V. At 1.20 V DCVSL takes 1696 fJ per cycle against 454 fJ of SCMOS, 991 fJ of DCVSPG and 1165 fJ of PPCL. Below 0.90 V its energy per cycle grows as the supply falls, to 23582 fJ at 0.65 V, which points at current through its loads while its pull-down trees fight them.
+DCVSPG, DCVSL and SCMOS draw the least power (Section 4.2 of the paper). This does not hold. SCMOS draws the least of the five at every supply, 1.20 to 0.45 V. The three lowest at 1.20 V are SCMOS (4.542 uW), DCVSPG (9.912 uW) and PPCL (11.65 uW). The paper's three, SCMOS, DCVSPG and DCVSL, are the three lowest at 0 of the 12 supplies at which all five work, 1.20 to 0.65 V. At 1.20 V DCVSL takes 1696 fJ per cycle against 454 fJ of SCMOS, 991 fJ of DCVSPG and 1165 fJ of PPCL. Below 0.90 V its energy per cycle grows as the supply falls, to 23583 fJ at 0.65 V, which points at current through its loads while its pull-down trees fight them.
 
 PPCL draws about twice the power of SCMOS (Section 4.2 of the paper). This does not hold. PPCL draws 2.56 to 3.03 times the power of SCMOS over 1.20 to 0.45 V, 2.56 at 1.20 V, and the ratio lies within 1.5 to 2.5 at 0 of the 16 supplies. The study does not split the energy of a cycle among the nets of the adder, so the difference cannot be traced from its figures.
 
@@ -417,4 +417,4 @@ Where the delay triples, the power falls by an order of magnitude (Section 5 of 
 
 .. include:: parking.rst
 
-Figures from ``axstil study``, input digest af41eeeb0f04.
+Figures from ``axstil study``, input digest 9cb24a512ca2.

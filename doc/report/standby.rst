@@ -1,4 +1,4 @@
-.. Written by axstil standby (inputs fcaeaac26e0e); do not edit.
+.. Written by axstil standby (inputs 6115058a29e4); do not edit.
 .. ----------------------------------------------------------------------
 .. standby.rst    Standby current of every cell and input state
 .. ----------------------------------------------------------------------
@@ -102,4 +102,4 @@ simulated (uA)   10.3764
 difference (%)   +10.41
 ===============  =============
 
-Figures from ``axstil standby``, input digest fcaeaac26e0e.
+Figures from ``axstil standby``, input digest 6115058a29e4.
