@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from axstil import balance, library, spice
-from axstil.characterise import bench, imbalance
+from axstil.characterise import bench, imbalance, plan
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -74,23 +74,39 @@ def test_runs_cover_every_side_state_that_moves_an_output():
 
 
 def test_fa_dcvsl_imbalance_holds_over_every_side_state(tmp_path):
-    # the slowest state of CI moves S by more than 5% at 0.8, where the first state alone gave 4.9%
+    # the first state of CI alone gave 4.9% at 0.8, where the slowest of all four gives more than 5%
     name, ratio = "axs_fa_dcvsl_1", 0.8
     corner = spice.corners()[0]
     recorded = imbalance.read(ROOT / imbalance.path(name, corner.name))["changes_pct"][ratio]
-    cell = bench.Cell(library.get(name), ROOT / "cells" / f"{name}.cdl", ROOT / "build/extracted" / f"{name}.spice")
-    runs = [run for run in imbalance.runs(cell)["CI"] if run.ratio in (ratio, 1.0)]
-    standby = bench.standby(cell, corner, tmp_path / "standby")
-    _, needs = bench.probe(cell, corner, runs, tmp_path / "probe", standby)
-    done, _ = bench.measured(cell, corner, runs, tmp_path / "runs", standby, [bench.window(needs[run]) for run in runs])
+    each = plan.Plan(name, corner, ROOT / "build/extracted" / f"{name}.spice", ROOT / "cells" / f"{name}.cdl", tmp_path)
+    cell = each.cell
+    states = [side for side in cell.sides("CI") if cell.responses("CI", side)]
+    assert len(states) == 4
+
+    # windows as the characteriser sizes them, from probes of each state
+    each.standby = bench.standby(cell, corner, tmp_path / "standby")
+    points = plan.probe_points(each.slews, each.loads)
+    probes = [bench.Run("CI", side, slew, load) for side in states for slew, load in points]
+    _, needs = bench.probe(cell, corner, probes, tmp_path / "probe", each.standby)
+    for side in states:
+        each.needs[("CI", side)] = {(run.slew, run.load): needs[run] for run in probes if run.side == side}
+    slew, load = imbalance.middle(cell.info)
+    runs = [bench.Run("CI", side, slew, load, each_ratio, tuple(imbalance.pairs(cell.info)))
+            for side in states for each_ratio in (ratio, 1.0)]
+    settles = [each.settle("CI", run.side, slew, load * max(imbalance.RATIOS)) for run in runs]
+    done, _ = bench.measured(cell, corner, runs, tmp_path / "runs", each.standby, settles)
+
+    # the first output of each pair, whose own load stays, against its complement's load
+    firsts = {first for first, _ in imbalance.pairs(cell.info)}
     slowest = {}
     for run, halves in done.items():
         for half in halves:
             for output, (edge, delay, *_) in half.edges.items():
-                key = (run.ratio, output, edge)
-                slowest[key] = max(slowest.get(key, 0.0), delay)
+                if output in firsts:
+                    key = (run.ratio, output, edge)
+                    slowest[key] = max(slowest.get(key, 0.0), delay)
     worst = max(100 * abs(delay / slowest[(1.0, output, edge)] - 1)
-                for (each, output, edge), delay in slowest.items() if each == ratio)
+                for (each_ratio, output, edge), delay in slowest.items() if each_ratio == ratio)
     assert worst > imbalance.LIMIT_PCT
     assert recorded >= worst - 0.5, (recorded, worst)
 
