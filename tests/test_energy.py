@@ -13,12 +13,13 @@ from pathlib import Path
 
 import pytest
 
-from axstil import spice
+from axstil import liberty, logic, spice
 import builders
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
-CORNER = spice.corners(ROOT / spice.LIMITS)[0]
+CORNERS = spice.corners(ROOT / spice.LIMITS)
+CORNER = CORNERS[0]
 WAVEFORM = tomllib.loads((ROOT / "signoff" / "axstil.toml").read_text())["models"]["waveform"]
 LIMIT = 0.10
 
@@ -136,16 +137,16 @@ def gate_shares(name, root=ROOT):
     return {net: totals["p"] / (totals["n"] + totals["p"]) for net, totals in area.items()}
 
 
-def lone(name, pin, side, slew, load, folder, root=ROOT):
+def lone(name, pin, side, slew, load, folder, root=ROOT, corner=CORNER):
     """One rising and one falling edge on pin, each in its own long window.
 
     Returns per half what VDD delivers, the charge that each input source
     delivers and the level of each output at the start and the end, and the
     charge that each switching input delivers over its own edge. Static
-    power is a few hundred pW here, five orders below these energies, so no
-    .op is taken out.
+    power is at most a few nW here, four orders below these energies over
+    the run, so no .op is taken out.
     """
-    vdd = CORNER.vdd
+    vdd = corner.vdd
     path = netlist(name, root)
     ports = re.search(rf"^\.subckt\s+{name}\s+(.*)$", path.read_text(), re.M | re.I).group(1).split()
     offsets, shares = edge_times(slew)
@@ -197,7 +198,7 @@ def lone(name, pin, side, slew, load, folder, root=ROOT):
     # meas prints its window after the value, so each figure is printed again alone
     lines += [f"let found_{key} = {key}" for key in names] + [f"print found_{key}" for key in names]
     lines += [".endc", ".end"]
-    text = spice.deck(f"{name} {pin} alone at {slew} ns, {load} pF", CORNER, [path], "\n".join(lines))
+    text = spice.deck(f"{name} {pin} alone at {slew} ns, {load} pF", corner, [path], "\n".join(lines))
     printed = spice.run(text, folder)
     found = {key.removeprefix("found_"): values[0] for key, values in spice.figures(printed, "found_").items()}
     assert set(found) == set(names)
@@ -302,3 +303,147 @@ def test_exchanged_capacitance_fails(tmp_path, references, roots):
                           tmp_path / "run", roots[name])["capacitance"]
     wrong = misses(by_edge(found), by_edge(references[("capacitance", name)]))
     assert unequal in {key for key, _, _, _ in wrong}
+
+
+# ----------------------------------------------------------------------
+# Carry-in energy of the DCVSPG adder in every side state
+# ----------------------------------------------------------------------
+
+# The arcs check of signoff judges, in each side state where an arc is
+# slowest, its rise plus fall energy times the outputs that switch against
+# one cycle of the pin, at the fastest slew and the smallest load. Carry-in
+# of the DCVSPG adder is slowest in all four side states, and two or four
+# outputs switch in them.
+SIDE_NAME, SIDE_PIN = "axs_fa_dcvspg_1", "CI"
+SIDE_SLEW, SIDE_LOAD = 0.0186, 0.001
+SIDE_FACTOR = 1.35
+SIDE_STATES = [{"A": a, "B": b} for a in (0, 1) for b in (0, 1)]
+
+
+def side_values(side):
+    """Levels of the side inputs and their complements, by Liberty pin name."""
+    values = dict(side)
+    values.update({f"{name}_N": 1 - level for name, level in side.items()})
+    return values
+
+
+def arc_energy(cell, output, pin, values, slew, load):
+    """Rise plus fall energy (J) of the one internal_power group of pin to output that holds in values.
+
+    A group whose when holds comes before one without when; no such group,
+    or two, is an error. A when that names the pin itself has no value and
+    is an error too.
+    """
+    groups = [power for power in cell.pins[output].powers if power.related_pin == pin]
+    held = [power for power in groups if power.when and logic.evaluate(power.when, values)]
+    if not held:
+        held = [power for power in groups if not power.when]
+    if len(held) != 1:
+        raise ValueError(f"{cell.name} {pin} to {output}: {len(held)} internal_power groups hold in {values}")
+    return sum(held[0].tables[kind].at(slew, load) for kind in ("rise_power", "fall_power")) * 1e-12
+
+
+def cycle_energy(found, outputs, load, vdd):
+    """VDD energy (J) of one cycle of the pin, less the load's C VDD^2 of each output that switches.
+
+    Returns it with the outputs that switch, each of which must also come back.
+    """
+    switching = []
+    for port in outputs:
+        start, middle, end = (found[f"{key}_{port.lower()}_{index}"] for key, index in
+                              (("from", 0), ("to", 0), ("to", 1)))
+        if abs(middle - start) > vdd / 2:
+            assert abs(end - start) < 0.1 * vdd, f"{port} does not come back"
+            switching.append(port)
+    return found["up_0"] + found["up_1"] - len(switching) * load * 1e-12 * vdd ** 2, switching
+
+
+def side_misses(cases, factor=SIDE_FACTOR):
+    """(state, output, ratio) beyond the factor either way, from (state, ngspice J, {output: Liberty J})."""
+    found = []
+    for state, total, arcs in cases:
+        if total <= 0:
+            raise ValueError(f"{state}: no energy from ngspice")
+        for output, energy in sorted(arcs.items()):
+            ratio = energy * len(arcs) / total
+            if not 1 / factor <= ratio <= factor:
+                found.append((state, output, round(ratio, 4)))
+    return found
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
+def test_carry_in_energy_holds_in_every_side_state(tmp_path, corner):
+    cell = liberty.read(ROOT / liberty.path(corner.name)).cell(SIDE_NAME)
+    cases, counts = [], {}
+    for side in SIDE_STATES:
+        label = "".join(f"{name}{level}" for name, level in side.items())
+        found, _, outputs = lone(SIDE_NAME, SIDE_PIN, side, SIDE_SLEW, SIDE_LOAD, tmp_path / label, corner=corner)
+        total, switching = cycle_energy(found, outputs, SIDE_LOAD, corner.vdd)
+        counts[label] = len(switching)
+        values = side_values(side)
+        cases.append((label, total, {output: arc_energy(cell, output, SIDE_PIN, values, SIDE_SLEW, SIDE_LOAD)
+                                     for output in switching}))
+    # S and S_N always, CO and CO_N too while A and B differ
+    assert counts == {"A0B0": 2, "A0B1": 4, "A1B0": 4, "A1B1": 2}
+    assert not side_misses(cases)
+
+
+POWER_GROUPS = """
+library (hand) {
+  cell (c) {
+    pin (S) {
+      direction : output;
+      internal_power () {
+        related_pin : "CI";
+        when : "A&!A_N";
+        rise_power (scalar) { index_1 ("0.1"); index_2 ("0.01"); values ("0.004"); }
+        fall_power (scalar) { index_1 ("0.1"); index_2 ("0.01"); values ("0.002"); }
+      }
+      internal_power () {
+        related_pin : "CI";
+        rise_power (scalar) { index_1 ("0.1"); index_2 ("0.01"); values ("0.001"); }
+        fall_power (scalar) { index_1 ("0.1"); index_2 ("0.01"); values ("0.003"); }
+      }
+    }
+  }
+}
+"""
+
+
+def test_arc_energy_takes_the_group_whose_when_holds():
+    cell = liberty.parse(POWER_GROUPS, "hand.lib").cell("c")
+    assert arc_energy(cell, "S", "CI", {"A": 1, "A_N": 0}, 0.1, 0.01) * 1e15 == pytest.approx(6.0, abs=1e-9)
+    assert arc_energy(cell, "S", "CI", {"A": 0, "A_N": 1}, 0.1, 0.01) * 1e15 == pytest.approx(4.0, abs=1e-9)
+
+
+def test_arc_energy_fails_without_one_group():
+    plain = '''        related_pin : "CI";
+        rise_power (scalar) { index_1 ("0.1"); index_2 ("0.01"); values ("0.001"); }'''
+    # only the conditioned group, in a state where it does not hold
+    alone = liberty.parse(POWER_GROUPS.replace(plain, '        related_pin : "CO";\n' + plain.split("\n")[1]),
+                          "hand.lib").cell("c")
+    with pytest.raises(ValueError, match="0 internal_power groups"):
+        arc_energy(alone, "S", "CI", {"A": 0, "A_N": 1}, 0.1, 0.01)
+    # two conditioned groups that both hold
+    both = liberty.parse(POWER_GROUPS.replace(plain, plain.replace('"CI";', '"CI";\n        when : "A";')),
+                         "hand.lib").cell("c")
+    with pytest.raises(ValueError, match="2 internal_power groups"):
+        arc_energy(both, "S", "CI", {"A": 1, "A_N": 0}, 0.1, 0.01)
+    # a side state that leaves a pin of the when without a value
+    cell = liberty.parse(POWER_GROUPS, "hand.lib").cell("c")
+    with pytest.raises(ValueError, match="has no value"):
+        arc_energy(cell, "S", "CI", {"B": 1}, 0.1, 0.01)
+
+
+@pytest.mark.parametrize("ratio, missed", [(1.349, False), (1.351, True), (1 / 1.349, False), (1 / 1.351, True)])
+def test_side_misses_past_the_factor_either_way(ratio, missed):
+    # two outputs switch, so each arc holds half of the cycle at a ratio of 1
+    cases = [("A0B0", 100e-15, {"S": 50e-15 * ratio, "S_N": 50e-15})]
+    assert [miss[1] for miss in side_misses(cases)] == (["S"] if missed else [])
+    cases = [("A0B0", 100e-15, {"S": 50e-15, "S_N": 50e-15 * ratio})]
+    assert [miss[1] for miss in side_misses(cases)] == (["S_N"] if missed else [])
+
+
+def test_side_misses_fail_without_energy():
+    with pytest.raises(ValueError):
+        side_misses([("A0B0", 0.0, {"S": 50e-15})])
