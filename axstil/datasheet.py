@@ -208,7 +208,9 @@ def parking_lines(number, info, parked, labels):
                          f"{pick['least_leakage_power'] * 1e12:.2f}"] for label, pick in leakage])
     lines += [f"The energy of a move is taken from this cell's Liberty. Every input that toggles adds the "
               f"internal energy of its arcs at the middle slew, and every node that rises, an input pin or "
-              f"a load of {parked['load_F'] * 1e15:g} fF on an output, adds C times VDD squared.", ""]
+              f"a load of {parked['load_F'] * 1e15:g} fF on an output, adds C times VDD squared. An input "
+              f"whose internal power depends on the side state adds only the arcs of the outputs that it "
+              f"switches, as the mean of the side states before and after the move.", ""]
     return lines
 
 

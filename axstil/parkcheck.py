@@ -303,8 +303,9 @@ def check_whole(name, corner, vector, total, folder, extracted=EXTRACTED):
 # charges once, and an input is paid for as its driver would pay (see
 # move_energy). Only the internal energy can differ, and in general it
 # will. The characteriser measured each arc in its slowest side state with
-# one input moving, so a move in which fewer outputs switch than in that
-# state, or in which several inputs move at once, has no table of its own.
+# one input moving, and per set of switching outputs only for a buffered
+# pin, so a move in which fewer outputs switch than in the state measured,
+# or in which several inputs move at once, has no table of its own.
 
 def middle_slew(info):
     slews, _ = cfg.grid(info.height)

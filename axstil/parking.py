@@ -29,7 +29,8 @@ ORDER = "A * 2^(N+1) + B * 2 + CI"
 # put takes the mean of its rise and fall tables, so a round trip counts
 # both tables of every arc of a toggling input once.
 EDGE_RULE = ("rising node C VDD^2, falling node none; arc of a toggling input at its output's edge, "
-             "mean of rise and fall where the output stays")
+             "mean of rise and fall where the output stays; a state-dependent input as the mean of the "
+             "side states before and after the move, each with the groups of the outputs it moves there")
 
 
 class ParkingError(Exception):
@@ -173,17 +174,30 @@ def libraries(corner, vdd, folder=liberty.FOLDER, kit_root=None):
                      read_library(kit, vdd, f"kit Liberty of {corner}"))
 
 
-def internal(found, cell, output, pin, rising, load):
+def internal(found, cell, output, pin, rising, load, values=None):
     """Internal energy (J) of the arc pin to output at the middle slew and the given load.
 
-    rising None gives the mean of the rise and the fall table.
+    rising None gives the mean of the rise and the fall table. Where the
+    arc's groups carry a when, values (input levels) picks the one group
+    that holds, and an arc with no group holding gives 0: its output stays
+    in that side state, and the outputs that move carry the pin's energy.
     """
     if rising is None:
-        return (internal(found, cell, output, pin, True, load) + internal(found, cell, output, pin, False, load)) / 2
+        return (internal(found, cell, output, pin, True, load, values)
+                + internal(found, cell, output, pin, False, load, values)) / 2
     where = f"{found.path}: cell {cell.name} arc {pin} to {output}"
     if output not in cell.pins:
         raise ParkingError(f"{found.path}: cell {cell.name} has no pin {output}")
     groups = [power for power in cell.pins[output].powers if power.related_pin == pin]
+    if groups and all(power.when for power in groups):
+        if values is None:
+            raise ParkingError(f"{where}: internal power depends on the side state, and none is given")
+        try:
+            groups = [power for power in groups if logic.evaluate(power.when, values)]
+        except ValueError as error:
+            raise ParkingError(f"{where}: {error}") from None
+        if not groups:
+            return 0.0
     if len(groups) != 1:
         raise ParkingError(f"{where}: {len(groups)} internal_power groups, expected one")
     kind = "rise_power" if rising else "fall_power"
@@ -238,11 +252,24 @@ def liberty_cell(found, name):
         raise ParkingError(str(error)) from None
 
 
+def moved_by(info, pin, values):
+    """Outputs that pin moves, with its complement, while the other inputs hold their levels in values."""
+    low, high = dict(values), dict(values)
+    low[pin], high[pin] = 0, 1
+    if f"{pin}_N" in info.inputs:
+        low[f"{pin}_N"], high[f"{pin}_N"] = 1, 0
+    return {output for output, function in info.functions.items()
+            if logic.evaluate(function, low) != logic.evaluate(function, high)}
+
+
 def cell_move(found, name, start, end, vdd, load=LOAD):
     """Energy of one move of a library or kit cell from input values start to end.
 
-    Every input that toggles adds the internal energy of each of its arcs. A
-    rising pin takes its rise capacitance times VDD^2, a rising output the
+    Every input that toggles adds the internal energy of each of its arcs.
+    An input whose internal power depends on the side state takes the mean
+    of the side states before and after the move, and in each only the
+    groups of the outputs that it moves there, which hold its whole energy.
+    A rising pin takes its rise capacitance times VDD^2, a rising output the
     load times VDD^2.
     """
     info = library.info(name)
@@ -257,8 +284,14 @@ def cell_move(found, name, start, end, vdd, load=LOAD):
                 and any(power.related_pin == pin for power in cell.pins[output].powers)]
         if not arcs:
             raise ParkingError(f"{found.path}: cell {name} has no internal power of input {pin}")
-        for output in [output for output in info.outputs if output in arcs or output in switched]:
-            energy.internal += internal(found, cell, output, pin, edge(levels[output]), load)
+        stated = any(power.when for output in arcs for power in cell.pins[output].powers
+                     if power.related_pin == pin)
+        for values in (start, end):
+            outputs = [output for output in info.outputs if output in arcs or output in switched]
+            if stated:
+                outputs = [output for output in outputs if output in moved_by(info, pin, values)]
+            for output in outputs:
+                energy.internal += internal(found, cell, output, pin, edge(levels[output]), load, values) / 2
     for pin in info.inputs:
         if not start[pin] and end[pin]:
             energy.inputs += rising_capacitance(found, cell, pin) * vdd ** 2

@@ -22,11 +22,11 @@ one made by an inverter, delays each output that it switches by that lag,
 which a timing tool does not add.
 
 One run toggles an input up and down at one grid point and measures every
-output that responds. An arc has no ``when``, so its tables must be those of
-its slowest sensitising side state. Every sensitising side state is first
-probed at the fastest and the slowest slew with the smallest and the largest
-load. Side states within 1% of the slowest count as tied. The fewest side
-states that hold one of every tie at every probe point are kept for each
+output that responds. A timing arc has no ``when``, so its tables must be
+those of its slowest sensitising side state. Every sensitising side state is
+first probed at the fastest and the slowest slew with the smallest and the
+largest load. Side states within 1% of the slowest count as tied. The fewest
+side states that hold one of every tie at every probe point are kept for each
 input and swept over the whole grid, and where an arc keeps more than one,
 each point takes the one with the larger delay.
 
@@ -99,6 +99,21 @@ that switched, so a power tool that adds the tables of every switching
 output counts it once. An edge energy under 1 aJ is written as 0, because
 such entries are what is left of supply and load energies of at least 1 fJ
 and their last digits changed between runs in different folders.
+
+An arc's energy is that of the side state whose delay its tables keep. A
+buffered pin, whose only load is one inverter, draws that inverter's energy on
+every edge, whatever the outputs do, and the outputs that switch share it.
+Where the kept side states of such a pin's arc switch different sets of
+outputs, the share of each output then changes with the set, and the arc
+carries one ``internal_power`` group for each set. Its ``when`` names every
+side state of the set, and it holds the share of the slowest kept state of
+that set. Such a pin also keeps one state of every set that none of its kept
+states switches, so that every group is measured. A side state that no sweep
+runs takes the group of its set, whose kept state may draw another energy. The
+pins of the DCVSPG cells are buffered. Carry-in of the DCVSPG adder switches S
+and S_N alone while A equals B, and all four outputs while they differ, so its
+arcs to S and S_N have two groups at both corners, and those of B at
+typ_1p20V_25C. Every other arc has one group without ``when``.
 
 Leakage is the power of VDD and every input source from an ``.op`` of each
 legal input state. Rise and fall pin capacitance are the charge that the
@@ -231,6 +246,26 @@ axs_and2_dcvspg_1, B_N       0.3294, 0.001   rise_capacitance (fF)  2.707      2
 axs_and2_dcvspg_1, B_N       0.3294, 0.001   fall_capacitance (fF)  2.705      2.707
 ===========================  ==============  =====================  =========  =====
 
+The same file runs CI and CI_N of axs_fa_dcvspg_1 together in each of its
+four side states at both corners, at 18.6 ps and 1 fF on every output, and
+takes one cycle of VDD energy, less the load's C VDD^2 of each output that
+switches. The Liberty side is the CI arc energy (rise plus fall) of the
+group that holds in that state, times the outputs that switch, as the arcs
+check of ``signoff`` judges it, and it must lie within a factor of 1.35. The
+figures are given in the table below; A1B1 takes the group of A0B0, the
+slowest kept state that switches the same two outputs.
+
+===============  ==========  ====================  ==============  ============  =====
+corner           side state  outputs switching     lone deck (fJ)  Liberty (fJ)  ratio
+===============  ==========  ====================  ==============  ============  =====
+typ_1p20V_25C    A0B0        S, S_N                89.68           89.58         0.999
+typ_1p20V_25C    A0B1, A1B0  S, S_N, CO, CO_N      104.48          104.42        0.999
+typ_1p20V_25C    A1B1        S, S_N                83.47           89.58         1.073
+slow_1p08V_125C  A0B0        S, S_N                72.63           72.53         0.999
+slow_1p08V_125C  A0B1, A1B0  S, S_N, CO, CO_N      84.87           84.77         0.999
+slow_1p08V_125C  A1B1        S, S_N                68.02           72.53         1.066
+===============  ==========  ====================  ==============  ============  =====
+
 8. Change against the previous Liberty
 ======================================
 
@@ -257,4 +292,4 @@ axs_nand2_pseudo_1  0.04 / 0.03    0.33 / 4.59     0.13 / 0.12         0.01 / 0.
 axs_fa_pseudo_1     0.02 / 0.02    0.11 / 0.13     0.04 / 0.04         0.01 / 0.01
 ==================  =============  ==============  ==================  ==============
 
-None of the 7936 energy entries of ``lib/`` is negative.
+None of the 8236 energy entries of ``lib/`` is negative.

@@ -406,6 +406,14 @@ The findings are listed in the table below.
        high, and one side state per pin hid an 8.8% adder imbalance.
      - gmin of 1e-15 S; every sensitising side state.
      - ``tests/test_chain.py`` and ``tests/test_balance.py``.
+   * - DR-30
+     - low
+     - One CI energy per DCVSPG adder arc read 1.375 times ngspice while
+       A and B differ.
+     - One internal_power group per set of outputs that a buffered pin
+       switches.
+     - ``tests/test_energy.py``, every side state at both corners: 0.999
+       to 1.073.
 
 2. Changes to the plan
 ======================

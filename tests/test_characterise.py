@@ -559,3 +559,143 @@ def test_liberty_writes_each_edge_and_capacitance_under_its_own_name():
         assert found.tables["cell_fall"].values[0][0] == pytest.approx(0.02)
         assert found.tables["rise_transition"].values[0][0] == pytest.approx(0.05)
         assert found.tables["fall_transition"].values[0][0] == pytest.approx(0.03)
+
+
+# ----------------------------------------------------------------------
+# State-dependent internal power
+# ----------------------------------------------------------------------
+
+class Sets:
+    """A cell of one pin P and side pin Q of three levels, with the outputs that each level moves."""
+
+    name = "sets"
+
+    def __init__(self, moved):
+        self.moved = moved
+
+    def sides(self, pin):
+        yield from ((("Q", level),) for level in range(len(self.moved)))
+
+    def responses(self, pin, side):
+        return {name: "rise" for name in self.moved[side[0][1]]}
+
+
+def fa_dcvspg():
+    return bench.Cell(library.get("axs_fa_dcvspg_1"), "cells/axs_fa_dcvspg_1.cdl", NETLIST)
+
+
+A0B0, A0B1, A1B0, A1B1 = ((("A", a), ("B", b)) for a in (0, 1) for b in (0, 1))
+
+
+def test_carry_in_sets_of_the_dcvspg_adder():
+    cell = fa_dcvspg()
+    assert plan.switch_sets(cell, "CI", "S") == [[A0B0, A1B1], [A0B1, A1B0]]
+    assert plan.switch_sets(cell, "CI", "CO") == [[A0B1, A1B0]]
+
+
+@pytest.mark.parametrize("kept, groups", [([A0B0, A0B1], [([A0B0, A1B1], [A0B0]), ([A0B1, A1B0], [A0B1])]),
+                                          ([A0B1, A1B0], []), ([A1B1], [])])
+def test_power_groups_only_where_kept_states_move_different_outputs(kept, groups):
+    assert plan.power_groups(fa_dcvspg(), "CI", "S", kept) == groups
+    # CO moves in one set of outputs only
+    assert plan.power_groups(fa_dcvspg(), "CI", "CO", kept) == []
+
+
+def test_covering_adds_a_state_of_a_third_set():
+    cell = Sets([["X"], ["X", "Y"], ["X", "Z"]])
+    first, second, third = (cell_side for cell_side in cell.sides("P"))
+    assert plan.covering(cell, "P", "X", [first]) == [first]
+    assert plan.covering(cell, "P", "X", [first, second]) == [first, second, third]
+    assert plan.covering(cell, "P", "X", [third, second]) == [first, second, third]
+    assert plan.covering(cell, "P", "X", [third]) == [third]
+
+
+def test_power_groups_with_a_set_not_kept_fail():
+    cell = Sets([["X"], ["X", "Y"], ["X", "Z"]])
+    first, second, _ = (cell_side for cell_side in cell.sides("P"))
+    with pytest.raises(measure.MeasureError, match="no kept side state moves"):
+        plan.power_groups(cell, "P", "X", [first, second])
+
+
+def test_condition_names_each_side_state_with_its_complements():
+    info = library.get("axs_fa_dcvspg_1")
+    assert writer.condition(info, [A0B1]) == "!A&A_N&B&!B_N"
+    assert writer.condition(info, [A0B1, A1B0]) == "(!A&A_N&B&!B_N)|(A&!A_N&!B&B_N)"
+    info = library.get("axs_nand2_scmos_1")
+    assert writer.condition(info, [(("B", 1),)]) == "B"
+
+
+def two_set_result(shares, delays):
+    """A CI run of the DCVSPG adder in each of three side states at one point.
+
+    shares and delays give per side state the energy of each half and the
+    delay of S; A0B0 and A1B1 move S and S_N, A0B1 all four outputs.
+    """
+    runs = {}
+    for side, energy in shares.items():
+        moved = ["S", "S_N"] if side in (A0B0, A1B1) else ["S", "S_N", "CO", "CO_N"]
+        halves = []
+        for index in (0, 1):
+            edges = {name: (("rise", "fall")[(index + (name.endswith("_N"))) % 2], delays[side], 2e-11, 0.0, 1.2)
+                     for name in moved}
+            halves.append(bench.Half(edges, energy[index], {}))
+        runs[bench.Run("CI", side, 0.0186, 0.001)] = halves
+    return plan.Result("axs_fa_dcvspg_1", spice.corners()[0], [0.0186], [0.001], [], runs, {}, {}, {})
+
+
+@pytest.mark.parametrize("slow", [A0B0, A1B1])
+def test_each_group_keeps_the_share_of_its_own_slowest_state(slow):
+    shares = {A0B0: (90e-15, 80e-15), A1B1: (70e-15, 60e-15), A0B1: (100e-15, 120e-15)}
+    delays = {A0B0: 2e-10, A1B1: 2e-10, A0B1: 3e-10}
+    delays[slow] = 2.5e-10
+    result = two_set_result(shares, delays)
+    arc = plan.Arc("CI", "S", "non_unate", {"rise": [A0B1], "fall": [A0B1]},
+                   [([A0B0, A1B1], [A0B0, A1B1]), ([A0B1, A1B0], [A0B1])])
+    (same, rise_same, fall_same), (differ, rise_differ, fall_differ) = writer.power_tables(result, arc)
+    assert (same, differ) == ((A0B0, A1B1), (A0B1, A1B0))
+    # S rises in the first half: two outputs share it in A=B, four in A!=B
+    first, second = shares[slow]
+    assert (rise_same[0][0], fall_same[0][0]) == pytest.approx((first / 2 * 1e12, second / 2 * 1e12), abs=0)
+    assert (rise_differ[0][0], fall_differ[0][0]) == pytest.approx((25e-3, 30e-3), abs=1e-12)
+    # without groups, one table of the state the delays keep
+    plain = writer.power_tables(result, replace(arc, power=[]))
+    assert len(plain) == 1 and plain[0][0] == () and plain[0][1][0][0] == pytest.approx(25e-3, abs=1e-12)
+
+
+BUFFERS = """
+.SUBCKT buffers A B C D Y Z VDD VSS
+*.PININFO A:I B:I C:I D:I Y:O Z:O VDD:B VSS:B
+MN0 NA A VSS VSS sg13_lv_nmos W=0.30u L=0.13u
+MP0 NA A VDD VDD sg13_lv_pmos W=0.90u L=0.13u
+MN1 Y NA VSS VSS sg13_lv_nmos W=0.30u L=0.13u
+MN2 NB B VSS VSS sg13_lv_nmos W=0.30u L=0.13u
+MP2 NB B VDD VDD sg13_lv_pmos W=0.90u L=0.13u
+MN3 Z B VSS VSS sg13_lv_nmos W=0.30u L=0.13u
+MN4 NC C NX VSS sg13_lv_nmos W=0.30u L=0.13u
+MP4 NC C VDD VDD sg13_lv_pmos W=0.90u L=0.13u
+MN5 ND D VSS VSS sg13_lv_nmos W=0.30u L=0.13u
+MP5 ND D VDD VDD sg13_lv_pmos W=0.90u L=0.13u
+MN6 Z ND D VSS sg13_lv_nmos W=0.30u L=0.13u
+.ENDS
+"""
+
+
+def test_buffered_inputs_drive_one_inverter_alone(tmp_path):
+    path = tmp_path / "buffers.cdl"
+    path.write_text(BUFFERS)
+    # B drives a second gate, C's NMOS source is off VSS, D also reaches a channel
+    assert bench.buffered(path, "buffers", ["A", "B", "C", "D"]) == ["A"]
+
+
+def test_buffered_inputs_of_the_library():
+    found = {name: bench.buffered(f"cells/{name}.cdl", name, library.get(name).inputs)
+             for name in ("axs_fa_dcvspg_1", "axs_fa_scmos_1", "axs_fa_dcvsl_1")}
+    assert found == {"axs_fa_dcvspg_1": ["A", "A_N", "B", "B_N", "CI", "CI_N"], "axs_fa_scmos_1": [],
+                     "axs_fa_dcvsl_1": []}
+
+
+def test_buffered_missing_subcircuit_fails(tmp_path):
+    path = tmp_path / "buffers.cdl"
+    path.write_text(BUFFERS.replace("MN0 NA A VSS VSS sg13_lv_nmos W=0.30u L=0.13u", "X0 NA A VSS VSS nothing"))
+    with pytest.raises(cdl.CdlError, match="names no subcircuit"):
+        bench.buffered(path, "buffers", ["A"])

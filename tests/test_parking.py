@@ -360,6 +360,83 @@ def test_input_without_internal_power_fails():
         parking.cell_move(hand_library(text), "axs_nand2_scmos_1", {"A": 1, "B": 1}, {"A": 1, "B": 0}, 1.2)
 
 
+# A to Y with its internal power in the side state B = 1 alone, as the
+# characteriser writes an arc whose kept states move different outputs
+STATED = HAND.replace('related_pin : "A";', 'related_pin : "A";\n        when : "B";')
+
+
+def test_state_dependent_arc_takes_the_group_that_holds():
+    # 01 to 11: A rises with B = 1 and Y falls; A to Y fall_power of B is 3.5 fJ
+    found = parking.cell_move(hand_library(STATED), "axs_nand2_scmos_1", {"A": 0, "B": 1}, {"A": 1, "B": 1}, 1.2)
+    assert found.internal * 1e15 == pytest.approx(3.5, abs=1e-9)
+
+
+def test_state_dependent_arc_with_no_group_holding_gives_none():
+    # 00 to 10: Y stays high with B = 0, and no group of A holds there
+    found = parking.cell_move(hand_library(STATED), "axs_nand2_scmos_1", {"A": 0, "B": 0}, {"A": 1, "B": 0}, 1.2)
+    assert found.internal == 0.0
+
+
+def test_state_dependent_arc_takes_the_mean_before_and_after():
+    # 00 to 11: A's group holds after the move (3.5 fJ) and not before; B to Y is 3 fJ
+    found = parking.cell_move(hand_library(STATED), "axs_nand2_scmos_1", {"A": 0, "B": 0}, {"A": 1, "B": 1}, 1.2)
+    assert found.internal * 1e15 == pytest.approx(3.5 / 2 + 3.0, abs=1e-9)
+
+
+def fa_power(pin, when, rise, fall):
+    condition = f'\n        when : "{when}";' if when else ""
+    return f"""
+      internal_power () {{
+        related_pin : "{pin}";{condition}
+        rise_power (scalar) {{ index_1 ("0.1, 0.6408, 1"); index_2 ("0.01, 0.03");
+                              values ("9, 9", "{rise}, {rise}", "9, 9"); }}
+        fall_power (scalar) {{ index_1 ("0.1, 0.6408, 1"); index_2 ("0.01, 0.03");
+                              values ("9, 9", "{fall}, {fall}", "9, 9"); }}
+      }}"""
+
+
+# A of an SCMOS full adder: S in two groups, by whether B equals CI, and CO in one
+HAND_FA = HAND.split("  cell (")[0] + f"""
+  cell (axs_fa_scmos_1) {{
+    pin (A) {{ direction : input; capacitance : 0.002; rise_capacitance : 0.002; fall_capacitance : 0.002; }}
+    pin (B) {{ direction : input; capacitance : 0.002; rise_capacitance : 0.002; fall_capacitance : 0.002; }}
+    pin (CI) {{ direction : input; capacitance : 0.002; rise_capacitance : 0.002; fall_capacitance : 0.002; }}
+    pin (S) {{
+      direction : output;
+      function : "A^B^CI";{fa_power("A", "(!B&!CI)|(B&CI)", 0.040, 0.030)}{fa_power("A", "(!B&CI)|(B&!CI)", 0.020, 0.010)}
+    }}
+    pin (CO) {{
+      direction : output;
+      function : "(A&B)|(CI&(A|B))";{fa_power("A", "", 0.005, 0.007)}
+    }}
+  }}
+}}
+"""
+
+
+def test_stated_input_leaves_out_the_outputs_it_does_not_move():
+    # 000 to 100: S rises with B = CI, CO stays; only the S group of B = CI counts
+    found = parking.cell_move(hand_library(HAND_FA), "axs_fa_scmos_1", {"A": 0, "B": 0, "CI": 0},
+                              {"A": 1, "B": 0, "CI": 0}, 1.2)
+    assert found.internal * 1e15 == pytest.approx(40.0, abs=1e-9)
+    # 001 to 101: S falls and CO rises with B != CI
+    found = parking.cell_move(hand_library(HAND_FA), "axs_fa_scmos_1", {"A": 0, "B": 0, "CI": 1},
+                              {"A": 1, "B": 0, "CI": 1}, 1.2)
+    assert found.internal * 1e15 == pytest.approx(10.0 + 5.0, abs=1e-9)
+
+
+def test_two_groups_holding_fail():
+    both = STATED.replace('related_pin : "B";', 'related_pin : "A";\n        when : "!A|B";')
+    with pytest.raises(ParkingError, match="2 internal_power groups"):
+        parking.cell_move(hand_library(both), "axs_nand2_scmos_1", {"A": 0, "B": 1}, {"A": 1, "B": 1}, 1.2)
+
+
+def test_state_dependent_arc_without_a_side_state_fails():
+    cell = hand_library(STATED).cell("axs_nand2_scmos_1")
+    with pytest.raises(ParkingError, match="none is given"):
+        parking.internal(hand_library(STATED), cell, "Y", "A", True, 0.02e-12)
+
+
 @pytest.mark.parametrize("load, passes", [(0.0099e-12, False), (0.01e-12, True), (0.03e-12, True),
                                           (0.0301e-12, False)])
 def test_load_just_past_the_table_fails(load, passes):

@@ -83,6 +83,43 @@ def wiring(schematic, name, inputs):
     return sorted(channels), dict(sorted(shares.items()))
 
 
+def buffered(schematic, name, inputs):
+    """Inputs whose only load is one inverter, through every instance of the schematic.
+
+    Such an input drives the gates of one NMOS and one PMOS, whose drains
+    meet on one net and whose sources lie on VSS and VDD. Its inverter draws
+    the same energy on every edge, whatever the outputs do.
+    """
+    circuits = cdl.read(schematic)
+    # per net, (kind, drain, source) of each gate it drives and a mark for each channel end
+    loads = {}
+
+    def visit(circuit, nets, path):
+        def net(local):
+            return nets.get(local) or f"{path}/{local}"
+
+        for device in circuit.devices.values():
+            loads.setdefault(net(device.gate), []).append((device.type, net(device.drain), net(device.source)))
+            for terminal in (device.drain, device.source):
+                loads.setdefault(net(terminal), []).append(("channel", "", ""))
+        for instance, child, connections in circuit.instances:
+            if child not in circuits:
+                raise cdl.CdlError(f"{schematic}: {instance} names no subcircuit {child}")
+            inner = circuits[child]
+            visit(inner, {port: net(local) for port, local in zip(inner.ports, connections)}, f"{path}/{instance}")
+
+    if name not in circuits:
+        raise cdl.CdlError(f"{schematic}: no subcircuit {name}")
+    visit(circuits[name], {port: port for port in circuits[name].ports}, name)
+    found = []
+    for pin in inputs:
+        each = sorted(loads.get(pin, []))
+        if (len(each) == 2 and [kind for kind, _, _ in each] == ["n", "p"] and each[0][1] == each[1][1]
+                and each[0][2] == "VSS" and each[1][2] == "VDD"):
+            found.append(pin)
+    return found
+
+
 class Cell:
     """A cell to characterise: its schematic ports, function and netlist."""
 
@@ -91,6 +128,7 @@ class Cell:
         self.name = info.name
         self.circuit = cdl.cell(schematic, info.name)
         self.channels, self.shares = wiring(schematic, info.name, info.inputs)
+        self.buffered = buffered(schematic, info.name, info.inputs)
         self.netlist = Path(netlist)
         self.free = logic.independent(info.inputs)
         self.outputs = info.outputs

@@ -39,33 +39,56 @@ def table(kind, template, slews, loads, values, indent, digits=6):
     return lines
 
 
+def slowest(result, arc, direction, sides, slew, load):
+    """(delay, slew, energy share) of the slowest of sides for one output edge at one grid point."""
+    best = None
+    for side in sides:
+        for half in result.runs[Run(arc.pin, side, slew, load)]:
+            edge = half.edges.get(arc.output)
+            if not edge or edge[0] != direction:
+                continue
+            candidate = (edge[1], edge[2], half.energy / len(half.edges))
+            best = candidate if best is None or candidate[0] > best[0] else best
+    if best is None:
+        raise measure.MeasureError(f"{result.cell} {arc.pin} to {arc.output}: no {direction} edge")
+    return best
+
+
+def energy_entry(share):
+    return 0.0 if abs(share) < cfg.ENERGY_FLOOR else share * 1e12
+
+
 def arc_tables(result, arc):
     """Delay, slew and energy tables of one arc, per output edge, the worst kept side per point."""
     tables = {}
     for direction, sides in arc.sides.items():
         delays, slews, energies = [], [], []
         for slew in result.slews:
-            delay_row, slew_row, energy_row = [], [], []
-            for load in result.loads:
-                best = None
-                for side in sides:
-                    for half in result.runs[Run(arc.pin, side, slew, load)]:
-                        edge = half.edges.get(arc.output)
-                        if not edge or edge[0] != direction:
-                            continue
-                        share = half.energy / len(half.edges)
-                        candidate = (edge[1], edge[2], share)
-                        best = candidate if best is None or candidate[0] > best[0] else best
-                if best is None:
-                    raise measure.MeasureError(f"{result.cell} {arc.pin} to {arc.output}: no {direction} edge")
-                delay_row.append(best[0] * 1e9)
-                slew_row.append(best[1] * 1e9)
-                energy_row.append(0.0 if abs(best[2]) < cfg.ENERGY_FLOOR else best[2] * 1e12)
-            delays.append(delay_row)
-            slews.append(slew_row)
-            energies.append(energy_row)
+            found = [slowest(result, arc, direction, sides, slew, load) for load in result.loads]
+            delays.append([entry[0] * 1e9 for entry in found])
+            slews.append([entry[1] * 1e9 for entry in found])
+            energies.append([energy_entry(entry[2]) for entry in found])
         tables[direction] = (delays, slews, energies)
     return tables
+
+
+def power_tables(result, arc):
+    """Internal power groups of one arc as (side states of the when, rise table, fall table).
+
+    One group without when holds the energy of the side state whose delay
+    the tables keep. A group of arc.power holds that of the slowest of its
+    own kept states, per output edge and point.
+    """
+    if not arc.power:
+        tables = arc_tables(result, arc)
+        return [((), tables["rise"][2], tables["fall"][2])]
+    groups = []
+    for sides, held in arc.power:
+        edges = {direction: [[energy_entry(slowest(result, arc, direction, held, slew, load)[2])
+                              for load in result.loads] for slew in result.slews]
+                 for direction in ("rise", "fall")}
+        groups.append((tuple(sides), edges["rise"], edges["fall"]))
+    return groups
 
 
 # ----------------------------------------------------------------------
@@ -104,7 +127,18 @@ def waveform_lines(slews, shape):
 
 
 def when(info, values):
-    return "&".join(name if values[name] else f"!{name}" for name in info.inputs)
+    """A state of the inputs in values, each with its level, in the cell's pin order."""
+    return "&".join(name if values[name] else f"!{name}" for name in info.inputs if name in values)
+
+
+def condition(info, sides):
+    """The when of side states, each a tuple of (pin, level), with the complement of every pin that has one."""
+    terms = []
+    for side in sides:
+        values = dict(side)
+        values.update({f"{name}_N": 1 - level for name, level in side if f"{name}_N" in info.inputs})
+        terms.append(when(info, values))
+    return terms[0] if len(terms) == 1 else "|".join(f"({term})" for term in terms)
 
 
 def function(expression):
@@ -218,11 +252,13 @@ def cell_lines(result, area):
                 lines += table(slew_name, timing_template, result.slews, result.loads, slews, 8)
             lines.append("      }")
         for arc in arcs:
-            tables = arc_tables(result, arc)
-            lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
-            lines += table("rise_power", power_template, result.slews, result.loads, tables["rise"][2], 8)
-            lines += table("fall_power", power_template, result.slews, result.loads, tables["fall"][2], 8)
-            lines.append("      }")
+            for sides, rise, fall in power_tables(result, arc):
+                lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
+                if sides:
+                    lines.append(f'        when : "{condition(info, sides)}";')
+                lines += table("rise_power", power_template, result.slews, result.loads, rise, 8)
+                lines += table("fall_power", power_template, result.slews, result.loads, fall, 8)
+                lines.append("      }")
         lines.append("    }")
     lines.append("  }")
     return lines

@@ -21,6 +21,9 @@ class Arc:
     sense: str
     # per output edge, the side states whose tables are kept (max per point)
     sides: dict = field(default_factory=dict)
+    # state-dependent internal power: per group, the side states that its
+    # when names and the kept ones among them; empty for one group without when
+    power: list = field(default_factory=list)
 
 
 @dataclass
@@ -46,6 +49,47 @@ def candidates(cell):
                 found.setdefault((pin, output), {}).setdefault(rising, []).append(side)
                 found.setdefault((pin, output), {}).setdefault(falling, []).append(side)
     return found
+
+
+def switch_sets(cell, pin, output):
+    """Side states in which output moves with pin, grouped by the outputs that move with it, in side order."""
+    found = {}
+    for side in cell.sides(pin):
+        moved = cell.responses(pin, side)
+        if output in moved:
+            found.setdefault(tuple(sorted(moved)), []).append(side)
+    return list(found.values())
+
+
+def covering(cell, pin, output, kept):
+    """Kept side states of a buffered pin, with the first state of every set of outputs that none of them moves.
+
+    Only an arc whose kept states already move two sets of outputs needs
+    them, so that each group of its internal power is measured.
+    """
+    sets = switch_sets(cell, pin, output)
+    if sum(1 for sides in sets if set(sides) & set(kept)) < 2:
+        return kept
+    return sorted(set(kept) | {sides[0] for sides in sets if not set(sides) & set(kept)})
+
+
+def power_groups(cell, pin, output, kept):
+    """Internal power groups of one arc of a buffered pin, as (side states of its when, kept ones among them).
+
+    A pin hands its edge's energy to the outputs that move with it, in equal
+    shares, and the inverter of a buffered pin draws its part on every edge.
+    Where the kept side states of an arc move different sets of outputs, the
+    share then differs with the set, so each set gets a group of its own.
+    Otherwise one group without when serves, and the list is empty.
+    """
+    groups = [(sides, [side for side in sides if side in kept]) for sides in switch_sets(cell, pin, output)]
+    if sum(1 for _, held in groups if held) < 2:
+        return []
+    for sides, held in groups:
+        if not held:
+            raise measure.MeasureError(f"{cell.name} {pin} to {output}: no kept side state moves the outputs "
+                                       f"of {sides[0]}")
+    return groups
 
 
 def sense_of(cell, pin, output):
@@ -191,7 +235,9 @@ class Plan:
         At every probe point each output edge of a pin needs one side state
         of those tied for the slowest. The fewest side states that meet all
         of a pin's needs are kept, and an arc keeps those of them that are
-        tied for its slowest at some probe point.
+        tied for its slowest at some probe point. A buffered pin whose kept
+        states move two sets of outputs keeps a state of every other set
+        too, and its arcs get their internal power groups.
         """
         ties = {}
         for (pin, output), edges in sorted(candidates(self.cell).items()):
@@ -206,12 +252,21 @@ class Plan:
                     ties.setdefault((pin, output, direction), []).append(measure.near_slowest(delays, cfg.TIED))
         chosen = {pin: measure.fewest([tie for (name, _, _), groups in ties.items() if name == pin for tie in groups])
                   for pin in self.cell.free}
+        # pins that may take state-dependent internal power: buffered, with their complement
+        buffered = set(self.cell.buffered)
+        stated = [pin for pin in self.cell.free
+                  if pin in buffered and (f"{pin}_N" not in self.info.inputs or f"{pin}_N" in buffered)]
+        for pin, output in sorted(candidates(self.cell)):
+            if pin in stated:
+                chosen[pin] = covering(self.cell, pin, output, chosen[pin])
         arcs = []
         for (pin, output), edges in sorted(candidates(self.cell).items()):
             arc = Arc(pin, output, sense_of(self.cell, pin, output))
             for direction in sorted(edges):
                 groups = ties[(pin, output, direction)]
                 arc.sides[direction] = [side for side in chosen[pin] if any(side in group for group in groups)]
+            if pin in stated:
+                arc.power = power_groups(self.cell, pin, output, chosen[pin])
             arcs.append(arc)
         return arcs
 
