@@ -1,4 +1,4 @@
-.. Written by axstil parking (inputs 6115058a29e4); do not edit.
+.. Written by axstil parking (inputs 581b26db3cc4); do not edit.
 .. ----------------------------------------------------------------------
 .. parking.rst    Parking vectors of the 16-bit adders
 .. ----------------------------------------------------------------------
@@ -55,13 +55,13 @@ corner           style        parking state  saved against the mean  round trip 
 ===============  ===========  =============  ======================  ==========  ==========
 typ_1p20V_25C    SCMOS        010            43.84 pW                155.2 fJ    3.54 ms
 typ_1p20V_25C    DCVSL        100            7.571 pW                624.5 fJ    82.49 ms
-typ_1p20V_25C    DCVSPG       000            34.54 pW                395.4 fJ    11.45 ms
+typ_1p20V_25C    DCVSPG       000            34.54 pW                366.1 fJ    10.6 ms
 typ_1p20V_25C    PPCL         111            6.813 pW                426.4 fJ    62.58 ms
 typ_1p20V_25C    pseudo-NMOS  000            4.677 uW                106.3 fJ    22.73 ns
 typ_1p20V_25C    reference    001            62.18 pW                130.1 fJ    2.092 ms
 slow_1p08V_125C  SCMOS        001            345.1 pW                124.3 fJ    360.3 us
 slow_1p08V_125C  DCVSL        111            12.86 pW                526.1 fJ    40.9 ms
-slow_1p08V_125C  DCVSPG       000            221.2 pW                319.2 fJ    1.443 ms
+slow_1p08V_125C  DCVSPG       000            221.2 pW                305.7 fJ    1.382 ms
 slow_1p08V_125C  PPCL         111            36.61 pW                342.1 fJ    9.343 ms
 slow_1p08V_125C  pseudo-NMOS  000            2.294 uW                85.16 fJ    37.13 ns
 slow_1p08V_125C  reference    010            441.1 pW                86.87 fJ    197 us
