@@ -655,11 +655,13 @@ def test_each_group_keeps_the_share_of_its_own_slowest_state(slow):
     assert (same, differ) == ((A0B0, A1B1), (A0B1, A1B0))
     # S rises in the first half: two outputs share it in A=B, four in A!=B
     first, second = shares[slow]
-    assert (rise_same[0][0], fall_same[0][0]) == pytest.approx((first / 2 * 1e12, second / 2 * 1e12), abs=0)
-    assert (rise_differ[0][0], fall_differ[0][0]) == pytest.approx((25e-3, 30e-3), abs=1e-12)
+    # tables in pJ, compared in fJ
+    assert (rise_same[0][0] * 1e3, fall_same[0][0] * 1e3) == pytest.approx((first / 2 * 1e15, second / 2 * 1e15),
+                                                                         abs=1e-9)
+    assert (rise_differ[0][0] * 1e3, fall_differ[0][0] * 1e3) == pytest.approx((25.0, 30.0), abs=1e-9)
     # without groups, one table of the state the delays keep
     plain = writer.power_tables(result, replace(arc, power=[]))
-    assert len(plain) == 1 and plain[0][0] == () and plain[0][1][0][0] == pytest.approx(25e-3, abs=1e-12)
+    assert len(plain) == 1 and plain[0][0] == () and plain[0][1][0][0] * 1e3 == pytest.approx(25.0, abs=1e-9)
 
 
 BUFFERS = """
