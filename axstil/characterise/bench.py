@@ -54,54 +54,20 @@ class Standby:
     levels: dict
 
 
-def wiring(schematic, name, inputs):
-    """How the inputs of a cell reach its transistors, through every instance of its schematic.
+def flat(schematic, name):
+    """Every transistor of a cell through every instance of its schematic, as (device, drain, gate, source).
 
-    Returns the inputs that reach a drain or source, which can hand charge
-    to a load, and for every other input the PMOS share of the gate area it
-    drives.
+    Nets are named as the cell's ports, or by their instance path inside it.
     """
     circuits = cdl.read(schematic)
-    channels, area = set(), {}
-
-    def visit(circuit, nets):
-        for device in circuit.devices.values():
-            channels.update(nets[net] for net in (device.drain, device.source) if nets.get(net) in inputs)
-            if nets.get(device.gate) in inputs:
-                kinds = area.setdefault(nets[device.gate], {"n": 0.0, "p": 0.0})
-                kinds[device.type] += device.w * device.l
-        for instance, child, connections in circuit.instances:
-            if child not in circuits:
-                raise cdl.CdlError(f"{schematic}: {instance} names no subcircuit {child}")
-            inner = circuits[child]
-            visit(inner, {port: nets.get(net) for port, net in zip(inner.ports, connections)})
-
-    if name not in circuits:
-        raise cdl.CdlError(f"{schematic}: no subcircuit {name}")
-    visit(circuits[name], {port: port for port in circuits[name].ports})
-    shares = {pin: kinds["p"] / (kinds["n"] + kinds["p"]) for pin, kinds in area.items() if pin not in channels}
-    return sorted(channels), dict(sorted(shares.items()))
-
-
-def buffered(schematic, name, inputs):
-    """Inputs whose only load is one inverter, through every instance of the schematic.
-
-    Such an input drives the gates of one NMOS and one PMOS, whose drains
-    meet on one net and whose sources lie on VSS and VDD. Its inverter draws
-    the same energy on every edge, whatever the outputs do.
-    """
-    circuits = cdl.read(schematic)
-    # per net, (kind, drain, source) of each gate it drives and a mark for each channel end
-    loads = {}
+    found = []
 
     def visit(circuit, nets, path):
         def net(local):
             return nets.get(local) or f"{path}/{local}"
 
         for device in circuit.devices.values():
-            loads.setdefault(net(device.gate), []).append((device.type, net(device.drain), net(device.source)))
-            for terminal in (device.drain, device.source):
-                loads.setdefault(net(terminal), []).append(("channel", "", ""))
+            found.append((device, net(device.drain), net(device.gate), net(device.source)))
         for instance, child, connections in circuit.instances:
             if child not in circuits:
                 raise cdl.CdlError(f"{schematic}: {instance} names no subcircuit {child}")
@@ -111,6 +77,39 @@ def buffered(schematic, name, inputs):
     if name not in circuits:
         raise cdl.CdlError(f"{schematic}: no subcircuit {name}")
     visit(circuits[name], {port: port for port in circuits[name].ports}, name)
+    return found
+
+
+def wiring(schematic, name, inputs):
+    """How the inputs of a cell reach its transistors.
+
+    Returns the inputs that reach a drain or source, which can hand charge
+    to a load, and for every other input the PMOS share of the gate area it
+    drives.
+    """
+    channels, area = set(), {}
+    for device, drain, gate, source in flat(schematic, name):
+        channels.update(net for net in (drain, source) if net in inputs)
+        if gate in inputs:
+            kinds = area.setdefault(gate, {"n": 0.0, "p": 0.0})
+            kinds[device.type] += device.w * device.l
+    shares = {pin: kinds["p"] / (kinds["n"] + kinds["p"]) for pin, kinds in area.items() if pin not in channels}
+    return sorted(channels), dict(sorted(shares.items()))
+
+
+def buffered(schematic, name, inputs):
+    """Inputs whose only load is one inverter.
+
+    Such an input drives the gates of one NMOS and one PMOS, whose drains
+    meet on one net and whose sources lie on VSS and VDD. Its inverter draws
+    the same energy on every edge, whatever the outputs do.
+    """
+    # per net, (kind, drain, source) of each gate it drives and a mark for each channel end
+    loads = {}
+    for device, drain, gate, source in flat(schematic, name):
+        loads.setdefault(gate, []).append((device.type, drain, source))
+        for terminal in (drain, source):
+            loads.setdefault(terminal, []).append(("channel", "", ""))
     found = []
     for pin in inputs:
         each = sorted(loads.get(pin, []))
