@@ -1,4 +1,4 @@
-.. Written by axstil parking (inputs 581b26db3cc4); do not edit.
+.. Written by axstil parking (inputs 8ee4cfd60a7f); do not edit.
 .. ----------------------------------------------------------------------
 .. parking.rst    Parking vectors of the 16-bit adders
 .. ----------------------------------------------------------------------

@@ -1,4 +1,4 @@
-.. Written by axstil study (inputs a8a9be6954dc); do not edit.
+.. Written by axstil study (inputs 16fc1bbb6c45); do not edit.
 .. ----------------------------------------------------------------------
 .. report.rst    Logic-style study of the library's full adders
 .. ----------------------------------------------------------------------
@@ -417,4 +417,4 @@ Where the delay triples, the power falls by an order of magnitude (Section 5 of 
 
 .. include:: parking.rst
 
-Figures from ``axstil study``, input digest a8a9be6954dc.
+Figures from ``axstil study``, input digest 16fc1bbb6c45.

@@ -1,4 +1,4 @@
-.. Written by axstil standby (inputs 581b26db3cc4); do not edit.
+.. Written by axstil standby (inputs 8ee4cfd60a7f); do not edit.
 .. ----------------------------------------------------------------------
 .. standby.rst    Standby current of every cell and input state
 .. ----------------------------------------------------------------------
@@ -102,4 +102,4 @@ simulated (uA)   10.3764
 difference (%)   +10.41
 ===============  =============
 
-Figures from ``axstil standby``, input digest 581b26db3cc4.
+Figures from ``axstil standby``, input digest 8ee4cfd60a7f.
